@@ -4,6 +4,7 @@ namespace eval dasizer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable descriptions [dict create]
     variable sizes [dict create]
+    variable sources [dict create]
     variable types {sg13_lv_nmos sg13_lv_pmos}
     variable least_width 0.15
 }
@@ -29,9 +30,10 @@ proc dasizer::sizes {name values} {
     dict set sizes $name $values
 }
 
-proc dasizer::read {name cellFile sizeFile} {
+proc dasizer::read_cell {name cellFile sizeFile} {
     variable descriptions
     variable sizes
+    variable sources
     foreach file [list $cellFile $sizeFile] {
         if {![file exists $file]} {
             error "cell $name: no file $file"
@@ -47,7 +49,18 @@ proc dasizer::read {name cellFile sizeFile} {
     if {![dict exists $sizes $name]} {
         error "cell $name: $sizeFile gives no sizes for $name"
     }
+    dict set sources $name [list [dasizer::relative $cellFile] [dasizer::relative $sizeFile]]
     return $name
+}
+
+# A path inside the project, as seen from its root.
+proc dasizer::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
 }
 
 proc dasizer::load {name} {
@@ -56,7 +69,7 @@ proc dasizer::load {name} {
     if {![file exists $cellFile]} {
         error "unknown cell $name: no tcl/cells/$name.tcl"
     }
-    dasizer::read $name $cellFile [file join $root tcl sizes $name.tcl]
+    dasizer::read_cell $name $cellFile [file join $root tcl sizes $name.tcl]
 }
 
 proc dasizer::description {name {key ""}} {

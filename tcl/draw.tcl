@@ -1,9 +1,3 @@
-namespace eval ::dasizer::draw {
-    variable placement {}
-    variable cell {}
-    variable scratch 0
-}
-
 # RULES
 # Taken from the generator's own rule set, so that stacks and contacts drawn
 # here match what sg13g2::sg13_lv_nmos_draw draws. The rule set lacks the
@@ -41,6 +35,7 @@ proc dasizer::pitches {} {
         contact_gate $contactGate \
         gate_gate [expr {[dasizer::rule poly_spacing] + $gate}] \
         contact_break [expr {$edge + [dasizer::rule diff_spacing] / 2.0}] \
+        contact_pass [expr {$edge + [dasizer::rule diff_poly_space] + $half}] \
         tall_step [expr {max(0.0, $tallStep)}] \
         extension [dasizer::rule gate_extension] \
         metal [dasizer::rule contact_size] \
@@ -77,6 +72,7 @@ proc dasizer::row_plan {name} {
 proc dasizer::token_kind {devices token} {
     if {$token eq "-"} { return empty }
     if {$token eq "|"} { return break }
+    if {$token eq "!"} { return pass }
     if {[dict exists $devices $token]} { return gate }
     return contact
 }
@@ -227,7 +223,7 @@ proc dasizer::neighbour {tokens index step} {
     for {set i [expr {$index + $step}]} {$i >= 0 && $i < [llength $tokens]} {incr i $step} {
         set kind [lindex $tokens $i 0]
         if {$kind eq "empty"} continue
-        if {$kind eq "break"} { return "" }
+        if {$kind in {break pass}} { return "" }
         return $i
     }
     return ""
@@ -295,9 +291,6 @@ proc dasizer::place {name} {
             set kind [lindex $token 0]
             if {$kind eq "empty"} continue
             set previous [dict get $last $row]
-            if {$previous eq "" && $kind eq "gate"} {
-                error "cell $name: the $row row starts with a gate"
-            }
             if {$previous ne ""} {
                 lassign $previous previousIndex previousX
                 set distance [dasizer::distance $name $devices $tokens $heights $previousIndex $i $pitch]
@@ -332,7 +325,7 @@ proc dasizer::place {name} {
     set site $::dasizer::template::site_width
     set sites [expr {int(ceil($right / $site - 1e-9))}]
     set width [dasizer::grid [expr {$sites * $site}]]
-    set shift [expr {floor(($width - $right) / 2.0 * 100.0) / 100.0}]
+    set shift [expr {floor(($width - $right) / 2.0 * 100.0 + 1e-6) / 100.0}]
     set xs [lmap x $xs {dasizer::grid [expr {$x + $shift}]}]
 
     # LABELS
@@ -372,7 +365,10 @@ proc dasizer::distance {name devices tokens heights from to pitch} {
         "contact break" - "break contact" {
             return [dict get $pitch contact_break]
         }
-        "break break" {
+        "contact pass" - "pass contact" {
+            return [dict get $pitch contact_pass]
+        }
+        "break break" - "pass pass" - "break pass" - "pass break" {
             return 0.0
         }
         default {

@@ -1,0 +1,15 @@
+dasizer::cell finger_beside {
+    pins {A input Y output}
+
+    devices {
+        MN sg13_lv_nmos Y A VSS VSS wn 1
+        MP sg13_lv_pmos Y A VDD VDD wp 2
+    }
+
+    columns {
+        {VDD -}
+        {MP  VSS}
+        {VDD MN}
+        {-   Y}
+    }
+}

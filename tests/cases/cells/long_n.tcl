@@ -1,0 +1,17 @@
+dasizer::cell long_n {
+    pins {A input B input Y output}
+
+    devices {
+        MN0 sg13_lv_nmos Y A VSS VSS wn 1
+        MN1 sg13_lv_nmos Y B VSS VSS wn 1
+        MP0 sg13_lv_pmos Y A VDD VDD wp 1
+    }
+
+    columns {
+        {VDD VSS}
+        {MP0 MN0}
+        {Y   Y}
+        {-   MN1}
+        {-   VSS}
+    }
+}

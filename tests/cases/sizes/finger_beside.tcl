@@ -1,0 +1,4 @@
+dasizer::sizes finger_beside {
+    wn 0.55
+    wp 0.84
+}

@@ -1,0 +1,4 @@
+dasizer::sizes narrow {
+    wn 0.14
+    wp 0.84
+}
