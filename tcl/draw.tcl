@@ -5,6 +5,7 @@
 
 namespace eval ::dasizer {
     variable psd_gate_space 0.30   ;# pSD.i and pSD.j, gate to pSD edge
+    variable metal_area 0.09       ;# M1.d, least Metal1 area in um2
 }
 
 proc dasizer::rule {key} {
@@ -527,6 +528,7 @@ proc dasizer::draw_own {placement device} {
 }
 
 proc dasizer::draw_contacts {placement} {
+    variable metal_area
     set pitch [dict get $placement pitch]
     set half [expr {[dict get $pitch metal] / 2.0}]
     set edge [dict get $pitch edge]
@@ -538,7 +540,20 @@ proc dasizer::draw_contacts {placement} {
         set cut [expr {$row eq "N" ? "ndc" : "pdc"}]
         dasizer::rect $diffusion [expr {$x - $edge}] [expr {$bottom - $enclosure}] [expr {$x + $edge}] [expr {$top + $enclosure}]
         dasizer::rect $cut [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        dasizer::rect m1 [expr {$x - $half}] [expr {$bottom - $end}] [expr {$x + $half}] [expr {$top + $end}]
+
+        # A short contact's Metal1 grows toward its rail to the least area,
+        # so that a contact on a node that nothing else touches is legal.
+        set low [expr {$bottom - $end}]
+        set high [expr {$top + $end}]
+        set length [expr {ceil($metal_area / (2.0 * $half) * 100.0) / 100.0}]
+        if {$net ni {VDD VSS} && $high - $low < $length} {
+            if {$row eq "N"} {
+                set low [expr {$high - $length}]
+            } else {
+                set high [expr {$low + $length}]
+            }
+        }
+        dasizer::rect m1 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
 }
 
@@ -671,6 +686,47 @@ proc dasizer::draw::top {device} {
 proc dasizer::draw::bottom {device} {
     variable placement
     return [lindex [dasizer::device_span $placement $device] 0]
+}
+
+# A Metal1 strap from the N-row contact of a net to its P-row contact at x.
+proc dasizer::draw::strap {net x} {
+    variable placement
+    set ends {}
+    foreach row {N P} {
+        foreach contact [dasizer::contact_tokens $placement] {
+            lassign $contact contactRow index contactNet contactX bottom top
+            if {$contactRow eq $row && $contactNet eq $net && abs($contactX - $x) < 1e-6} {
+                lappend ends [expr {($bottom + $top) / 2.0}]
+            }
+        }
+    }
+    if {[llength $ends] != 2} {
+        error "[dict get $placement name]: no contacts of $net in both rows at x $x"
+    }
+    metal $net $x [lindex $ends 0] $x [lindex $ends 1]
+}
+
+# Centre of the poly lane that runs above the P row or below the N row, one
+# poly space from the tie Activ.
+proc dasizer::draw::lane {side} {
+    set half [expr {[dict get [sg13g2::sg13_lv_nmos_defaults] lmin] / 2.0}]
+    set space [dasizer::rule diff_poly_space]
+    switch -- $side {
+        top { return [expr {[lindex $::dasizer::template::ntie_activ 0] - $space - $half}] }
+        bottom { return [expr {[lindex $::dasizer::template::ptie_activ 1] + $space + $half}] }
+    }
+    error "lane: side is top or bottom, not $side"
+}
+
+# Runs a device's gate poly to the lane of its row.
+proc dasizer::draw::to_lane {device} {
+    variable placement
+    set x [gate $device]
+    if {[dict get $placement devices $device type] eq "sg13_lv_pmos"} {
+        poly $x [top $device] $x [lane top]
+    } else {
+        poly $x [bottom $device] $x [lane bottom]
+    }
 }
 
 proc dasizer::draw::path {layer width points} {

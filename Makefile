@@ -1,0 +1,54 @@
+# dasizer: configuration storage and routing cells for IHP SG13G2
+
+SHELL := /bin/bash
+ROOT := $(abspath .)
+CELLS := $(sort $(basename $(notdir $(wildcard tcl/cells/*.tcl))))
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SOURCES := $(wildcard tcl/*.tcl tcl/cells/*.tcl tcl/sizes/*.tcl)
+
+.PHONY: all cells schematics update test pending signoff check template lock clean
+
+all: cells schematics
+
+# CELLS
+# One Magic run draws every cell; it runs in build/magic so that Magic's
+# scratch files stay out of the tree.
+cells: $(CELLS:%=build/gds/%.gds)
+
+$(CELLS:%=build/gds/%.gds) &: $(SOURCES)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/magic build/gds build/lef
+	cd build/magic && DASIZER_OUT=$(ROOT)/build DASIZER_CELLS="$(CELLS)" \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/tcl/build.tcl > build.log 2>&1 \
+		|| { tail -20 build.log; exit 1; }
+	grep '^dasizer:' build/magic/build.log
+
+schematics: $(SOURCES)
+	tclsh tcl/schematic.tcl build/schematic $(CELLS)
+
+# Copies the built views over the committed ones, to be committed.
+update: all
+	cp build/lef/*.lef lef/
+	cp build/schematic/*.cdl schematic/
+
+template:
+	$(PYTHON_EXE) tech/measure_kit.py
+
+# CHECKS
+test: all
+	tclsh tests/all.tcl
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+signoff: all
+	signoff run signoff/dasizer.toml
+
+check: test pending signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
