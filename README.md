@@ -1,0 +1,48 @@
+# dasizer
+
+dasizer draws configuration storage and routing cells for small embedded-FPGA
+fabrics in IHP SG13G2. It is a Tcl package that runs inside Magic 8.3: each
+cell is a device table and a list of device columns with their wiring, drawn
+with the kit's SG13G2 device generators on the row of the kit's standard
+cells. The CDL schematic is written from the device table alone, so that LVS
+compares two independent descriptions of the same sizes.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+```
+make          # draws every cell, writes build/gds, build/lef and build/schematic
+make check    # the tests, then signoff run signoff/dasizer.toml
+```
+
+`make update` copies the built LEF and CDL over the committed ones, which
+must then be committed. `make template` measures the kit's row again.
+
+## Tools
+
+The project needs these tools on the PATH, and `PDK_ROOT` pointing at a
+folder that holds ihp-sg13g2:
+
+| tool | used for |
+|---|---|
+| magic 8.3 | drawing the cells, GDS and LEF |
+| tclsh 8.6 with tcltest | the package's own code and tests |
+| KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
+| signoff | the project's sign-off |
+| ngspice | characterisation (later issues) |
+
+`signoff run signoff/dasizer.toml` is the project's sign-off. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed, with its reason, in signoff/pending, which
+also lists every part of the specification that is not built yet.
+
+## Cells
+
+| cell | sites | kit neighbour | neighbour's sites |
+|---|---|---|---|
+| cfg_dffms_1 | 20 | sg13g2_dfrbp_1 | 29 |
+| rbuf_2 | 5 | sg13g2_buf_2 | 5 |
+
+The widths are those of the committed LEF files. doc/cells.md describes the
+layouts, and doc/template.md the row.
