@@ -68,7 +68,8 @@ proc dasizer::row_plan {name} {
 # PLACEMENT
 # The columns list gives, left to right, what each row holds at one x: a net
 # (a contact), a device (its gate, one column per finger once expanded), "|"
-# (a diffusion break) or "-" (nothing). Returns a dict of everything drawn.
+# (a diffusion break), "!" (a break that a poly line can rise through) or "-"
+# (nothing). Returns a dict of everything drawn.
 
 proc dasizer::token_kind {devices token} {
     if {$token eq "-"} { return empty }
@@ -81,7 +82,16 @@ proc dasizer::token_kind {devices token} {
 proc dasizer::expand_columns {name devices} {
     set expanded {}
     set index 0
+    set placed {}
     foreach column [dasizer::description $name columns] {
+        foreach token [lrange $column 0 1] {
+            if {[dict exists $devices $token]} {
+                if {$token in $placed} {
+                    error "cell $name: device $token stands in two columns"
+                }
+                lappend placed $token
+            }
+        }
         if {[llength $column] < 2 || [llength $column] % 2} {
             error "cell $name: column $index '$column' needs a P and an N entry and option pairs"
         }
@@ -147,6 +157,11 @@ proc dasizer::expand_columns {name devices} {
         }
         incr index
     }
+    foreach device [dict keys $devices] {
+        if {$device ni $placed} {
+            error "cell $name: device $device is in no column"
+        }
+    }
     return $expanded
 }
 
@@ -161,7 +176,7 @@ proc dasizer::walk_row {name devices expanded row} {
 
     # FINGER CONTACT NETS
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $tokens $i] kind net device
+        lassign [lindex $tokens $i] kind net
         if {$kind ne "contact" || $net ne "?"} continue
         set left [lindex $tokens [expr {$i - 1}]]
         set leftNet [dasizer::terminal_left $name $devices $tokens [expr {$i - 1}]]
@@ -170,7 +185,6 @@ proc dasizer::walk_row {name devices expanded row} {
     }
 
     # NEIGHBOURS
-    set gates {}
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $tokens $i] kind what finger
         if {$kind ne "gate"} continue
@@ -188,7 +202,6 @@ proc dasizer::walk_row {name devices expanded row} {
         if {[lsort [list $leftNet $rightNet]] ne [lsort $terminals]} {
             error "cell $name: device $what finger $finger joins $leftNet and $rightNet in the layout but [join $terminals { and }] in the device table"
         }
-        lappend gates $i
     }
 
     # CONTACT HEIGHTS AND RUNS

@@ -9,6 +9,7 @@ file mkdir $work
 set placements {
     inverter fingers stack split tall_left tall_right long_n long_p
     wrong_row no_gate stack_width stack_nets wrong_net gate_first finger_beside
+    unplaced placed_twice
 }
 set builds {narrow wrong_row inverter}
 
@@ -157,6 +158,14 @@ test place-long-p {the P row ending last sets the width} -body {
 test place-wrong-row {an nmos in the P row fails} -body {
     placed wrong_row
 } -result {error {cell wrong_row: device MN (sg13_lv_nmos) stands in the P row}}
+
+test place-unplaced {a device in no column fails} -body {
+    placed unplaced
+} -result {error {cell unplaced: device MX is in no column}}
+
+test place-placed-twice {a device in two columns fails} -body {
+    placed placed_twice
+} -result {error {cell placed_twice: device MP stands in two columns}}
 
 test place-no-gate {two contacts with no gate between fail} -body {
     placed no_gate

@@ -1,0 +1,4 @@
+dasizer::sizes unplaced {
+    wn 0.55
+    wp 0.84
+}
