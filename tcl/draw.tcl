@@ -227,7 +227,11 @@ proc dasizer::walk_row {name devices expanded row} {
         if {$tallest == 0} {
             error "cell $name: contact $what in the $row row touches no device"
         }
-        lappend heights $tallest
+
+        # A contact beside a device narrower than a contact and its Activ
+        # enclosure is drawn as a dogbone of that height, and must count so.
+        set dogbone [dasizer::grid [expr {[dasizer::rule contact_size] + 2 * [dasizer::rule diff_surround]}]]
+        lappend heights [expr {max($tallest, $dogbone)}]
     }
     return [list $tokens $heights]
 }
@@ -285,6 +289,8 @@ proc dasizer::place {name} {
     foreach device [dasizer::devices $name] {
         dict set devices [dict get $device name] $device
     }
+    set plan [dasizer::row_plan $name]
+    dasizer::check_wells $name $devices $plan
     set expanded [dasizer::expand_columns $name $devices]
     set rows [dict create]
     foreach row {P N} {
@@ -351,7 +357,28 @@ proc dasizer::place {name} {
     }
 
     return [dict create name $name devices $devices columns $expanded rows $rows \
-        xs $xs width $width sites $sites labels $labels plan [dasizer::row_plan $name] pitch $pitch]
+        xs $xs width $width sites $sites labels $labels plan $plan pitch $pitch]
+}
+
+# Every N device must end, and every P device start, one well enclosure from
+# the template's NWell edge.
+proc dasizer::check_wells {name devices plan} {
+    set edge [lindex $::dasizer::template::nwell 0]
+    set enclosure [dasizer::rule sub_surround]
+    dict for {device record} $devices {
+        set width [dict get $record width]
+        if {[dict get $record type] eq "sg13_lv_nmos"} {
+            set top [expr {[dict get $plan nbase] + $width}]
+            if {$top > $edge - $enclosure + 1e-9} {
+                error "cell $name: device $device ends at [dasizer::grid $top] um, above [dasizer::grid [expr {$edge - $enclosure}]] um where the NWell keeps off"
+            }
+        } else {
+            set bottom [expr {[dict get $plan ptop] - $width}]
+            if {$bottom < $edge + $enclosure - 1e-9} {
+                error "cell $name: device $device starts at [dasizer::grid $bottom] um, below [dasizer::grid [expr {$edge + $enclosure}]] um inside the NWell"
+            }
+        }
+    }
 }
 
 proc dasizer::distance {name devices tokens heights from to pitch} {
@@ -554,16 +581,22 @@ proc dasizer::draw_contacts {placement} {
         dasizer::rect $diffusion [expr {$x - $edge}] [expr {$bottom - $enclosure}] [expr {$x + $edge}] [expr {$top + $enclosure}]
         dasizer::rect $cut [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 
-        # A short contact's Metal1 grows toward its rail to the least area,
-        # so that a contact on a node that nothing else touches is legal.
+        # A short contact's Metal1 grows to the least area, so that a
+        # contact on a node that nothing else touches is legal. It grows
+        # toward its rail as far as one Metal1 space, then toward the middle.
         set low [expr {$bottom - $end}]
         set high [expr {$top + $end}]
         set length [expr {ceil($metal_area / (2.0 * $half) * 100.0) / 100.0}]
         if {$net ni {VDD VSS} && $high - $low < $length} {
+            set space [dasizer::rule metal_spacing]
             if {$row eq "N"} {
-                set low [expr {$high - $length}]
+                set floor [expr {[lindex $::dasizer::template::vss_rail 1] + $space}]
+                set low [expr {max($high - $length, $floor)}]
+                set high [expr {max($high, $low + $length)}]
             } else {
-                set high [expr {$low + $length}]
+                set ceiling [expr {[lindex $::dasizer::template::vdd_rail 0] - $space}]
+                set high [expr {min($low + $length, $ceiling)}]
+                set low [expr {min($low, $high - $length)}]
             }
         }
         dasizer::rect m1 [expr {$x - $half}] $low [expr {$x + $half}] $high

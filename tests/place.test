@@ -9,7 +9,7 @@ file mkdir $work
 set placements {
     inverter fingers stack split tall_left tall_right long_n long_p
     wrong_row no_gate stack_width stack_nets wrong_net gate_first finger_beside
-    unplaced placed_twice
+    unplaced placed_twice dogbone tall_n too_tall_n tall_p too_tall_p
 }
 set builds {narrow wrong_row inverter}
 
@@ -121,6 +121,31 @@ test place-fingers {fingers of one device alternate drain and source} -body {
     set result [layout fingers]
     list [dict get $result P] [steps fingers]
 } -result {{{contact VDD} {gate MP 0} {contact Y} {gate MP 1} {contact VDD}} {0.255 0.255 0.255 0.255}}
+
+# NARROW DEVICES
+# Contacts beside a device under 0.30 um are dogbones 0.30 um tall, so the
+# gate keeps the poly-to-Activ space from them.
+test place-dogbone {a 0.28 um device sits 0.285 from its 0.30 um contacts} -body {
+    set result [layout dogbone]
+    list [steps dogbone] [dict get $result heightsN] [dict get $result heightsP]
+} -result {{0.285 0.285} {0.3 0 0.3} {0.3 0 0.3}}
+
+# WELL SPACING
+test place-tall-n {an N device may end 0.31 um below the NWell edge} -body {
+    lindex [placed tall_n] 0
+} -result ok
+
+test place-too-tall-n {an N device 10 nm taller fails} -body {
+    placed too_tall_n
+} -result {error {cell too_tall_n: device MN ends at 1.450 um, above 1.440 um where the NWell keeps off}}
+
+test place-tall-p {a P device may start 0.31 um inside the NWell edge} -body {
+    lindex [placed tall_p] 0
+} -result ok
+
+test place-too-tall-p {a P device 10 nm taller fails} -body {
+    placed too_tall_p
+} -result {error {cell too_tall_p: device MP starts at 2.050 um, below 2.060 um inside the NWell}}
 
 # STACKS AND BREAKS
 test place-stack {stacked gates are 0.31 apart} -body {

@@ -34,8 +34,10 @@ dasizer::cell cfg_dffms_1 {
         MPS   sg13_lv_pmos SB   S    VDD VDD wp_sloop 1
         MNQN  sg13_lv_nmos QN   S    VSS VSS wn_out   1
         MPQN  sg13_lv_pmos QN   S    VDD VDD wp_out   1
-        MNQ   sg13_lv_nmos Q    QN   VSS VSS wn_out   1
-        MPQ   sg13_lv_pmos Q    QN   VDD VDD wp_out   1
+        MNX   sg13_lv_nmos X    S    VSS VSS wn_qpre  1
+        MPX   sg13_lv_pmos X    S    VDD VDD wp_qpre  1
+        MNQ   sg13_lv_nmos Q    X    VSS VSS wn_out   1
+        MPQ   sg13_lv_pmos Q    X    VDD VDD wp_out   1
     }
 
     columns {
@@ -71,6 +73,10 @@ dasizer::cell cfg_dffms_1 {
         {|     |}
         {QN    QN}
         {MPQN  MNQN}
+        {VDD   VSS}
+        {MPX   MNX}
+        {X     X}
+        {|     |}
         {VDD   VSS}
         {MPQ   MNQ}
         {Q     Q}
@@ -176,12 +182,16 @@ dasizer::cell cfg_dffms_1 {
         poly_contact $pad $slave_upper h
 
         # OUTPUTS
-        # S reaches the QN inverter in poly, under the SB and QN straps.
-        poly [gate MPS] $middle [gate MPQN] $middle
+        # S reaches the QN inverter and the inverter before Q in poly, under
+        # the SB and QN straps. Q has its own inverter pair, so that its delay
+        # does not depend on the load on QN.
+        poly [gate MPS] $middle [gate MPX] $middle
         set qn [contact P QN]
+        set x [contact P X]
         set q [contact P Q]
+        strap X $x
         set pad [expr {[gate MPQ] - 0.10}]
-        metal QN $qn $middle $pad $middle
+        metal X $x $middle $pad $middle
         poly [gate MPQ] $middle $pad $middle
         poly_contact $pad $middle v
         pin QN [expr {$qn - 0.08}] [expr {$nbase + 0.07}] [expr {$qn + 0.08}] [expr {$ptop - 0.07}]

@@ -15,6 +15,8 @@ dasizer::sizes cfg_dffms_1 {
     wp_sloop 0.64
     wn_skeep 0.30
     wp_skeep 0.30
+    wn_qpre 0.42
+    wp_qpre 0.64
     wn_out 0.72
     wp_out 1.00
 }

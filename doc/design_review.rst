@@ -1,0 +1,457 @@
+Design review
+=============
+
+The plan went through a design review that found 14 faults, each from a
+worked case. We fixed the plan for all of them. Every serious finding needs a
+test or a run once the part it concerns exists, and this note keeps that
+record for the project. Where the part is not built
+yet, the note names the issue that brings it and the row that stands for it on
+signoff/pending.
+
+The issues named below are the characterisation issue, the proof block issue,
+the sizing loop of release 2, and the next issue, "cfg_lat_1 and rmux4_1 drawn
+and signed off beside the first cells".
+
+
+Findings of the design review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 7 27 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The block gave our Liberty as ADDITIONAL_LIBS. The ihp-sg13g2 platform
+       never reads that variable, so Yosys would stop on cfg_dffms_1 as an
+       unknown module.
+     - high
+     - The three Liberty files go in ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS
+       and ADDITIONAL_FAST_LIBS.
+     - Not built yet. The block's ORFS run and signoff's routed check come with
+       the proof block issue. Until then dasizer:routed and
+       plan:block:cfg_switchbox stand on signoff/pending.
+   * - 2
+     - tech/measure_kit.py failed on the kit as installed. The NWell of
+       sg13g2_dlhq_1 dips to 1.595 um inside the cell, and its overhang is not
+       the same on both sides.
+     - high
+     - Wells, implants and ties are measured at the cell sides and rails only.
+       An overhang is the least value that all four kit cells meet. The script
+       fails only where a side or rail value differs in y.
+     - tests/template.test. template-remeasure holds the committed
+       tcl/template.tcl and doc/template.md to a fresh measurement. The
+       moved-edge cases (template-moved-psd, template-moved-nwell and
+       template-moved-rail) move one edge at one side by 10 nm and must fail,
+       and template-overhang checks that a smaller overhang becomes the
+       template's.
+   * - 3
+     - The schematic-netlist fault patched size/loop.tcl, which CI never runs,
+       so the fault could not be caught.
+     - high
+     - The fault's build runs the loop on three fixed rbuf_2 candidates in a
+       scratch folder, and size/resim.tcl re-simulates that run's chosen point
+       through the procedures of char/. Each Pareto row carries its netlist
+       path, and resim refuses a path that ``signoff extract`` did not write.
+     - Not built yet. The [[fault]] entry for the schematic netlist comes with
+       the sizing loop of release 2 (plan:fault:schematic_netlist and
+       plan:size:loop on signoff/pending).
+   * - 4
+     - A loop candidate was matched against the committed CDL at the old
+       widths, and parallel workers overwrote each other's netlists in
+       build/extracted.
+     - high
+     - Each candidate's CDL is written beside its GDS in its worker folder.
+       ``signoff extract`` gets [vars] for both folders and ``--to`` and
+       ``--out`` inside that folder.
+     - Not built yet. A loop test with two workers and two widths comes with
+       the sizing loop of release 2. It has no row of its own on
+       signoff/pending, and plan:size:loop stands for it.
+   * - 5
+     - Skew tolerance paired the sharpest-clock Clk-Q with the largest hold of
+       the whole table. On sg13g2_dfrbp_1 that gives -38 ps from the kit's
+       Liberty against +204 ps at one slew, so a hand check could never agree
+       with the bench.
+     - high
+     - Clk-Q and hold are both taken at the FO4 clock slope of the corner.
+       Clk-Q is the lesser of rising and falling Q into one cfg_dffms_1 D pin,
+       and hold is the greater of rising and falling data.
+     - Not built yet. The skew tolerance bench (dffms_hold) and its one-time
+       comparison with the Liberty tables at that slew come with the
+       characterisation issue. dasizer:spec:dffms_skew_tolerance and
+       plan:bench:skew_tolerance stand on signoff/pending. The hand comparison
+       has no row of its own.
+   * - 6
+     - The setup bracket of 3 FO4 (184 ps at typical) was shorter than the 272
+       ps and 515 ps of setup that sg13g2_dfrbp_1 needs at 0.52 ns and 2.5 ns
+       of data slew, so golden-section ran to the bracket end.
+     - high
+     - The bracket starts 3 FO4 plus both full ramps before the edge. Both ends
+       are checked before the search, and a failed check stops the run and
+       prints the bracket.
+     - Not built yet. Setup search tests at 0.5 ns and 2.5 ns of data slew, and
+       a bracket check that must fail, come with the characterisation issue
+       (plan:bench:liberty).
+   * - 7
+     - A latch's D-Q is flat while it is transparent, so golden-section on
+       cfg_lat_1 would stop at a point chosen by time-step noise.
+     - high
+     - Setup is the latest data-to-clock time whose D-Q is within 1 ps of the
+       least value, found by bisection once that value is known.
+     - Not built yet. cfg_lat_1 is drawn in the next issue. Its setup test and
+       a search test on a synthetic flat-then-rising curve come with the
+       characterisation issue (plan:cell:cfg_lat_1 and plan:bench:liberty).
+   * - 8
+     - Hold bisection must probe where the D-Q measure fails. Stopping on that
+       measure gives no hold, and reading a missing measure as a failed capture
+       lets a misnamed probe node (x1/n extracts as x1_n) return the bracket
+       end without a word.
+     - high
+     - Every probe prints the final levels of Q and QN, and only the D-Q
+       measure may fail. A probe fails by its printed level alone, and a
+       missing level stops the run.
+     - Not built yet. The test with a misnamed probe node comes with the
+       characterisation issue (plan:bench:liberty).
+   * - 9
+     - The sign check of the chain's hold slack could not fail. With 30 ps of
+       skew tolerance the STA slack stays positive even when holdcheck reads
+       the typical Liberty at the fast corner.
+     - medium
+     - holdcheck also simulates the added capture-clock delay at which the
+       capture meets the Liberty hold criterion, and that slack must lie within
+       15 ps of OpenSTA's.
+     - Not built yet. The chain_hold_slack_error row and the wrong-corner
+       Liberty fault come with the proof block issue
+       (dasizer:spec:chain_hold_slack_error, plan:bench:holdcheck and
+       plan:fault:wrong_corner_liberty on signoff/pending).
+   * - 10
+     - Release-1 CI on 2 cores ran far past 60 minutes. Liberty searches as
+       separate ngspice processes alone took 36 to 65 core-minutes, and the
+       8-core figures scaled to 188 minutes on 2 cores.
+     - high
+     - Budgets are in core-minutes, with a 2-core total of at most 60 minutes.
+       Each search runs in one ngspice process in pipe mode, and the paper
+       benches run once, under signoff.
+     - reports/ci_time.md, which records this landing's .ci/run and ``signoff
+       run`` under ``taskset -c 0,1``. The searches and benches that the
+       finding is about come with the characterisation issue, and their times
+       go into the same report then.
+   * - 11
+     - Release 3 adds five cells, which would take Liberty to about 26 minutes
+       and ``signoff run`` to about 56 minutes on 8 cores.
+     - high
+     - A release-3 budget column. No release adds cells while its 2-core total
+       would pass 60 minutes.
+     - Not due yet. The release-3 cells stand on signoff/pending
+       (plan:cell:cfg_sstc_1 and the four rows after it), and
+       reports/ci_time.md must be brought up to date before each of them lands.
+       No check enforces that order.
+   * - 12
+     - Retention runs of 100 us at a 20 ps step take 50 to 62 minutes each,
+       past signoff's limit of 30 minutes for one run.
+     - high
+     - A value is written at the bench's normal step and then held for 100 us
+       at a maximum step of 10 ns.
+     - Not built yet. The retention benches come with the characterisation
+       issue (plan:bench:retention, dasizer:spec:dffms_retention and
+       dasizer:spec:lat_retention), and their run times go into
+       reports/ci_time.md.
+   * - 13
+     - rbuf_2 cannot be narrower than the 5 sites of sg13g2_buf_2, so the three
+       cells that beat their neighbours must be the other three.
+     - medium
+     - rbuf_2's area is an expected tie. The first drawings have budgets of 24,
+       16, 18 and 5 sites.
+     - tests/budget.test. budget-committed-cfg_dffms_1 and
+       budget-committed-rbuf_2 hold each committed LEF to the budget in its
+       cell file, and budget-at and budget-over place the limit. The [[goal]]
+       rows of signoff/dasizer.toml bound the lvs areas (cfg_dffms_1.area_um2
+       at most 43.5456 um2, rbuf_2.area_um2 at most 9.072 um2). budget.test
+       takes up every new cell file by itself, but cfg_lat_1 and rmux4_1 need
+       their own [[goal]] rows in the next issue.
+   * - 14
+     - signoff's routed check needs every row cell in the block, and the block
+       held the release-1 cells only.
+     - medium
+     - From release 3 the block instantiates every row cell.
+     - Not due yet. The routed check itself comes with the proof block issue,
+       and each release-3 cell must join the block when it lands.
+       dasizer:routed stands on signoff/pending now.
+
+
+A second review of the plan
+---------------------------
+
+A second review of the plan raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 25 35
+
+   * - No.
+     - Case
+     - Rule
+     - Status
+   * - 1
+     - The mismatch samples of the skew tolerance run a search, and each probe
+       simulates with mos_tt_mismatch. If the devices are drawn again at every
+       reset, the probes of one sample simulate different flip-flops and the
+       search follows no single curve.
+     - Each of the 30 samples keeps its own seed, which is set again before
+       every reset.
+     - Not built yet, because the bench does not exist. The rule stands on
+       signoff/pending as plan:bench:skew_tolerance_mismatch. Note that
+       signoff's help on spec says a run is one sample and keeps its mismatch
+       across alterparam and reset. That holds for our command bench only if it
+       gives the seed from signoff (SIGNOFF_SEED) to every ngspice process it
+       starts.
+   * - 2
+     - Clk-Q and hold taken on one flip-flop in a mismatch sample share the
+       mismatch of its clock path, which then cancels in their difference. In a
+       chain the launch and capture flip-flops have their own.
+     - In each sample Clk-Q is taken on one cfg_dffms_1 and hold on a second,
+       separately drawn one.
+     - Not built yet. The rule stands on signoff/pending under
+       plan:bench:skew_tolerance_mismatch.
+   * - 3
+     - No gating check held the first drawings to their site budgets.
+     - Every drawn cell is held to the budget in its cell file.
+     - Fixed. tests/budget.test checks every cell that has a cell file against
+       that budget, and the [[goal]] rows of signoff/dasizer.toml bound the lvs
+       areas. The rule of release 2, that cfg_dffms_1, cfg_lat_1 and rmux4_1
+       come out strictly narrower than 29, 17 and 21 sites, stands on
+       signoff/pending as plan:size:three_smaller.
+
+
+Review of the first drawings
+----------------------------
+
+The first landing took five decisions that go beyond the architecture:
+
+#. cfg_dffms_1 carries CLKN in a poly lane above the P row and CLKP in one
+   below the N row. Gates of the other phase reach their lane through risers
+   in row gaps (the ``!`` columns) or under Metal1 straps. The rows are lower
+   for it (N from 0.71 um, P to 3.07 um).
+#. QN is an inverter on the slave node S, and Q an inverter on QN, where the
+   architecture (section Circuits) has Q and QN from output inverters that
+   isolate the storage nodes. After finding 4, Q has its own inverter pair.
+#. The keeper stacks have a contacted internal node (mkp, mkn, skp, skn), and
+   a contact whose Metal1 is short grows toward its rail to the least Metal1
+   area.
+#. N devices are bottom-aligned and P devices top-aligned, by default at 0.48
+   and 3.30 um. pSD comes from Magic's own generation plus mask-hint bands
+   from side to side, set through holder cells of one rectangle each because
+   of a Magic 8.3.629 fault with MASKHINTS values of several rectangles.
+#. sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw draw only devices
+   that sit between two contacts of their own height. The others are drawn
+   by the package's own procedure with the generator's rule values.
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+We read tcl/draw.tcl, tcl/cells/cfg_dffms_1.tcl, tcl/cells/rbuf_2.tcl,
+tcl/sizes/cfg_dffms_1.tcl, tcl/sizes/rbuf_2.tcl, schematic/cfg_dffms_1.cdl,
+schematic/rbuf_2.cdl and doc/cells.md at commit c1d807c, and ran:
+
+- ``make``, then ``tclsh tests/all.tcl`` (70 passed, 0 failed).
+- ``signoff run signoff/dasizer.toml``, which ended SIGNOFF OPEN in 9 s. drc,
+  abutment, lvs, pex, lef, original, rebuilt, goals, faults and lock passed,
+  and routed, logic, liberty, arcs and spec stand on signoff/pending.
+- Copies of the project with one change each, built with
+  ``make cells schematics`` and judged by
+  ``signoff run signoff/dasizer.toml --only drc,lvs``. Every width of
+  cfg_dffms_1 was moved 0.02 um up and down (36 runs), and some by more.
+  These 36 runs were made at commit 7acb266, whose drawing code differs
+  from c1d807c only in placement checks, and their failing cases were run
+  again at c1d807c with the same results.
+- KLayout Python on build/gds/cfg_dffms_1.gds and build/gds/rbuf_2.gds for
+  the pSD bands and the length of the poly lanes.
+- ``signoff extract`` of cfg_dffms_1 with ``parasitics = "rc"`` in a copy of
+  the configuration.
+- ngspice runs on a review bench, which is not the specification's. It uses
+  ngspice-45 with cornerMOSlv.lib section mos_tt at 1.20 V and 25 C, on the
+  netlists from
+  ``signoff extract signoff/dasizer.toml cfg_dffms_1 sg13g2_dfrbp_1 sg13g2_inv_1``.
+  CLK and D are each driven by an sg13g2_inv_1 on its own supply, whose
+  input comes from an sg13g2_inv_1 with a fanout of 4 fed by a 30 ps ramp.
+  Q carries 14 sg13g2_inv_1. Delays run from pin to pin at half the supply,
+  with data 1 ns before the clock edge unless it is swept. The extracted
+  cfg_dffms_1 netlist is the same at both commits.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 10 40 6 33 5
+
+   * - No.
+     - Decision
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - 1
+     - 1 and 4
+     - The sizes cannot leave their committed values. The wiring script of
+       cfg_dffms_1 places its runs and pins at fixed heights (1.29 to 2.16 um),
+       and the rows have hard ceilings. Raising wn_clock, wn_input, wn_mloop or
+       wn_sloop from 0.42 to 0.44 um fails M1.b at y 1.21 um, because the N
+       contact's Metal1 then ends at 1.13 um and the CLK and D pins and the
+       runs at 1.37 um start at 1.29 um. Raising wn_out from 0.72 to 0.74 um
+       fails NW.d, with Activ at 1.45 um against NWell at 1.75 um. Raising
+       wp_clock, wp_input, wp_mloop or wp_sloop from 0.64 to 0.74 um fails M1.b
+       against the runs at 2.10 and 2.16 um, and the clock and input pads add
+       Gat.d and Cnt.e. Raised by 0.10 um, the four pass-gate widths stayed
+       clean (the keepers were not tried at that step). The sizing loop as
+       planned (the architecture, section Sizing loop (release 2)) builds,
+       extracts and simulates each candidate with no DRC, so it would rank
+       illegal points, and the fault would first show in signoff's drc after
+       tcl/sizes/cfg_dffms_1.tcl is written.
+     - high
+     - Derive the wiring levels from the row plan and the widths of the devices
+       they pass. Stop the build, naming the device, when an N device ends
+       above 1.44 um or a P device starts below 2.06 um (0.31 um either side of
+       the template's NWell edge). Have the loop run signoff's drc on each
+       candidate before ranking it, and add a test that builds each parameter
+       group 0.02 um up and down.
+     - partly fixed. dasizer::place now stops, naming the device, when an N
+       device ends above 1.44 um or a P device starts below 2.06 um
+       (place-tall-n, place-too-tall-n, place-tall-p and place-too-tall-p in
+       tests/place.test). The fixed wiring heights remain, and with them the
+       rule that the loop runs drc on each candidate. Both are open for the
+       sizing loop of release 2 and stand in plan:size:loop on
+       signoff/pending.
+   * - 2
+     - 3 and 4
+     - Contact stubs grow into the rails. dasizer::draw_contacts lengthens the
+       Metal1 of every signal contact shorter than 0.57 um toward its rail with
+       no check of the rail, so every contact beside devices under 0.61 um
+       grows, not only the internal nodes of stacks. On the default rows a 0.30
+       um device's stub reaches 0.19 um and 3.59 um, inside the rails. A
+       scratch cell (kstack_1) with a contacted two-device stack in each row at
+       0.30 um gave "the ports Y and VDD are shorted" and the same for VSS in
+       lvs, and at 0.42 um its stubs end 0.09 um from VSS (M1.b at y 0.265 um).
+       cfg_dffms_1 escapes only because its rows start at 0.71 um, and with its
+       keepers at 0.24 um the stubs already come 0.17 um from the rails (M1.b).
+       The loop runs no LVS, so a candidate with such a short would be
+       simulated as another circuit.
+     - high
+     - Grow a stub only as far as one Metal1 space from its rail and put the
+       rest of the length toward the row middle, or widen it (0.26 by 0.35 um
+       also meets 0.09 um2). Grow after the wiring, so that only bare contacts
+       grow, and stop with the contact named when neither fits. Add a build
+       case of a 0.30 um contacted stack on the default rows, judged by drc and
+       lvs.
+     - fixed. A stub grows toward its rail only as far as one Metal1 space
+       and then toward the middle. tests/contacts.test builds the keeper case
+       (a contacted 0.30 um stack in each row on the default rows) and holds
+       both stubs off the rails at 0.09 um2. With the old growth the N stub
+       merged with VSS and the test failed.
+   * - 3
+     - 5
+     - Every device under 0.30 um fails Gat.d. Its contacts are drawn as 0.30
+       um dogbones, but dasizer::walk_row records their height as the device
+       width. The gate beside them then gets no tall step and sits at the 0.255
+       um pitch (between two such contacts it goes to the kit's generator), and
+       its poly end lies 0.04 um from the dogbone Activ (Gat.d is 0.07 um).
+       wn_mpass at 0.28 um gives 2 Gat.d errors, the input inverter at 0.28 um
+       gives 4, and each keeper group at 0.28 um gives 4. With every width at
+       0.15 um, where the loop starts, drc reports 106 Gat.d errors besides
+       Act.b, M1.b, M1.c1 and Cnt.f.
+     - medium
+     - In dasizer::walk_row, give a contact at least the dogbone height (0.16
+       um plus twice 0.07 um), so that the tall step of 0.03 um applies and
+       such devices are drawn by the package's own procedure. Tried on a copy,
+       cfg_dffms_1 with the input inverter at 0.28 um built in 20 sites and
+       with all keepers at 0.28 um in 21 sites, both clean in drc and lvs. Add
+       place and build cases with a 0.20 um device.
+     - fixed as suggested. A contact counts at least 0.30 um tall, so a
+       narrower gate beside it takes the 0.03 um step and is drawn by the
+       package's own procedure (place-dogbone in tests/place.test).
+   * - 4
+     - 2
+     - Q's delay depends on QN's load, because Q is an inverter on QN. On the
+       review bench, Clk-Q at Q is 320 ps rising and 276 ps falling with QN
+       open, and 537 and 544 ps with another 14 sg13g2_inv_1 on QN.
+       sg13g2_dfrbp_1, whose Q comes from its own inverter pair on the slave
+       node, gives 260 and 243 ps, then 254 and 240 ps. A Liberty table of CLK
+       to Q is indexed by Q's load alone, so STA would be optimistic by 217 to
+       268 ps for an instance whose QN carries that load. The chain planned
+       for the proof block runs Q to D, so it will not show this unless QN is
+       used there.
+     - medium
+     - Drive Q through its own inverter from S, as sg13g2_dfrbp_1 does (one
+       more column, about 0.5 um, inside the 24 sites). Taking Q from SB
+       instead, tried on the netlist, gives 366 and 310 ps with QN open and 351
+       and 303 ps with QN loaded, because SB's inverter then drives the Q
+       gates. If the cell stays as it is, give QN a small max_capacitance in
+       Liberty and characterise Q with QN at that load.
+     - fixed. Q now comes from its own pair of inverters on S (S to X, X to
+       Q), as in sg13g2_dfrbp_1, and the cell grew from 20 to 22 sites. On a
+       smoke bench run by hand on the extracted cell (ngspice 45, mos_tt,
+       1.20 V, Q at 30 fF, deck not committed because the benches come with
+       characterisation) the time at which Q crosses half the supply moved by
+       8 ps between 5 fF and 40 fF on QN.
+   * - 5
+     - 1
+     - The finger count is not a parameter. Every device row of cfg_dffms_1
+       gives 1 as a literal finger count, and with the ceilings of finding 1 no
+       N device can reach the 0.74 um that sg13g2_dfrbp_1 uses for its clock
+       inverters, slave pass gate and outputs. Giving MNQ and MPQ a parameter
+       nf_out stops the build at 2 ("device MPQ finger 1 joins Q and Q in the
+       layout but Q and VDD in the device table"), because with an even count
+       the device ends on the net it starts from, so the column after it would
+       have to change. At 3 the cell builds in 22 sites and passes drc, but lvs
+       finds 15 N devices in the layout against 13 in the schematic, since the
+       wiring connects only the first Q contact.
+     - medium
+     - Name a finger parameter for each group, and let the wiring strap every
+       contact of a net rather than the first. Either restrict the loop to odd
+       counts or derive the column after a device from the parity of its count.
+       Add a build case of cfg_dffms_1 with nf_out at 3, judged by lvs.
+     - open. The finger counts become parameters with the sizing loop of
+       release 2, and the rule stands in plan:size:loop on signoff/pending.
+
+Decisions that look sound
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The clock lanes (decision 1) are electrically sound. On
+  build/gds/cfg_dffms_1.gds the CLKN poly has 14.7 um of field poly (about
+  113 squares) and the CLKP poly 12.5 um (about 96 squares). At the kit's
+  7 ohm per square for salicided GatPoly (the rsil model) that is about
+  0.8 and 0.7 kohm. Magic's SG13G2 extraction gives poly no sheet
+  resistance, so even ``parasitics = "rc"`` left only Metal1 and contact
+  resistors of 9 to 18 ohm on clkn and clkp. With 800 and 700 ohm put in
+  front of every gate on the lanes but those of the CLKP inverter, the
+  review bench moved Clk-Q by 1.2 ps rising and 1.0 ps falling and D-Q by
+  less than 1 ps. No extracted netlist will show this resistance.
+- Taking Q two inverters from S (decision 2) does not by itself threaten
+  the specification's D-Q ratio limit. On the review bench, with data swept in
+  5 ps steps, the least D-Q of cfg_dffms_1 is 383 ps rising and 330 ps
+  falling, against 437 and 406 ps for sg13g2_dfrbp_1. Its fault is the load
+  dependence of finding 4.
+- The contacted keeper nodes (decision 3) cost little in delay. With their
+  junctions cut to those of an uncontacted 0.18 um joint and their wiring
+  capacitance dropped from the netlist, Clk-Q on the review bench changed by
+  3 ps rising and 1 ps falling. They cost 0.40 um of width. Without them
+  the rows would need 9.11 um instead of 9.51 um, which fits 19 sites
+  (9.12 um). With the two contact columns taken out the cell placed in 19
+  sites, but the keeper wiring then gave 8 Gat.b errors and a merged net in
+  lvs, so that site needs new keeper wiring. At 20 sites against a budget of
+  24 this can wait for the sizing loop.
+- The pSD bands (decision 4) are drawn as meant. Both cells, rbuf_2 being
+  the second of the Magic session, carry pSD from -0.07 um to 0.07 um past
+  their width at -0.18 to 0.18 um and 1.76 to 3.60 um, and drc and abutment
+  pass in ``signoff run``. The missing width ceilings belong to finding 1.
+- The split between the generator and the package's own procedure
+  (decision 5) gives the same devices. tests/generator.test compares the two
+  drawings on the inverter and fingers cases, and in cfg_dffms_1, where 14
+  of 26 devices come from the generator, a generated 0.42 um device (MNI)
+  and an own-drawn one (MNS) extract with the same drain area and perimeter
+  (0.1428 um2, 1.52 um). Devices under 0.30 um are the exception of
+  finding 3.

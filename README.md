@@ -41,7 +41,7 @@ also lists every part of the specification that is not built yet.
 
 | cell | sites | kit neighbour | neighbour's sites |
 |---|---|---|---|
-| cfg_dffms_1 | 20 | sg13g2_dfrbp_1 | 29 |
+| cfg_dffms_1 | 22 | sg13g2_dfrbp_1 | 29 |
 | rbuf_2 | 5 | sg13g2_buf_2 | 5 |
 
 The widths are those of the committed LEF files. doc/cells.md describes the

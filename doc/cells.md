@@ -29,8 +29,9 @@ Two local inverters make CLKN and CLKP. D is inverted into DB and passes the
 master transmission gate while CLK is low; the master holds through an
 inverter (M to MB) and a clocked keeper. The slave gate passes MB to S while
 CLK is high, and the slave holds through an inverter (S to SB) and its own
-keeper. QN is an inverter on S and Q an inverter on QN, so neither output
-loads a storage node.
+keeper. QN is an inverter on S, and Q comes from its own pair of inverters
+on S (S to X, X to Q), so that neither output loads a storage node and Q's
+delay does not depend on the load on QN.
 
 The clocks run in two poly lanes, CLKN above the P row and CLKP below the N
 row, so that no clock wire crosses the middle of the cell. Gates whose phase
@@ -48,10 +49,15 @@ the poly contacts around them.
 | master and slave pass gates | 0.42 | 0.42 |
 | master and slave inverters | 0.42 | 0.64 |
 | keepers, each device | 0.30 | 0.30 |
+| inverter from S to X | 0.42 | 0.64 |
 | output inverters | 0.72 | 1.00 |
 
-The cell is 20 sites wide, against a budget of 24 and the 29 sites of
+The cell is 22 sites wide, against a budget of 24 and the 29 sites of
 sg13g2_dfrbp_1.
+
+The wiring sits at fixed heights between the rows, so these widths can move
+by little before the cell breaks a rule, and every finger count is 1. The
+sizing loop of release 2 has to make the wiring follow the widths.
 
 ## rbuf_2
 
