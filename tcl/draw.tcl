@@ -816,16 +816,21 @@ proc dasizer::draw::poly_contact {x y {axis h}} {
     lappend contacts [list $x $y]
 }
 
-# Runs a device's gate poly from its diffusion to height y and puts a poly
-# contact there.
-proc dasizer::draw::gate_contact {device y {axis h} {finger 0}} {
-    set x [gate $device $finger]
+# Runs a device's gate poly from its diffusion to height y, and on by offset
+# along x to a poly contact. Returns the contact's x.
+proc dasizer::draw::gate_contact {device y {axis h} {offset 0}} {
+    set x [gate $device]
     if {$y > [top $device]} {
         poly $x [top $device] $x $y
     } else {
         poly $x [bottom $device] $x $y
     }
-    poly_contact $x $y $axis
+    set pad [expr {$x + $offset}]
+    if {$offset != 0} {
+        poly $x $y $pad $y
+    }
+    poly_contact $pad $y $axis
+    return $pad
 }
 
 proc dasizer::draw::pin {name x0 y0 x1 y1} {

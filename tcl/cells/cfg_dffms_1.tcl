@@ -109,22 +109,17 @@ dasizer::cell cfg_dffms_1 {
         set clkp [contact P CLKP]
         strap CLKN $clkn
         strap CLKP $clkp
-        set pad [expr {[gate MPC2] - 0.09}]
+        set pad [gate_contact MPC2 $upper v -0.09]
         metal CLKN $clkn $upper $pad $upper
-        poly_contact $pad $upper v
         set riser [column clkp_riser]
         poly $riser $bottom $riser $slave_upper
         metal CLKP $clkp $slave_upper $riser $slave_upper
         poly_contact $riser $slave_upper h
-        set pad [expr {[gate MPC1] + 0.10}]
-        poly [gate MPC1] $pin $pad $pin
-        poly_contact $pad $pin v
+        gate_contact MPC1 $pin v 0.10
         pin CLK [expr {[gate MPC1] + 0.02}] 1.29 [expr {[gate MPC1] + 0.46}] 1.55
 
         # INPUT
-        set pad [expr {[gate MPI] - 0.10}]
-        poly [gate MPI] $pin $pad $pin
-        poly_contact $pad $pin v
+        gate_contact MPI $pin v -0.10
         pin D [expr {[gate MPI] - 0.42}] 1.29 [expr {[gate MPI] - 0.02}] 1.55
         set db [contact P DB]
         strap DB $db
@@ -145,13 +140,10 @@ dasizer::cell cfg_dffms_1 {
         set mb [contact P MB]
         strap M $m
         strap MB $mb
-        set pad [expr {[gate MPM] - 0.10}]
+        set pad [gate_contact MPM $upper v -0.10]
         metal M $m $upper $pad $upper
-        poly [gate MPM] $upper $pad $upper
-        poly_contact $pad $upper v
-        set pad [gate MPMF2]
+        set pad [gate_contact MPMF2 $lower h]
         metal MB $mb $lower $pad $lower
-        poly_contact $pad $lower h
 
         # SLAVE CLOCKS
         # CLKP rises in the slave pass gate's N poly and crosses under the S
@@ -168,18 +160,12 @@ dasizer::cell cfg_dffms_1 {
         set sb [contact P SB]
         strap S $s
         strap SB $sb
-        set pad [expr {[gate MPS] - 0.10}]
+        set pad [gate_contact MPS $middle v -0.10]
         metal S $s $middle $pad $middle
-        poly [gate MPS] $middle $pad $middle
-        poly_contact $pad $middle v
-        set pad [expr {[gate MNSF1] + 0.10}]
+        set pad [gate_contact MNSF1 $lower v 0.10]
         metal SB $sb $lower $pad $lower
-        poly [gate MNSF1] [top MNSF1] [gate MNSF1] $lower $pad $lower
-        poly_contact $pad $lower v
-        set pad [gate MPSF2]
+        set pad [gate_contact MPSF2 $slave_upper h]
         metal SB $sb $slave_upper $pad $slave_upper
-        poly [gate MPSF2] [bottom MPSF2] [gate MPSF2] $slave_upper
-        poly_contact $pad $slave_upper h
 
         # OUTPUTS
         # S reaches the QN inverter and the inverter before Q in poly, under
@@ -190,10 +176,8 @@ dasizer::cell cfg_dffms_1 {
         set x [contact P X]
         set q [contact P Q]
         strap X $x
-        set pad [expr {[gate MPQ] - 0.10}]
+        set pad [gate_contact MPQ $middle v -0.10]
         metal X $x $middle $pad $middle
-        poly [gate MPQ] $middle $pad $middle
-        poly_contact $pad $middle v
         pin QN [expr {$qn - 0.08}] [expr {$nbase + 0.07}] [expr {$qn + 0.08}] [expr {$ptop - 0.07}]
         pin Q [expr {$q - 0.08}] [expr {$nbase + 0.07}] [expr {$q + 0.08}] [expr {$ptop - 0.07}]
     }

@@ -34,8 +34,7 @@ dasizer::cell rbuf_2 {
         poly_contact $pad $track h
 
         # INPUT
-        poly $input [bottom MP0] $input 1.94
-        poly_contact [expr {$input + 0.05}] 1.94 h
+        gate_contact MP0 1.94 h 0.05
         pin A [expr {$input - 0.08}] 1.72 [expr {$out - 0.26}] 2.02
 
         # OUTPUT
