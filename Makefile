@@ -1,5 +1,3 @@
-# dasizer: configuration storage and routing cells for IHP SG13G2
-
 SHELL := /bin/bash
 ROOT := $(abspath .)
 CELLS := $(sort $(basename $(notdir $(wildcard tcl/cells/*.tcl))))

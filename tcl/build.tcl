@@ -1,6 +1,3 @@
-# Builds the cells named in DASIZER_CELLS into DASIZER_OUT (gds/ and lef/).
-# Run by the Makefile as: magic -dnull -noconsole -rcfile <kit magicrc> tcl/build.tcl
-
 set status [catch {
     source [file join [file dirname [file normalize [info script]]] dasizer.tcl]
     set out $env(DASIZER_OUT)

@@ -1,5 +1,3 @@
-# Writes the CDL of each named cell into a folder: tclsh tcl/schematic.tcl FOLDER CELL...
-
 source [file join [file dirname [file normalize [info script]]] dasizer.tcl]
 
 if {[llength $argv] < 2} {

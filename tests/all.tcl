@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test file in its own tclsh and sums the results.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
