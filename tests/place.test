@@ -23,13 +23,19 @@ puts $handle [list set builds $builds]
 puts $handle {
 source [file join $root tcl dasizer.tcl]
 
+# A case without a cell file of its own is the inverter at other sizes.
 proc read_case {name} {
     global cases
-    dasizer::read_cell $name [file join $cases cells $name.tcl] [file join $cases sizes $name.tcl]
+    set sizes [file join $cases sizes $name.tcl]
+    set cell [file join $cases cells $name.tcl]
+    if {![file exists $cell]} {
+        return [dasizer::read_cell inverter [file join $cases cells inverter.tcl] $sizes]
+    }
+    return [dasizer::read_cell $name $cell $sizes]
 }
 
 foreach name $placements {
-    if {[catch {read_case $name; dasizer::place $name} placement]} {
+    if {[catch {dasizer::place [read_case $name]} placement]} {
         puts [list @case $name error [string map {\n " "} $placement]]
         continue
     }
@@ -137,7 +143,7 @@ test place-tall-n {an N device may end 0.31 um below the NWell edge} -body {
 
 test place-too-tall-n {an N device 10 nm taller fails} -body {
     placed too_tall_n
-} -result {error {cell too_tall_n: device MN ends at 1.450 um, above 1.440 um where the NWell keeps off}}
+} -result {error {cell inverter: device MN ends at 1.450 um, above 1.440 um where the NWell keeps off}}
 
 test place-tall-p {a P device may start 0.31 um inside the NWell edge} -body {
     lindex [placed tall_p] 0
@@ -145,7 +151,7 @@ test place-tall-p {a P device may start 0.31 um inside the NWell edge} -body {
 
 test place-too-tall-p {a P device 10 nm taller fails} -body {
     placed too_tall_p
-} -result {error {cell too_tall_p: device MP starts at 2.050 um, below 2.060 um inside the NWell}}
+} -result {error {cell inverter: device MP starts at 2.050 um, below 2.060 um inside the NWell}}
 
 # STACKS AND BREAKS
 test place-stack {stacked gates are 0.31 apart} -body {

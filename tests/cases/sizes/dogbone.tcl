@@ -1,4 +1,5 @@
-dasizer::sizes dogbone {
+dasizer::sizes inverter {
     wn 0.28
     wp 0.30
+    nf 1
 }

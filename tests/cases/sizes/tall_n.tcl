@@ -1,4 +1,5 @@
-dasizer::sizes tall_n {
+dasizer::sizes inverter {
     wn 0.96
     wp 0.84
+    nf 1
 }

@@ -1,4 +1,5 @@
-dasizer::sizes tall_p {
+dasizer::sizes inverter {
     wn 0.55
     wp 1.24
+    nf 1
 }

@@ -1,4 +1,5 @@
-dasizer::sizes too_tall_n {
+dasizer::sizes inverter {
     wn 0.97
     wp 0.84
+    nf 1
 }

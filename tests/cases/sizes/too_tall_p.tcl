@@ -1,4 +1,5 @@
-dasizer::sizes too_tall_p {
+dasizer::sizes inverter {
     wn 0.55
     wp 1.25
+    nf 1
 }
