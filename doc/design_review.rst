@@ -8,9 +8,8 @@ record for the project. Where the part is not built
 yet, the note names the issue that brings it and the row that stands for it on
 signoff/pending.
 
-The issues named below are the characterisation issue, the proof block issue,
-the sizing loop of release 2, and the next issue, "cfg_lat_1 and rmux4_1 drawn
-and signed off beside the first cells".
+The issues named below are the characterisation issue, the proof block issue
+and the sizing loop of release 2.
 
 
 Findings of the design review of the plan
@@ -102,9 +101,9 @@ Findings of the design review of the plan
      - high
      - Setup is the latest data-to-clock time whose D-Q is within 1 ps of the
        least value, found by bisection once that value is known.
-     - Not built yet. cfg_lat_1 is drawn in the next issue. Its setup test and
-       a search test on a synthetic flat-then-rising curve come with the
-       characterisation issue (plan:cell:cfg_lat_1 and plan:bench:liberty).
+     - Not built yet. cfg_lat_1 is drawn (14 sites). Its setup test and a
+       search test on a synthetic flat-then-rising curve come with the
+       characterisation issue (plan:bench:liberty).
    * - 8
      - Hold bisection must probe where the D-Q measure fails. Stopping on that
        measure gives no hold, and reading a missing measure as a failed capture
@@ -166,13 +165,12 @@ Findings of the design review of the plan
      - medium
      - rbuf_2's area is an expected tie. The first drawings have budgets of 24,
        16, 18 and 5 sites.
-     - tests/budget.test. budget-committed-cfg_dffms_1 and
-       budget-committed-rbuf_2 hold each committed LEF to the budget in its
-       cell file, and budget-at and budget-over place the limit. The [[goal]]
-       rows of signoff/dasizer.toml bound the lvs areas (cfg_dffms_1.area_um2
-       at most 43.5456 um2, rbuf_2.area_um2 at most 9.072 um2). budget.test
-       takes up every new cell file by itself, but cfg_lat_1 and rmux4_1 need
-       their own [[goal]] rows in the next issue.
+     - tests/budget.test. budget-committed-CELL holds each committed LEF to
+       the budget in its cell file, and budget-at and budget-over place the
+       limit. The [[goal]] rows of signoff/dasizer.toml bound the lvs areas of
+       all four cells to 24, 16, 18 and 5 sites. rmux4_1 is drawn in 19 sites,
+       so budget-committed-rmux4_1 is a listed miss in tests/misses and
+       dasizer:goals:rmux4_1.area_um2 stands on signoff/pending.
    * - 14
      - signoff's routed check needs every row cell in the block, and the block
        held the release-1 cells only.

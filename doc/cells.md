@@ -59,6 +59,88 @@ The wiring sits at fixed heights between the rows, so these widths can move
 by little before the cell breaks a rule, and every finger count is 1. The
 sizing loop of release 2 has to make the wiring follow the widths.
 
+## cfg_lat_1
+
+A transmission-gate latch, transparent while GATE is high.
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data |
+| GATE | input | enable, transparent while high |
+| Q | output | D while GATE is high, held while it is low |
+
+The latch is the slave half of cfg_dffms_1 with its own gate inverters. GN
+is GATE inverted and GP is GN inverted. D is inverted into DB, which passes
+the transmission gate to the storage node M while GATE is high. M holds
+through an inverter (M to MB) and a clocked keeper that is on while GATE is
+low. Q is an inverter on M, so that the load on Q never reaches the storage
+node.
+
+GN runs in a poly lane above the P row and GP below the N row, as the clocks
+of cfg_dffms_1 do, and the rows use the same edges (0.71 um and 3.07 um). The
+pass gate takes both lanes directly. The keeper's P gate takes GP through the
+pass gate's N poly, and its N gate takes GN through a gap in the P row.
+
+| group | N width (um) | P width (um) |
+|---|---|---|
+| gate inverters | 0.42 | 0.64 |
+| input inverter | 0.42 | 0.64 |
+| pass gate | 0.42 | 0.42 |
+| loop inverter | 0.42 | 0.64 |
+| keeper, each device | 0.30 | 0.30 |
+| output inverter | 0.72 | 1.00 |
+
+The cell is 14 sites wide, against a budget of 16 and the 17 sites of
+sg13g2_dlhq_1.
+
+## rmux4_1
+
+A four-input routing multiplexer of pass gates with a restoring output, with
+the kit's mux4_1 function.
+
+| pin | direction | function |
+|---|---|---|
+| A0, A1, A2, A3 | input | data |
+| S0, S1 | input | select |
+| X | output | A0 to A3 as S1 and S0 select, X = A0 S0' S1' + A1 S0 S1' + A2 S0' S1 + A3 S0 S1 |
+
+Four transmission gates, driven by S0 and its local inverse S0B, pass A0 or
+A1 to n01 and A2 or A3 to n23. Two more, driven by S1 and S1B, pass n01 or
+n23 to y. An inverter restores y to yb and a second one drives X. Select and
+data pins are not interchangeable.
+
+The cell is drawn left to right as the S0 inverter, the pair of A0 and A1,
+the pair of A3 and A2, the second-level pair, the two output inverters and
+the S1 inverter. Each pair of transmission gates needs its select and its
+inverse in both rows, so one gate of each pair takes the lanes directly and
+the other crosses over as in cfg_dffms_1. S0 runs in the lane above the P row
+and S0B below the N row over the first level. The two first-level pairs are
+mirrored, so that one S0 drop between them serves both crossing gates. S1 and
+S1B run in the same lanes from the right end over the output stage to the
+second level, which has its own drop.
+
+Every pair of transmission gates is a wall for Metal1 between the rows, so
+n01, n23 and y travel on two Metal1 tracks between the rows and the rails: n01
+under the pair of A3 and A2, n23 over the second level, and y under the second
+level to a break where it rises to the first output inverter. A track must
+keep 0.22 um from a rail over a run of more than 1 um (M1.e), so the rows stand
+at 0.76 um and 3.02 um. The select inverters feed S0B and S1B into their lanes
+through a poly contact under the N contact, moved into the neighbouring break.
+
+| group | N width (um) | P width (um) |
+|---|---|---|
+| first-level gates | 0.64 | 0.64 |
+| second-level gates | 0.64 | 0.64 |
+| select inverters | 0.64 | 0.78 |
+| first output inverter | 0.42 | 0.64 |
+| X driver | 0.68 | 0.96 |
+
+The cell is 19 sites wide, one over its budget of 18, against the 21 sites of
+sg13g2_mux4_1. The S1 inverter cannot share a supply contact with the X
+driver, because yb would have to cross its output, and y needs a break of
+0.78 um to rise between the n23 and VSS contacts. The miss stands on
+signoff/pending and in tests/misses.
+
 ## rbuf_2
 
 A routing buffer of drive 2, X = A, made of an input inverter and an output
