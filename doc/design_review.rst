@@ -453,3 +453,182 @@ Decisions that look sound
   and an own-drawn one (MNS) extract with the same drain area and perimeter
   (0.1428 um2, 1.52 um). Devices under 0.30 um are the exception of
   finding 3.
+
+
+Review of cfg_lat_1 and rmux4_1
+-------------------------------
+
+A helper that had no part in drawing them reviewed the two cells at commit
+c78b8d7. It was given seven decisions:
+
+#. cfg_lat_1 reuses the clock lanes of cfg_dffms_1 (GN above the P row, GP
+   below the N row). The pass gate takes them directly, the keeper through a
+   poly jog and a drop, and Q is an inverter on the storage node M.
+#. The first level of rmux4_1 is two mirrored transmission-gate pairs whose
+   crossing gates share one drop of S0. S0 runs above the P row and S0B below
+   the N row, and the S0 inverter feeds S0B through a poly contact under its N
+   contact.
+#. Two Metal1 tracks run over the P row (3.18 to 3.34 um) and under the N row
+   (0.44 to 0.60 um) and carry n01 and n23. The rows stand at 0.76 and 3.02
+   um because of M1.e.
+#. The second level has S1 and S1B lanes fed from an S1 inverter at the right
+   end, over and under the output stage.
+#. y rises beside the second drop to the first output inverter, and the output
+   stage is two separate inverters, which makes the cell 19 sites.
+#. Pass gates are 0.64 um N and P, select inverters 0.64 and 0.78 um, the
+   first output inverter 0.42 and 0.64 um, the X driver 0.68 and 0.96 um.
+#. Data pins are their straps, S0 and S1 are pads of 0.40 by 0.26 um.
+
+What was run
+~~~~~~~~~~~~
+
+The review ran ``make``, ``tclsh tests/all.tcl`` (80 passed, 1 failed) and
+``signoff run signoff/dasizer.toml --only drc,lvs,abutment,lef,pex,original,goals``
+on a clone at c78b8d7, and extracted cfg_lat_1, rmux4_1, sg13g2_mux4_1,
+sg13g2_dlhq_1 and sg13g2_inv_1 with ``signoff extract`` (wiring capacitance,
+no resistance). Simulations used ngspice-45 with cornerMOSlv.lib section mos_tt
+at 1.20 V and 25 C, and some rmux4_1 cases at mos_ss (1.08 V, 125 C) and mos_ff
+(1.32 V, -40 C), on a review bench that is not the specification's paper bench:
+
+- every input pin is driven by an sg13g2_inv_1 on its own supply, whose input
+  comes from an sg13g2_inv_1 with a fanout of 4 fed by a 30 ps ramp;
+- X or Q carries 14 sg13g2_inv_1 (about 40 fF);
+- the own cell and its kit neighbour sit in one deck on separate supplies;
+- delays run pin to pin at half the supply, and energies integrate the cell
+  and driver supplies over one rise and one fall.
+
+The 64-state function check used ideal sources and one operating point per
+state. OpenROAD 26Q2 ran ``pin_access`` on the ihp-sg13g2 tracks of ORFS, with
+two instances of each new cell in R0, MY, MX and R180. Cells were rebuilt with
+one size changed, and netlist copies were run with the X driver widths edited.
+The kit's antenna deck, Liberty, mismatch, a routed block, poly resistance and
+a build of any 18-site arrangement were not run.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 40 6 22 22
+
+   * - No.
+     - Decision
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - 1
+     - 5
+     - rmux4_1 is 19 sites against the first-drawing limit of 18, and at
+       c78b8d7 nothing recorded the miss: budget-committed-rmux4_1 failed,
+       goals failed on rmux4_1.area_um2 (34.474 against at most 32.659 um2),
+       and signoff/pending still listed both cells as not drawn. Worked on
+       paper from the pitches of tcl/draw.tcl, the shared-supply output stage
+       saves 0.51 um of columns, but y must then reach the first inverter's
+       gate in poly under the yb strap, one poly space right of the S1 drop,
+       and the row ends near 8.76 um against the 8.64 um of 18 sites. No
+       18-site arrangement was found.
+     - high
+     - Record the miss on signoff/pending with its reason, bring the stale
+       rows up to date, and judge any new arrangement by drc and lvs.
+     - fixed in the next commit. dasizer:goals:rmux4_1.area_um2 stands on
+       signoff/pending with its width, budget-committed-rmux4_1 is a listed
+       miss in tests/misses, and the rows of both cells were brought up to
+       date. The site stays open for the sizing loop of release 2.
+   * - 2
+     - 3, 4 and 6
+     - The X driver sits on both width ceilings and is weaker than the kit's.
+       wp_out 0.98 stops the build (MPX starts at 2.040 um, inside the NWell
+       limit of 2.060 um), and so does wn_out 0.70 (MNX ends at 1.460 um). At
+       0.68 and 0.96 um against 0.74 and 1.12 um, rising A0 to X with a
+       capacitor load is slower than sg13g2_mux4_1 from about 40 fF on: 311.4
+       against 301.9 ps at 50 fF, 471.6 against 440.4 ps at 100 fF and 791.9
+       against 716.1 ps at 200 fF, and the rising X slew at 100 fF is 475
+       against 413 ps. With the netlist edited to 0.74 and 1.12 um, rmux4_1
+       beats the kit at every load (428.4 against 440.4 ps at 100 fF). The
+       widest single finger the rows of 0.71 and 3.07 um would allow, 0.72
+       and 1.00 um, still gives 460.0 ps.
+     - medium
+     - Give X two fingers once finger counts are parameters (finding 5 of the
+       first review), or keep the S1 lanes out of the output stage. Until
+       then state that X drives less than sg13g2_mux4_1 above about 40 fF.
+     - open. doc/cells.md states it. Two fingers cost about 0.51 um, which
+       takes the cell to 20 sites, so they wait for the sizing loop of
+       release 2 (plan:size:loop).
+   * - 3
+     - 2 and 7
+     - A data pin's capacitance depends on the select state. Charge over swing
+       on A0 with a 100 ps ideal ramp is 10.38 fF when A0 is selected, 5.88 fF
+       when only the first level passes it and 1.54 fF when it is off, against
+       2.18 to 2.69 fF for sg13g2_mux4_1. An sg13g2_inv_1 into a lumped
+       capacitor followed by the ideal-ramp A0 to X arc gives 306.5 ps with
+       10.4 fF against 304.7 ps on the driven bench, but 282.6 ps with 4.8 fF
+       and 264.3 ps with 1.54 fF, so a capacitance taken in the wrong state
+       makes STA up to 40 ps optimistic.
+     - medium
+     - Take each data pin's capacitance in the state that selects it (A0 at
+       S1 S0 = 00, A3 at 11), test that the four A pins agree within 5%, and
+       state in the datasheet that the driver of a selected input also
+       charges n01 and y.
+     - open. The rule is added to plan:bench:liberty on signoff/pending for
+       the characterisation issue.
+   * - 4
+     - 4 and 5
+     - The select arcs are slower than the kit's. At typ the worst S1 to X is
+       261.1 against 223.2 ps, and 410.6 against 292.3 ps at the slow corner
+       for S1 rising with A0 low and A2 high. S0 to X is faster at typ (306.4
+       against 331.8 ps) but slower at the slow corner (486.5 against 386.8
+       ps, S0 rising with A1 high). The extra output inverter takes most of
+       it (S1 to y 68 ps, y to yb 57 ps, yb to X 137 ps against the kit's 47
+       and 140 ps). A select cycle costs 169.5 against 166.3 fJ for S0 and
+       158.6 against 150.9 fJ for S1.
+     - low
+     - Leave the circuit, since the proof block holds the selects static. The
+       paper bench and the ratio rows of rmux4_1 must name a data pin, and the
+       datasheet must state the select arcs.
+     - open. The specification's rmux4 rows already measure the worst data to
+       X. The datasheet comes with the characterisation issue.
+   * - 5
+     - 1
+     - cfg_lat_1's GATE side is slower than sg13g2_dlhq_1's. GATE to Q is
+       289.2 against 256.8 ps falling and 268.2 against 259.4 ps rising, and
+       460.3 against 412.8 ps falling at the slow corner. Setup for a falling D
+       is 190.0 against 162.2 ps. GATE to M takes 115 ps against 109 ps to the
+       kit's qint, and M to Q 174 ps against the kit's 147 ps through two
+       inverters, because the Q inverter hangs on the storage node that the
+       0.42 um pass gate charges. The Q inverter (0.72 and 1.00 um) is one
+       grid step from the row ceilings.
+     - low
+     - No change for the shadow latches, whose Q drives static selects.
+       Report GATE to Q and setup against the kit in the datasheet, and give
+       the sizing loop room for the Q inverter.
+     - open, for the characterisation issue (datasheet) and the sizing loop
+       of release 2.
+
+Decisions that look sound
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Function (decisions 1 and 2). All 64 input states of rmux4_1 give the kit's
+  function with X within 1 uV of the rails. cfg_lat_1 is transparent, with D
+  to Q of 248.0 ps falling and 224.3 ps rising at the end of the plateau
+  against 234.8 and 269.2 ps for sg13g2_dlhq_1, and a worst hold of -15.7 ps
+  against -26.3 ps. Over 100 us with GATE low and D at the opposite level, Q
+  moved by less than 0.1 mV for both stored levels.
+- Data path of rmux4_1 (decisions 2 and 6). The worst data to X is 257.2
+  against 290.0 ps pin to pin and 304.7 against 330.3 ps from the driver's
+  input, 408.0 against 463.4 ps at the slow corner and 164.0 against 187.2 ps
+  at the fast one. A selected input toggling costs 151.6 against 153.5 fJ a
+  cycle, a thin margin of 0.988, and an unselected one 11.8 against 19.4 fJ.
+- Select changes (decision 2). With equal data, X moved at most 6.0 mV (the
+  kit 3.0 mV) and y at most 103 mV when S0 or S1 toggled, and the kickback
+  onto the driven A pins stayed below 28.9 mV (the kit 12.1 mV).
+- Tracks (decision 3). Both tracks keep exactly 0.22 um from the rails, which
+  the kit's M1.e asks for beside a long parallel run. The spacing table of the
+  technology LEF gives the same 0.22 um over a parallel run of 1.00 um.
+- Pins (decision 7). OpenROAD found 127 valid Via1 access points and no pin
+  without access on the 20 signal pins of the four placed instances.
+- Antenna. From the LEF, the poly contact on S0 gives a Cont ratio of 0.05
+  (0.0256 over 0.5174 um2) against the technology LEF's 30, and D and GATE
+  of cfg_lat_1 give 0.19. The technology LEF sets no GatPoly antenna ratio.
+- cfg_lat_1 (decision 1) fits in 14 sites and costs 94.4 against 109.5 fJ a
+  cycle at full data activity and 18.7 against 26.6 fJ at zero activity.

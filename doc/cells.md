@@ -141,6 +141,16 @@ driver, because yb would have to cross its output, and y needs a break of
 0.78 um to rise between the n23 and VSS contacts. The miss stands on
 signoff/pending and in tests/misses.
 
+The X driver is at both width limits of these rows and is weaker than the
+kit's (0.74 and 1.12 um). On the bench of the second review in
+doc/design_review.rst, rising A0 to X is slower than sg13g2_mux4_1 from about
+40 fF of load on, while the worst data to X at 14 sg13g2_inv_1 is faster. Two
+fingers would take the cell to 20 sites, so they wait for the sizing loop.
+
+The N contacts above the track under the N row belong to 0.64 um devices, so
+their Metal1 is long enough not to grow. A device there narrower than 0.61 um
+would grow a stub toward the rail and into the track.
+
 ## rbuf_2
 
 A routing buffer of drive 2, X = A, made of an input inverter and an output
