@@ -31,6 +31,8 @@ folder that holds ihp-sg13g2:
 | KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
 | signoff | the project's sign-off |
 | ngspice | characterisation (later issues) |
+| OpenSTA (`sta`), Yosys | the tests read a Liberty file that char/liberty.tcl writes |
+| Icarus Verilog (`iverilog`) | the tests read the models with their written specify blocks |
 
 `signoff run signoff/dasizer.toml` is the project's sign-off. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
