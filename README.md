@@ -30,7 +30,7 @@ folder that holds ihp-sg13g2:
 | tclsh 8.6 with tcltest | the package's own code and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
 | signoff | the project's sign-off |
-| ngspice | characterisation (later issues) |
+| ngspice | characterisation, and the setup and hold sweep of tests/second.test |
 
 `signoff run signoff/dasizer.toml` is the project's sign-off. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
