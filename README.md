@@ -30,7 +30,7 @@ folder that holds ihp-sg13g2:
 | tclsh 8.6 with tcltest | the package's own code and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
 | signoff | the project's sign-off |
-| ngspice | characterisation (later issues) |
+| ngspice | characterisation (char/), and the setup and hold sweep of tests/second.test |
 | OpenSTA (`sta`), Yosys | the tests read a Liberty file that char/liberty.tcl writes |
 | Icarus Verilog (`iverilog`) | the tests read the models with their written specify blocks |
 
