@@ -3,6 +3,10 @@ dasizer::cell cfg_dffms_1 {
     function {Q = D on the rising edge of CLK, QN = !Q}
     budget 24
     neighbour {sg13g2_dfrbp_1 {D D CLK CLK Q Q QN Q_N} {RESET_B VDD}}
+    liberty {
+        sequential {ff {IQ IQN} next_state D clocked_on CLK}
+        functions {Q IQ QN IQN}
+    }
 
     # Two poly lanes carry the clocks: CLKN above the P row, CLKP below the
     # N row. The rows stay clear of them, so they are lower than usual.

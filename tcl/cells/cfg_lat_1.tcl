@@ -3,6 +3,10 @@ dasizer::cell cfg_lat_1 {
     function {Q = D while GATE is high, held while GATE is low}
     budget 16
     neighbour {sg13g2_dlhq_1 {D D GATE GATE Q Q}}
+    liberty {
+        sequential {latch {IQ IQN} data_in D enable GATE}
+        functions {Q IQ}
+    }
 
     # Two poly lanes carry the gate phases: GN above the P row and GP below
     # the N row, as the clocks of cfg_dffms_1 do.

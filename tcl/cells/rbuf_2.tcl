@@ -3,6 +3,9 @@ dasizer::cell rbuf_2 {
     function {X = A}
     budget 5
     neighbour {sg13g2_buf_2 {A A X X}}
+    liberty {
+        functions {X A}
+    }
 
     devices {
         MN0 sg13_lv_nmos n1 A  VSS VSS wn_in  1

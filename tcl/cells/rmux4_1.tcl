@@ -3,6 +3,9 @@ dasizer::cell rmux4_1 {
     function {X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)}
     budget 18
     neighbour {sg13g2_mux4_1 {A0 A0 A1 A1 A2 A2 A3 A3 S0 S0 S1 S1 X X}}
+    liberty {
+        functions {X {(A0&!S0&!S1)|(A1&S0&!S1)|(A2&!S0&S1)|(A3&S0&S1)}}
+    }
 
     # Poly lanes carry S0 and S0B over the first level and S1 and S1B over
     # the second. Two Metal1 tracks run over and under the rows, between the

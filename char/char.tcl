@@ -1,0 +1,455 @@
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tcl dasizer.tcl]
+foreach part {ngspice benches search cells jobs pool liberty} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval char {
+    variable slew_points {0 1 3 5 6}       ;# of the kit's 7-point delay index
+    variable load_points {0 1 3 5 6}
+    variable constraint_points {0 1 3}     ;# of the kit's 4-point constraint index
+    variable typical typ_1p20V_25C
+}
+
+# KIT INDEX
+# The tables span the kit's own index range of the corner, read from the
+# kit's Liberty of that corner.
+proc char::kit_index {corner} {
+    variable slew_points
+    variable load_points
+    variable constraint_points
+    set path [char::kit_liberty $corner]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set index [dict create]
+    foreach {template key1 points1 key2 points2} [list \
+        TIMING_DELAY_7x7ds1 slew $slew_points load $load_points \
+        CONSTRAINT_4x4 constraint $constraint_points {} {}] {
+        set pattern [format {lu_table_template \(%s\) \{[^\}]*index_1 \("([^"]*)"\);[^\}]*index_2 \("([^"]*)"\);} $template]
+        if {![regexp $pattern $text -> first second]} {
+            error "$path: no template $template with two indices"
+        }
+        set first [split [string map {" " ""} $first] ,]
+        set second [split [string map {" " ""} $second] ,]
+        dict set index $key1 [lmap point $points1 {char::pick $first $point $path}]
+        if {$key2 ne ""} {
+            dict set index $key2 [lmap point $points2 {char::pick $second $point $path}]
+        }
+    }
+    return $index
+}
+
+proc char::pick {values position path} {
+    set value [lindex $values $position]
+    if {![string is double -strict $value]} {
+        error "$path: index point $position is '$value'"
+    }
+    return $value
+}
+
+# CELL LIST
+proc char::library_cells {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "$path: no cells list"
+    }
+    return [regexp -all -inline {[A-Za-z0-9_]+} $list]
+}
+
+# JOBS
+proc char::job_base {cell corner fo4 index folder type name} {
+    set netlist [file normalize [file join build extracted $cell.spice]]
+    set outputs [char::outputs $cell]
+    set probe [dict create]
+    foreach pin $outputs {
+        dict set probe $pin $pin
+    }
+    set job [dict create type $type name $name cell $cell corner $corner fo4 $fo4 \
+        index [dict map {key values} $index {lmap value $values {expr {$value * ($key eq "load" ? 1e-12 : 1e-9)}}}] \
+        netlist $netlist folder [file normalize $folder] \
+        inputs [char::inputs $cell] outputs $outputs probe $probe \
+        functions [char::liberty_data $cell functions] kind [char::kind $cell]]
+    set sequential [char::liberty_data $cell sequential]
+    if {$sequential ne ""} {
+        set statement [lrange $sequential 2 end]
+        if {[dict exists $statement clocked_on]} {
+            dict set job clock [dict get $statement clocked_on]
+            dict set job data [dict get $statement next_state]
+        } else {
+            dict set job clock [dict get $statement enable]
+            dict set job data [dict get $statement data_in]
+        }
+    }
+    return $job
+}
+
+proc char::write_job {job} {
+    set folder [dict get $job folder]
+    file mkdir $folder
+    file delete -force [file join $folder result.tcl]
+    set path [file join $folder job.tcl]
+    set handle [open $path w]
+    puts $handle $job
+    close $handle
+    return [list "[dict get $job cell]/[dict get $job name] at [dict get $job corner name]" \
+        [list [info nameofexecutable] [file join $::here job.tcl] $path] [file join $folder job.log]]
+}
+
+proc char::read_result {job} {
+    set path [file join [dict get $job folder] result.tcl]
+    if {![file exists $path]} {
+        error "no result $path"
+    }
+    set handle [open $path]
+    set result [read $handle]
+    close $handle
+    return $result
+}
+
+proc char::cell_jobs {cell corner fo4 index base} {
+    set folder [file join $base [dict get $corner name] $cell]
+    set kind [char::kind $cell]
+    set jobs {}
+    lappend jobs [char::job_base $cell $corner $fo4 $index [file join $folder inputs] inputs inputs]
+    if {$kind eq "combinational"} {
+        set job [char::job_base $cell $corner $fo4 $index [file join $folder arcs] arcs arcs]
+        dict set job groups [char::arc_groups $cell]
+        lappend jobs $job
+        return $jobs
+    }
+    lappend jobs [char::job_base $cell $corner $fo4 $index [file join $folder clocked] clocked clocked]
+    set slews [dict get $index constraint]
+    foreach edge {1 0} {
+        foreach dataSlew $slews {
+            foreach clockSlew $slews {
+                set name search_[expr {$edge ? "rise" : "fall"}]_${dataSlew}_$clockSlew
+                set job [char::job_base $cell $corner $fo4 $index [file join $folder $name] search $name]
+                dict set job edge $edge
+                dict set job data_slew [expr {$dataSlew * 1e-9}]
+                dict set job clock_slew [expr {$clockSlew * 1e-9}]
+                lappend jobs $job
+            }
+        }
+    }
+    return $jobs
+}
+
+# CELL DICT
+# Turns one corner's results into the Liberty writer's cell dict, in ns, pF,
+# pJ and pW.
+proc char::scale {matrix factor} {
+    return [lmap row $matrix {lmap value $row {expr {$value * $factor}}}]
+}
+
+proc char::assemble {cell corner index results} {
+    set kind [char::kind $cell]
+    set sequential [char::liberty_data $cell sequential]
+    set functions [char::liberty_data $cell functions]
+    set cellDict [dict create cell $cell area [char::area $cell] index $index sequential $sequential]
+
+    # PINS
+    set inputs [dict get $results inputs]
+    set pins [dict create]
+    foreach pin [char::inputs $cell] {
+        set data [dict get $inputs pins $pin]
+        set entry [dict create direction input \
+            rise_capacitance [expr {[dict get $data rise_capacitance] * 1e12}] \
+            fall_capacitance [expr {[dict get $data fall_capacitance] * 1e12}] \
+            rise_capacitance_range [lmap value [dict get $data rise_range] {expr {$value * 1e12}}] \
+            fall_capacitance_range [lmap value [dict get $data fall_range] {expr {$value * 1e12}}]]
+        if {$kind ne "combinational" && [dict get $results clock] eq $pin} {
+            dict set entry clock 1
+        }
+        dict set pins $pin $entry
+    }
+    foreach {pin function} $functions {
+        dict set pins $pin [dict create direction output function $function]
+    }
+    dict set cellDict pins $pins
+
+    # LEAKAGE
+    dict set cellDict leakage [lmap entry [dict get $inputs leakage] {
+        dict create state [lindex $entry 0] value [expr {[lindex $entry 1] * 1e12}]
+    }]
+
+    # DELAY ARCS AND THEIR ENERGY
+    set timing {}
+    set power {}
+    foreach arc [dict get $results arcs] {
+        set tables [dict get $arc tables]
+        set related [dict get $arc related]
+        set type combinational
+        if {$kind ne "combinational" && $related eq [dict get $results clock]} {
+            set type rising_edge
+        }
+        set when [dict get $arc when]
+        lappend timing [dict create pin [dict get $arc pin] related $related type $type \
+            sense [dict get $arc sense] when $when \
+            cell_rise [char::scale [dict get $tables rise] 1e9] \
+            rise_transition [char::scale [dict get $tables rise_slew] 1e9] \
+            cell_fall [char::scale [dict get $tables fall] 1e9] \
+            fall_transition [char::scale [dict get $tables fall_slew] 1e9]]
+        lappend power [dict create pin [dict get $arc pin] related $related when $when \
+            rise_power [char::scale [dict get $tables rise_energy] 1e12] \
+            fall_power [char::scale [dict get $tables fall_energy] 1e12]]
+    }
+
+    # INPUT ENERGY
+    foreach pin [char::inputs $cell] {
+        set data [dict get $inputs pins $pin]
+        if {![dict exists $data passive]} continue
+        set passive [dict get $data passive]
+        lappend power [dict create pin $pin when [dict get $passive when] \
+            rise_power [lmap value [dict get $passive rise] {expr {$value * 1e12}}] \
+            fall_power [lmap value [dict get $passive fall] {expr {$value * 1e12}}]]
+    }
+
+    # SETUP AND HOLD
+    if {$kind ne "combinational"} {
+        set edge [expr {$kind eq "ff" ? "rising" : "falling"}]
+        set searches [dict get $results searches]
+        foreach check {setup hold} {
+            set entry [dict create pin [dict get $results data] related [dict get $results clock] \
+                type ${check}_$edge]
+            foreach direction {rise fall} {
+                set rows {}
+                foreach dataSlew [dict get $index constraint] {
+                    set row {}
+                    foreach clockSlew [dict get $index constraint] {
+                        set search [dict get $searches ${direction}_${dataSlew}_$clockSlew]
+                        lappend row [expr {[dict get $search $check] * 1e9}]
+                    }
+                    lappend rows $row
+                }
+                dict set entry ${direction}_constraint $rows
+            }
+            lappend timing $entry
+        }
+    }
+    dict set cellDict timing $timing
+    dict set cellDict power $power
+    return $cellDict
+}
+
+# MAIN
+proc char::main {arguments} {
+    variable typical
+    set size ""
+    set only {}
+    set cornerNames {}
+    set base build/char
+    set run 1
+    foreach {option value} $arguments {
+        switch -- $option {
+            -jobs { set size $value }
+            -write { set run [expr {!$value}] }
+            -cells { set only $value }
+            -corners { set cornerNames $value }
+            default { error "unknown option $option" }
+        }
+    }
+    if {$size eq ""} {
+        set size [char::pool::cores]
+    }
+
+    set corners [char::corners signoff/dasizer.limits.toml]
+    if {[llength $cornerNames]} {
+        set corners [lmap name $cornerNames {char::corner $corners $name}]
+    }
+    set cells [char::library_cells signoff/dasizer.toml]
+    if {[llength $only]} {
+        set cells $only
+    }
+    foreach cell $cells {
+        dasizer::load $cell
+    }
+
+    # EXTRACTION
+    if {$run} {
+        puts "char: signoff extract $cells sg13g2_inv_1 sg13g2_dfrbp_1"
+        exec signoff extract signoff/dasizer.toml {*}$cells sg13g2_inv_1 sg13g2_dfrbp_1 >@ stdout 2>@ stderr
+    }
+
+    # FO4 OF EACH CORNER
+    set fo4Jobs {}
+    foreach corner $corners {
+        set folder [file join $base [dict get $corner name] sg13g2_inv_1 fo4]
+        lappend fo4Jobs [dict create type fo4 name fo4 cell sg13g2_inv_1 corner $corner \
+            folder [file normalize $folder] netlist [file normalize build/extracted/sg13g2_inv_1.spice]]
+    }
+    if {$run} {
+        char::pool::run [lmap job $fo4Jobs {char::write_job $job}] $size
+    }
+    set fo4 [dict create]
+    foreach job $fo4Jobs {
+        dict set fo4 [dict get $job corner name] [char::read_result $job]
+    }
+
+    # CELL JOBS
+    set jobs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set index [char::kit_index $corner]
+        dict set indices $name $index
+        foreach cell $cells {
+            lappend jobs {*}[char::cell_jobs $cell $corner [dict get $fo4 $name] $index $base]
+        }
+    }
+    # KIT FLIP-FLOP
+    # The same searches on sg13g2_dfrbp_1 at the typical corner, for the
+    # report only.
+    foreach corner $corners {
+        if {[dict get $corner name] ne $typical} continue
+        foreach edge {1 0} {
+            set slew [lindex [dict get $indices $typical constraint] 0]
+            set name search_[expr {$edge ? "rise" : "fall"}]_${slew}_$slew
+            lappend jobs [dict create type search name $name cell sg13g2_dfrbp_1 kit 1 \
+                corner $corner fo4 [dict get $fo4 $typical] \
+                netlist [file normalize build/extracted/sg13g2_dfrbp_1.spice] \
+                folder [file normalize [file join $base $typical sg13g2_dfrbp_1 $name]] \
+                inputs {D CLK RESET_B} outputs {Q Q_N} probe {Q Q Q_N Q_N} \
+                functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1} \
+                edge $edge data_slew [expr {$slew * 1e-9}] clock_slew [expr {$slew * 1e-9}]]
+        }
+    }
+
+    # Longest first, so that the searches do not trail at the end.
+    set ordered [concat [lsearch -all -inline -regexp $jobs {type search}] \
+        [lsearch -all -inline -not -regexp $jobs {type search}]]
+    if {$run} {
+        puts "char: [llength $ordered] jobs on $size workers"
+        char::pool::run [lmap job $ordered {char::write_job $job}] $size
+    }
+
+    # LIBERTY OF EACH CORNER
+    file mkdir build/lib build/verilog
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set cellDicts {}
+        foreach cell $cells {
+            set results [dict create arcs {} searches {}]
+            foreach job $jobs {
+                if {[dict get $job cell] ne $cell || [dict get $job corner name] ne $name} continue
+                if {[dict exists $job kit]} continue
+                set result [char::read_result $job]
+                switch -- [dict get $job type] {
+                    inputs { dict set results inputs $result }
+                    arcs - clocked { dict lappend results arcs {*}[dict get $result arcs] }
+                    search {
+                        dict set results searches [char::search_key $job] $result
+                    }
+                }
+                if {[dict exists $job clock]} {
+                    dict set results clock [dict get $job clock]
+                    dict set results data [dict get $job data]
+                }
+            }
+            lappend cellDicts [char::assemble $cell $corner [dict get $indices $name] $results]
+        }
+        set path build/lib/dasizer_$name.lib
+        char::write_liberty $corner $cellDicts $path
+        puts "char: wrote $path"
+        dict set libraries $name $cellDicts
+        if {$name eq $typical} {
+            foreach cellDict $cellDicts {
+                set cell [dict get $cellDict cell]
+                char::specify $cellDict verilog/$cell.v build/verilog/$cell.v \
+                    [expr {[dict get $fo4 $name slew] * 1e9}] [expr {[dict get $fo4 $name load] * 1e12}]
+                puts "char: wrote build/verilog/$cell.v"
+            }
+        }
+    }
+    char::report $corners $cells $jobs $fo4
+}
+
+proc char::search_key {job} {
+    set edge [expr {[dict get $job edge] ? "rise" : "fall"}]
+    return ${edge}_[char::index_text [dict get $job data_slew]]_[char::index_text [dict get $job clock_slew]]
+}
+
+proc char::index_text {seconds} {
+    return [format %g [expr {$seconds * 1e9}]]
+}
+
+# A cell's area is its LEF width times the 3.78 um row.
+proc char::area {cell} {
+    set sites [dasizer::lef_sites [file join build lef $cell.lef]]
+    return [format %.4f [expr {$sites * 0.48 * 3.78}]]
+}
+
+# REPORT
+# reports/char/summary.md: the FO4 of each corner, the searches at the
+# first constraint index point, and the CPU time of the runs.
+proc char::ps {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
+proc char::report {corners cells jobs fo4} {
+    variable typical
+    set lines [list "<!-- Written by char/char.tcl (make lib) from the runs in build/char; do not edit. -->" \
+        "# Characterisation summary" "" \
+        "Each corner's FO4 is the middle of three sg13g2_inv_1 loaded by four; the bench load is 14 sg13g2_inv_1 inputs by the kit's Liberty." "" \
+        "| corner | FO4 delay (ps) | FO4 slope, 20% to 80% (ps) | bench load (fF) |" "|---|---|---|---|"]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend lines "| $name | [char::ps [dict get $fo4 $name delay]] | [char::ps [dict get $fo4 $name slew]] | [format %.2f [expr {[dict get $fo4 $name load] * 1e15}]] |"
+    }
+
+    lappend lines "" "## Setup and hold" "" \
+        "Data and clock slews of 18.6 ps, 5 fF on every output. D-Q is the later of the outputs; setup and hold are those of the Liberty tables. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
+        "| cell | corner | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | probes |" "|---|---|---|---|---|---|---|---|"
+    foreach job $jobs {
+        if {[dict get $job type] ne "search"} continue
+        if {[dict get $job data_slew] != 18.6e-12 || [dict get $job clock_slew] != 18.6e-12} continue
+        set result [char::read_result $job]
+        lappend lines "| [dict get $job cell] | [dict get $job corner name] | [expr {[dict get $job edge] ? "rising" : "falling"}] |\
+            [char::ps [dict get $result least]] | [char::ps [dict get $result least_time]] |\
+            [char::ps [dict get $result setup]] | [char::ps [dict get $result hold]] |\
+            [expr {[dict get $result setup_probes] + [dict get $result hold_probes]}] |"
+    }
+
+    lappend lines "" "## Run time" "" \
+        "CPU seconds of the jobs as each recorded them, by corner and kind." "" \
+        "| corner | tables and inputs (s) | searches (s) |" "|---|---|---|"
+    set total 0
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set tables 0
+        set searches 0
+        foreach job $jobs {
+            if {[dict get $job corner name] ne $name} continue
+            set path [file join [dict get $job folder] time.txt]
+            if {![file exists $path]} {
+                error "no run time $path"
+            }
+            set handle [open $path]
+            set milliseconds [lindex [read $handle] 0]
+            close $handle
+            if {[dict get $job type] eq "search"} {
+                incr searches $milliseconds
+            } else {
+                incr tables $milliseconds
+            }
+        }
+        incr total [expr {$tables + $searches}]
+        lappend lines "| $name | [expr {$tables / 1000}] | [expr {$searches / 1000}] |"
+    }
+    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] CPU minutes, FO4 runs aside."
+
+    file mkdir reports/char
+    set handle [open reports/char/summary.md w]
+    puts $handle [join $lines \n]
+    close $handle
+    puts "char: wrote reports/char/summary.md"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}
