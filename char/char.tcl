@@ -413,7 +413,7 @@ proc char::report {corners cells jobs fo4} {
     }
 
     lappend lines "" "## Run time" "" \
-        "CPU seconds of the jobs as each recorded them, by corner and kind." "" \
+        "The wall time of each job as it recorded it, summed by corner and kind. It is CPU time only where the pool had a free core for each worker." "" \
         "| corner | tables and inputs (s) | searches (s) |" "|---|---|---|"
     set total 0
     foreach corner $corners {
@@ -438,7 +438,7 @@ proc char::report {corners cells jobs fo4} {
         incr total [expr {$tables + $searches}]
         lappend lines "| $name | [expr {$tables / 1000}] | [expr {$searches / 1000}] |"
     }
-    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] CPU minutes, FO4 runs aside."
+    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] minutes of job time, FO4 runs aside."
 
     file mkdir reports/char
     set handle [open reports/char/summary.md w]

@@ -269,12 +269,22 @@ proc char::clocked_point {sessionName job slew load} {
     }
     set values [char::measure session "tran [char::table_step $load] [char::spice_number [expr {$stop + 50e-12}]]" $requests]
 
+    # Each capture charges the loads of the outputs that rise in it.
     set result [dict create]
+    set rising1 0
+    set rising0 0
+    foreach {pin function} $outputs {
+        if {[string match *N $function]} {
+            incr rising0
+        } else {
+            incr rising1
+        }
+    }
     set swing [expr {$load * $vdd * $vdd}]
     set energy1 [expr {-[dict get $values charge1] * $vdd \
-        + ([dict get $values idle1a] + [dict get $values idle1b]) / 2 * $vdd * ($return1 - $capture1) - $swing}]
+        + ([dict get $values idle1a] + [dict get $values idle1b]) / 2 * $vdd * ($return1 - $capture1) - $rising1 * $swing}]
     set energy0 [expr {-[dict get $values charge0] * $vdd \
-        + ([dict get $values idle0a] + [dict get $values idle0b]) / 2 * $vdd * ($return0 - $capture0) - $swing}]
+        + ([dict get $values idle0a] + [dict get $values idle0b]) / 2 * $vdd * ($return0 - $capture0) - $rising0 * $swing}]
     foreach {pin function} $outputs {
         set inverted [string match *N $function]
         set node [string tolower $pin]
@@ -712,16 +722,15 @@ proc char::search_job {job} {
     set leastTime [dict get $setup least_time]
 
     # A latch's least D-Q lies anywhere on its transparent plateau, so its
-    # hold probes put the first transition at the end of the plateau, the
-    # setup time; a flip-flop's at its least D-Q.
+    # hold probes start from the end of the plateau instead.
     set first $leastTime
     if {[dict get $job kind] eq "latch"} {
-        set first [dict get $setup setup]
+        set first [char::search::plateau_end [dict get $setup history] $least]
     }
     set probe [list char::search_probe ::char::search_session $job $first]
     set hold [char::search::hold $probe [expr {max(-$reach, -$first)}] $reach $least]
     char::close_session search_session
-    return [dict merge $setup $hold]
+    return [dict merge [dict remove $setup history] $hold [dict create first $first]]
 }
 
 # JOB FILES

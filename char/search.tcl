@@ -140,6 +140,7 @@ proc char::search::setup {probe near far fo4 slope} {
         }
         set time [expr {($good + $bad) / 2}]
         lassign [char::search::call $probe $time] pass dq
+        lappend history $time $pass $dq
         if {$pass && $dq <= $best + $margin} {
             set good $time
         } else {
@@ -147,7 +148,7 @@ proc char::search::setup {probe near far fo4 slope} {
         }
     }
     return [dict create setup $good least $best least_time $bestTime \
-        setup_probes [expr {3 + $count + $steps}]]
+        setup_probes [expr {3 + $count + $steps}] history $history]
 }
 
 # HOLD
@@ -186,6 +187,26 @@ proc char::search::hold {probe near far least} {
         }
     }
     return [dict create hold $good hold_probes [expr {2 + $steps}]]
+}
+
+# FIRST TRANSITION OF A LATCH'S HOLD
+# The latest probe of the setup search whose D-Q lies within half the
+# margin of the least. A latch's D-Q is flat, or dips slightly, towards the
+# end of its transparency, so the least-D-Q time says little, and at the
+# setup time itself D-Q already sits at the margin.
+proc char::search::plateau_end {history least} {
+    variable margin
+    set chosen ""
+    foreach {time pass dq} $history {
+        if {!$pass || $dq > $least + $margin / 2} continue
+        if {$chosen eq "" || $time < $chosen} {
+            set chosen $time
+        }
+    }
+    if {$chosen eq ""} {
+        error "no probe within [char::search::ps [expr {$margin / 2}]] ps of the least D-Q"
+    }
+    return $chosen
 }
 
 # WORST OF

@@ -92,18 +92,23 @@ Findings of the design review of the plan
      - The bracket starts 3 FO4 plus both full ramps before the edge. Both ends
        are checked before the search, and a failed check stops the run and
        prints the bracket.
-     - Not built yet. Setup search tests at 0.5 ns and 2.5 ns of data slew, and
-       a bracket check that must fail, come with the characterisation issue
-       (plan:bench:liberty).
+     - tests/char.test. char-far-not-flat, char-near-captures and
+       char-far-fails stop the search and print the bracket. Every
+       characterisation (``make lib``) runs the setup search of cfg_dffms_1
+       and cfg_lat_1 at 0.516 ns and 2.507 ns of data slew at three corners,
+       and a failed bracket check stops it. tests/kit_search.test runs the
+       search on sg13g2_dfrbp_1 (see plan:second:dfrbp_search).
    * - 7
      - A latch's D-Q is flat while it is transparent, so golden-section on
        cfg_lat_1 would stop at a point chosen by time-step noise.
      - high
      - Setup is the latest data-to-clock time whose D-Q is within 1 ps of the
        least value, found by bisection once that value is known.
-     - Not built yet. cfg_lat_1 is drawn (14 sites). Its setup test and a
-       search test on a synthetic flat-then-rising curve come with the
-       characterisation issue (plan:bench:liberty).
+     - tests/char.test. char-latch-setup puts setup at the end of a
+       synthetic flat-then-rising curve. cfg_lat_1's setup tables come from
+       the same search at every ``make lib``, and signoff's arcs check finds
+       the cell working at the setup of its tables and disturbed 30% short
+       of it at every corner.
    * - 8
      - Hold bisection must probe where the D-Q measure fails. Stopping on that
        measure gives no hold, and reading a missing measure as a failed capture
@@ -113,8 +118,11 @@ Findings of the design review of the plan
      - Every probe prints the final levels of Q and QN, and only the D-Q
        measure may fail. A probe fails by its printed level alone, and a
        missing level stops the run.
-     - Not built yet. The test with a misnamed probe node comes with the
-       characterisation issue (plan:bench:liberty).
+     - tests/char.test. char-misnamed-probe probes x1/n on the extracted
+       cfg_dffms_1 and must stop with ngspice's error, and
+       char-capture-without-dq refuses a capture without a D-Q. Each probe
+       also checks that the outputs start from the opposite value, which
+       caught an initial clock pulse too short at slow_1p08V_125C.
    * - 9
      - The sign check of the chain's hold slack could not fail. With 30 ps of
        skew tolerance the STA slack stays positive even when holdcheck reads
@@ -135,10 +143,11 @@ Findings of the design review of the plan
      - Budgets are in core-minutes, with a 2-core total of at most 60 minutes.
        Each search runs in one ngspice process in pipe mode, and the paper
        benches run once, under signoff.
-     - reports/ci_time.md, which records this landing's .ci/run and ``signoff
-       run`` under ``taskset -c 0,1``. The searches and benches that the
-       finding is about come with the characterisation issue, and their times
-       go into the same report then.
+     - reports/ci_time.md records the whole .ci/run and the
+       characterisation under ``taskset -c 0,1``. Each job, search or table,
+       runs in one ngspice process in pipe mode. The Liberty still takes
+       more than its 15 core-minutes, and plan:budget:liberty on
+       signoff/pending gives the figure.
    * - 11
      - Release 3 adds five cells, which would take Liberty to about 26 minutes
        and ``signoff run`` to about 56 minutes on 8 cores.
@@ -632,3 +641,111 @@ Decisions that look sound
   of cfg_lat_1 give 0.19. The technology LEF sets no GatPoly antenna ratio.
 - cfg_lat_1 (decision 1) fits in 14 sites and costs 94.4 against 109.5 fJ a
   cycle at full data activity and 18.7 against 26.6 fJ at zero activity.
+
+
+Review of char/
+---------------
+
+char/ departs from the architecture, section Characterisation, in six
+places. A reviewer who had no part in it read char/ and its tests at commit
+8daf772 and judged them:
+
+#. Tables and input benches are driven from Tcl through one ``ngspice -p``
+   process per job, which replaces the PWL points of the sources and the
+   load capacitors with ``alter`` before each probe. There is no index loop
+   inside .control and no ``reset``, so the deck is parsed once. Sound.
+#. A flip-flop's hold probes start from its least D-Q. A latch's start from
+   the end of its transparent plateau (finding 1 below).
+#. Leakage is the supply current 10 us after the state was set, because the
+   storage cells' weak nodes read more than ten times their leakage after
+   5 ns. Sound (read only).
+#. Search probes take a largest step of 10 ps, and tables take 10 ps below
+   30 fF and 20 ps above. At 20 ps the hold of cfg_dffms_1 moved by 6 ps
+   and a CLK to Q slew at 1 fF by 8.8%. Sound; the cost is finding 2.
+#. The setup bisection starts from the latest golden-section probe outside
+   the margin, not from the bracket's near end. Sound for a D-Q curve with
+   one minimum.
+#. The far-end check holds a flip-flop's Clk-Q (D-Q less the data-to-clock
+   time) within 1 ps one FO4 further out, and a latch's D-Q. A flip-flop's
+   D-Q grows with early data and can never meet the literal reading. Sound.
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer read char/, tests/char.test and tests/kit_search.test, and
+skimmed tests/second.test, tests/sweep.tcl and char/liberty.tcl. In a scratch
+clone it ran ``tclsh tests/all.tcl char`` (45 passed), ``tclsh tests/all.tcl
+kit_search`` and four single search jobs, and read the ngspice logs and job
+times of a characterisation run under ``taskset -c 0,1`` that had finished
+the typical corner.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 7 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - 1
+     - A latch's hold was set by time-step noise. Its hold probes started from
+       the setup time, where D-Q is already 0.996 ps above the least value
+       (cfg_lat_1, typ, rising D, 18.6 ps slews), so a disturbance of 4 fs
+       ended the hold.
+     - high
+     - Start from a point of the plateau, one FO4 before the setup time.
+     - fixed otherwise. One FO4 before the setup time failed at
+       slow_1p08V_125C, where cfg_lat_1's D-Q dips 1.4 ps below its plateau
+       near the end of transparency. The first transition now sits at the
+       earliest probe of the setup search whose D-Q is within 0.5 ps of the
+       least (char::search::plateau_end, tests char-plateau-end,
+       char-plateau-end-reversed and char-plateau-end-none).
+   * - 2
+     - The searches alone take about twice the 15 core-minutes of the
+       Liberty. A probe at 2.5 ns slews costs about 0.9 s, golden section
+       over 8.5 ns needs about 21 probes and the hold bisection about 15.
+     - high
+     - End golden section once its D-Q values agree within 0.1 ps, seed
+       brackets from the neighbouring slew, start the hold's far end near
+       Clk-Q.
+     - open. Each change moves the bracket or the resolution that the
+       architecture sets, so none was taken. plan:budget:liberty gives the
+       measured figure.
+   * - 3
+     - cfg_dffms_1's hold at 2.5 ns slews is 2.4 ns at typ, where
+       sg13g2_dfrbp_1's Liberty gives -0.26 ns. The opposite ramp starts
+       while Q is still switching after a capture at the least D-Q, and its
+       coupling moves D-Q by more than 1 ps.
+     - medium
+     - Decide and write down what the hold table means at large slews.
+     - open. The tables follow the specification's definition.
+       doc/characterisation.md says so, and signoff's arcs check disagrees
+       with it at one point of each hold table (the tool rows of
+       signoff/pending).
+   * - 4
+     - The only check of the search on a real cell is a listed miss
+       (kit-dfrbp-least-dq).
+     - medium
+     - Run the kit's case with 18.6 ps full ramps, or measure its reference
+       again.
+     - open. With full ramps the far end of the bracket is 1.2 ps off flat
+       and the search stops, as the architecture requires.
+       plan:second:dfrbp_search stands on signoff/pending.
+   * - 5
+     - The hold's checks compare with the least D-Q of the whole search, not
+       with the D-Q of the undisturbed probe.
+     - low
+     - Take the reference from the hold's far-end probe.
+     - kept, as the specification words it. Finding 1's fix leaves the first
+       transition within 0.5 ps of the least.
+   * - 6
+     - reports/char/summary.md called the jobs' wall time CPU time.
+     - low
+     - Record ngspice's CPU time, or label the column.
+     - fixed. The column is labelled wall time, which is CPU time only where
+       every worker has a core.
+

@@ -146,6 +146,20 @@ test char-hold-value {hold is the least time that keeps D-Q within 1 ps} -body {
     expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.5}
 } -result 1
 
+# END OF A LATCH'S PLATEAU
+# History entries are time, pass and D-Q; the least D-Q is 120 ps.
+test char-plateau-end {the earliest probe within half a ps of the least is the plateau's end} -body {
+    char::search::plateau_end {60e-12 1 120.3e-12 50e-12 1 120.8e-12 80e-12 1 120e-12 20e-12 0 {}} 120e-12
+} -result 60e-12
+
+test char-plateau-end-reversed {the same history in the other order} -body {
+    char::search::plateau_end {20e-12 0 {} 80e-12 1 120e-12 50e-12 1 120.8e-12 60e-12 1 120.3e-12} 120e-12
+} -result 60e-12
+
+test char-plateau-end-none {a history with no probe within half a ps fails} -body {
+    char::search::plateau_end {50e-12 1 120.8e-12 20e-12 0 {}} 120e-12
+} -returnCodes error -result {no probe within 0.50 ps of the least D-Q}
+
 # PROBE RESULTS
 test char-capture-without-dq {a probe that captures without a D-Q is a bench fault} -body {
     char::search::call {apply {{time} {dict create pass 1 dq ""}}} 1e-12

@@ -11,4 +11,11 @@ module cfg_lat_1 (D, GATE, Q);
             state <= D;
 
     assign Q = state;
+
+    // Written by char/liberty.tcl from the typical Liberty at a slew of 0.0662122 ns and a load of 0.0401443 pF.
+    specify
+        (posedge GATE => (Q +: D)) = (0.3041, 0.3179);
+        (D => Q) = (0.2592, 0.2792);
+        $setuphold(negedge GATE, D, 0.1296, 0.0605);
+    endspecify
 endmodule

@@ -10,4 +10,14 @@ module rmux4_1 (A0, A1, A2, A3, S0, S1, X);
     output X;
 
     assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);
+
+    // Written by char/liberty.tcl from the typical Liberty at a slew of 0.0662122 ns and a load of 0.0401443 pF.
+    specify
+        (A0 => X) = (0.2705, 0.2219);
+        (A1 => X) = (0.2724, 0.2187);
+        (A2 => X) = (0.2670, 0.2166);
+        (A3 => X) = (0.2688, 0.2143);
+        (S0 => X) = (0.3079, 0.2652);
+        (S1 => X) = (0.2779, 0.2352);
+    endspecify
 endmodule

@@ -12,12 +12,19 @@ compares two independent descriptions of the same sizes.
 On a fresh machine, from the repository's root:
 
 ```
-make          # draws every cell, writes build/gds, build/lef and build/schematic
+make          # draws every cell, then characterises them with ngspice
 make check    # the tests, then signoff run signoff/dasizer.toml
 ```
 
-`make update` copies the built LEF and CDL over the committed ones, which
-must then be committed. `make template` measures the kit's row again.
+`make` writes build/gds, build/lef and build/schematic, then runs char/,
+the characteriser. It extracts every cell with `signoff extract`, simulates
+the extracted netlists at the three corners of the specification and writes
+build/lib/dasizer_CORNER.lib and the Verilog models with their specify block
+in build/verilog. The characterisation runs `nproc` ngspice processes at a
+time (`make CHAR_JOBS=2` for fewer) and takes most of the build's time.
+`make update` copies the built LEF, CDL, Liberty and Verilog over the
+committed ones, which must then be committed. `make template` measures the
+kit's row again.
 
 ## Tools
 
@@ -30,7 +37,7 @@ folder that holds ihp-sg13g2:
 | tclsh 8.6 with tcltest | the package's own code and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
 | signoff | the project's sign-off |
-| ngspice | characterisation (char/), and the setup and hold sweep of tests/second.test |
+| ngspice (with the kit's PSP OSDI models) | characterisation (char/), and the setup and hold sweep of tests/second.test |
 | OpenSTA (`sta`), Yosys | the tests read a Liberty file that char/liberty.tcl writes |
 | Icarus Verilog (`iverilog`) | the tests read the models with their written specify blocks |
 
@@ -49,4 +56,5 @@ also lists every part of the specification that is not built yet.
 | rbuf_2 | 5 | sg13g2_buf_2 | 5 |
 
 The widths are those of the committed LEF files. doc/cells.md describes the
-layouts, and doc/template.md the row.
+layouts, doc/template.md the row and doc/characterisation.md the benches
+behind the Liberty files in lib/.

@@ -1,0 +1,98 @@
+# Characterisation
+
+char/ writes the Liberty files in lib/ and the specify blocks of the Verilog
+models from our own ngspice runs on the netlists that `signoff extract`
+writes from the built GDS. `make lib` runs it with tclsh. It reads the corners
+from the locked limits (models mos_tt, mos_ss and mos_ff of cornerMOSlv.lib,
+supply and temperature), extracts the cells, measures each corner's FO4, and
+hands the benches to a pool of workers. Each job has its own folder under
+build/char/CORNER/CELL/, a deck and one `ngspice -p` process with one thread
+and seed 1. Tcl drives the process: before every probe it replaces the PWL
+points of the input sources and the load capacitors with `alter`, runs `tran`
+and reads the measures back. The models load once per job and no `reset` is
+needed.
+
+## Benches
+
+| job | per cell and corner | what it gives |
+|---|---|---|
+| arcs | combinational cells | the delay, slew and energy tables of every arc group, at the group's slowest side state |
+| clocked | flip-flop and latch | CLK to Q and QN, GATE to Q and D to Q tables, and their energy |
+| inputs | every cell | pin capacitance in every side state, the input's own energy where no output moves, leakage in every state |
+| search | 18 per storage cell | setup and hold of one data slew, clock slew and data edge |
+
+All inputs are straight ramps, and a transition of the index (20% to 80%)
+is a ramp of 1/0.6 times that length. Delays are taken at 50%, slews from
+20% to 80%, as in the kit's Liberty. The tables have 5 by 5 points, taken from
+the kit's 7-point index of the same corner (0.0186 to 2.5074 ns and 0.001 to
+0.3 pF), and the constraint tables 3 by 3 (0.0186, 0.51636 and 2.5074 ns).
+
+- An arc group is a related input, an output and a sense. The mux's groups
+  are its four data pins and the two senses of each select pin, each with
+  eight side states. Every side state is timed at the bench point (the FO4
+  slope of the corner and 14 sg13g2_inv_1 inputs), and the state whose slower
+  edge is slowest gives the group's `when` and its tables.
+- Internal energy is the energy from the cell's VDD over the edge's window,
+  less leakage and, where an output rises, its load's C V^2. A flip-flop's
+  clock edge moves Q and QN together, and the edge's energy stands in the
+  groups of both, as in the kit's Liberty.
+- Pin capacitance is the charge that the input's source delivers over the
+  swing, at the FO4 slope. It is taken in every side state and stored value.
+  `capacitance` is the greatest, and the ranges give the least and greatest.
+- Leakage is the supply current 10 us after the state was set. The storage
+  cells have weakly driven nodes that settle over microseconds, and read up
+  to ten times their leakage after 5 ns.
+
+## Setup and hold
+
+A search runs in one process. The storage first holds the opposite value.
+Every probe prints the final levels of the outputs at a fixed time after the
+clock edge, and only the D-Q measures may fail. A probe whose outputs end
+within 10% of the captured rail passes, and its D-Q is the later of the
+outputs' crossings less the data's. A missing level, or a capture without a
+D-Q, stops the job with the deck's path.
+
+- The bracket reaches 3 FO4 plus both full ramps before the clock edge. Its
+  far end must be flat: one FO4 further out, a flip-flop's Clk-Q (D-Q less
+  the data-to-clock time) and a latch's D-Q change by at most 1 ps. Its near
+  end, where the data crosses one FO4 after the clock ramp has ended, must
+  fail. Otherwise the job stops and prints the bracket.
+- Golden-section search finds the least D-Q to 0.5 ps in at most 24 probes.
+  Setup is the latest data-to-clock time at which D-Q is within 1 ps of it,
+  found by bisection (at most 16 probes) from the latest probe already made
+  outside that margin.
+- Hold moves an opposite data transition towards the edge by bisection (at
+  most 16 probes) until D-Q rises more than 1 ps above the least value or the
+  level leaves 10% of the rail. The first transition sits at a flip-flop's
+  least D-Q and at a latch's setup time, because a latch's least D-Q lies
+  anywhere on its transparent plateau.
+
+The search probes use a largest step of 10 ps, because near the hold point
+D-Q moves by about 0.1 ps for each ps of the opposite transition, and a 20 ps
+step moves the hold of cfg_dffms_1 by 6 ps. The tables use 10 ps below 30 fF,
+where an output switches in about 30 ps, and 20 ps above.
+
+reports/char/summary.md, written by each run, lists the FO4 of each corner,
+the searches at 18.6 ps slews next to those of sg13g2_dfrbp_1, and the CPU
+time of the jobs.
+
+## Checks of the method
+
+- tests/char.test runs the searches on synthetic curves (a flip-flop's
+  minimum, a latch's plateau, brackets that must stop, the probe limits met
+  and exceeded by one), every worst-of choice in both orders, the pool, the
+  corner reader, a stub ngspice that exits, misses a measure or prints a
+  garbled line, a real ngspice started with PDK=nokit in the parent, and a
+  probe on a misnamed node.
+- tests/second.test sweeps cfg_dffms_1's data-to-clock time in 1 ps steps at
+  typ_1p20V_25C in a separate deck and compares setup and hold with the
+  typical Liberty within 2 ps.
+- tests/kit_search.test runs the search on sg13g2_dfrbp_1 at the
+  architecture's measured case.
+- tests/liberty.test covers the Liberty and specify writers.
+
+signoff's arcs check simulates the tables again at one point each. Its test
+of a hold (the cell works at the table's value and is disturbed 30% short of
+it, where disturbed means a glitch or 1% of push-out) does not agree with the
+1 ps definition of the specification at the point it picks, and those items
+stand on signoff/pending with the measured cases.
