@@ -40,24 +40,22 @@ proc char::states {names} {
 }
 
 # CELL DATA
-proc char::inputs {cell} {
+proc char::pins {cell wanted} {
     set names {}
     foreach {pin direction} [dasizer::description $cell pins] {
-        if {$direction eq "input"} {
+        if {$direction eq $wanted} {
             lappend names $pin
         }
     }
     return $names
 }
 
+proc char::inputs {cell} {
+    return [char::pins $cell input]
+}
+
 proc char::outputs {cell} {
-    set names {}
-    foreach {pin direction} [dasizer::description $cell pins] {
-        if {$direction eq "output"} {
-            lappend names $pin
-        }
-    }
-    return $names
+    return [char::pins $cell output]
 }
 
 proc char::liberty_data {cell key} {

@@ -45,8 +45,6 @@ proc char::search::bracket {near far} {
 # whose D-Q grows with early data, and 0 for a latch, which is
 # transparent there). The near end must fail to capture.
 proc char::search::setup {probe near far fo4 slope} {
-    variable golden_limit
-    variable bisection_limit
     variable tolerance
     variable rounding
     variable margin
@@ -78,17 +76,7 @@ proc char::search::setup {probe near far fo4 slope} {
     set outer [expr {$low + $ratio * ($high - $low)}]
     set count 0
     foreach time [list $inner $outer] {
-        if {[incr count] > $golden_limit} {
-            error "setup: golden-section search needs more than $golden_limit probes, $span"
-        }
-        lassign [char::search::call $probe $time] pass dq
-        lappend history $time $pass $dq
-        set value [expr {$pass ? $dq : Inf}]
-        if {$pass && ($best eq "" || $dq < $best)} {
-            set best $dq
-            set bestTime $time
-        }
-        lappend values $value
+        lappend values [char::search::golden_probe $probe $time $span]
     }
     lassign $values innerValue outerValue
     while {$high - $low > $tolerance * (1 + $rounding)} {
@@ -106,18 +94,8 @@ proc char::search::setup {probe near far fo4 slope} {
             set side outer
         }
         if {$high - $low <= $tolerance * (1 + $rounding)} break
-        if {[incr count] > $golden_limit} {
-            error "setup: golden-section search needs more than $golden_limit probes, $span"
-        }
-        lassign [char::search::call $probe $time] pass dq
-        lappend history $time $pass $dq
-        set value [expr {$pass ? $dq : Inf}]
-        if {$pass && ($best eq "" || $dq < $best)} {
-            set best $dq
-            set bestTime $time
-        }
         set $side $time
-        set ${side}Value $value
+        set ${side}Value [char::search::golden_probe $probe $time $span]
     }
     if {$best eq ""} {
         error "setup: no probe inside the bracket captured, $span"
@@ -133,20 +111,8 @@ proc char::search::setup {probe near far fo4 slope} {
             set bad $time
         }
     }
-    set steps 0
-    while {$good - $bad > $tolerance * (1 + $rounding)} {
-        if {[incr steps] > $bisection_limit} {
-            error "setup: bisection needs more than $bisection_limit probes, [char::search::bracket $bad $good]"
-        }
-        set time [expr {($good + $bad) / 2}]
-        lassign [char::search::call $probe $time] pass dq
-        lappend history $time $pass $dq
-        if {$pass && $dq <= $best + $margin} {
-            set good $time
-        } else {
-            set bad $time
-        }
-    }
+    lassign [char::search::bisect setup $probe $good $bad $best] good steps probes
+    lappend history {*}$probes
     return [dict create setup $good least $best least_time $bestTime \
         setup_probes [expr {3 + $count + $steps}] history $history]
 }
@@ -156,9 +122,6 @@ proc char::search::setup {probe near far fo4 slope} {
 # edge. The far end must leave the capture and its D-Q undisturbed, and the
 # near end must disturb it.
 proc char::search::hold {probe near far least} {
-    variable bisection_limit
-    variable tolerance
-    variable rounding
     variable margin
 
     set span [char::search::bracket $near $far]
@@ -171,29 +134,15 @@ proc char::search::hold {probe near far least} {
         error "hold: the near end does not disturb the capture, $span"
     }
 
-    set good $far
-    set bad $near
-    set steps 0
-    while {$good - $bad > $tolerance * (1 + $rounding)} {
-        if {[incr steps] > $bisection_limit} {
-            error "hold: bisection needs more than $bisection_limit probes, [char::search::bracket $bad $good]"
-        }
-        set time [expr {($good + $bad) / 2}]
-        lassign [char::search::call $probe $time] pass dq
-        if {$pass && $dq <= $least + $margin} {
-            set good $time
-        } else {
-            set bad $time
-        }
-    }
+    lassign [char::search::bisect hold $probe $far $near $least] good steps
     return [dict create hold $good hold_probes [expr {2 + $steps}]]
 }
 
 # FIRST TRANSITION OF A LATCH'S HOLD
-# The latest probe of the setup search whose D-Q lies within half the
-# margin of the least. A latch's D-Q is flat, or dips slightly, towards the
-# end of its transparency, so the least-D-Q time says little, and at the
-# setup time itself D-Q already sits at the margin.
+# The probe of the setup search nearest the clock edge whose D-Q lies
+# within half the margin of the least. A latch's D-Q is flat, or dips
+# slightly, towards the end of its transparency, so the least-D-Q time says
+# little, and at the setup time itself D-Q already sits at the margin.
 proc char::search::plateau_end {history least} {
     variable margin
     set chosen ""
@@ -207,6 +156,50 @@ proc char::search::plateau_end {history least} {
         error "no probe within [char::search::ps [expr {$margin / 2}]] ps of the least D-Q"
     }
     return $chosen
+}
+
+# One probe of the golden-section search, counted against its limit. A
+# failed capture counts as an infinite D-Q.
+proc char::search::golden_probe {probe time span} {
+    variable golden_limit
+    upvar 1 count count history history best best bestTime bestTime
+    if {[incr count] > $golden_limit} {
+        error "setup: golden-section search needs more than $golden_limit probes, $span"
+    }
+    lassign [char::search::call $probe $time] pass dq
+    lappend history $time $pass $dq
+    if {$pass && ($best eq "" || $dq < $best)} {
+        set best $dq
+        set bestTime $time
+    }
+    return [expr {$pass ? $dq : Inf}]
+}
+
+# BISECTION
+# Moves good and bad together until they lie within the tolerance, where a
+# probe is good when it captures with D-Q within the margin of the least.
+# Returns the good end, the count of probes and their history.
+proc char::search::bisect {search probe good bad least} {
+    variable bisection_limit
+    variable tolerance
+    variable rounding
+    variable margin
+    set steps 0
+    set history {}
+    while {abs($good - $bad) > $tolerance * (1 + $rounding)} {
+        if {[incr steps] > $bisection_limit} {
+            error "$search: bisection needs more than $bisection_limit probes, [char::search::bracket [expr {min($good, $bad)}] [expr {max($good, $bad)}]]"
+        }
+        set time [expr {($good + $bad) / 2}]
+        lassign [char::search::call $probe $time] pass dq
+        lappend history $time $pass $dq
+        if {$pass && $dq <= $least + $margin} {
+            set good $time
+        } else {
+            set bad $time
+        }
+    }
+    return [list $good $steps $history]
 }
 
 # WORST OF

@@ -701,8 +701,8 @@ Findings
      - fixed otherwise. One FO4 before the setup time failed at
        slow_1p08V_125C, where cfg_lat_1's D-Q dips 1.4 ps below its plateau
        near the end of transparency. The first transition now sits at the
-       earliest probe of the setup search whose D-Q is within 0.5 ps of the
-       least (char::search::plateau_end, tests char-plateau-end,
+       probe of the setup search nearest the clock edge whose D-Q is within
+       0.5 ps of the least (char::search::plateau_end, tests char-plateau-end,
        char-plateau-end-reversed and char-plateau-end-none).
    * - 2
      - The searches alone take about twice the 15 core-minutes of the
@@ -732,9 +732,12 @@ Findings
      - medium
      - Run the kit's case with 18.6 ps full ramps, or measure its reference
        again.
-     - open. With full ramps the far end of the bracket is 1.2 ps off flat
-       and the search stops, as the architecture requires.
-       plan:second:dfrbp_search stands on signoff/pending.
+     - partly met. With full ramps the far end of the bracket is 1.2 ps off
+       flat and the search stops, as the architecture requires. A second
+       case, kit-dfrbp-char-bench, loads Q_N with 5 fF as char's bench does
+       and finds 346.9 ps at 149.3 ps, within 2 ps. With Q_N open the case
+       stays a listed miss, and plan:second:dfrbp_search stands on
+       signoff/pending.
    * - 5
      - The hold's checks compare with the least D-Q of the whole search, not
        with the D-Q of the undisturbed probe.

@@ -47,4 +47,22 @@ test kit-dfrbp-least-dq {the search finds the least D-Q of sg13g2_dfrbp_1, 348 p
     expr {abs($least - 348) <= 2 ? "within" : "[format %.1f $least] ps"}
 } -result within
 
+# The same case on char's own bench: 5 fF on Q and on Q_N, and D-Q the
+# later of the two, as the Liberty's searches run.
+test kit-dfrbp-char-bench {on char's bench the least D-Q of sg13g2_dfrbp_1 is 348 ps at 150 ps within 2 ps} -body {
+    set corner [char::corner [char::corners [file join $root signoff dasizer.limits.toml]] typ_1p20V_25C]
+    set fo4 [dict create delay 64e-12 slew 66e-12 load 40e-15]
+    set job [dict create type search name dfrbp_both cell sg13g2_dfrbp_1 corner $corner fo4 $fo4 \
+        netlist [file join $root build extracted sg13g2_dfrbp_1.spice] \
+        folder [file join $work dfrbp_both] inputs {D CLK RESET_B} outputs {Q Q_N} probe {Q Q Q_N Q_N} \
+        functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1} \
+        edge 1 data_slew 18.6e-12 clock_slew 18.6e-12]
+    dfrbp_search
+    set both [char::search_job $job]
+    set least [expr {[dict get $both least] * 1e12}]
+    set time [expr {[dict get $both least_time] * 1e12}]
+    puts "sg13g2_dfrbp_1 on char's bench: least D-Q [format %.1f $least] ps at [format %.1f $time] ps"
+    list [expr {abs($least - 348) <= 2}] [expr {abs($time - 150) <= 2}]
+} -result {1 1}
+
 cleanupTests

@@ -40,8 +40,8 @@ the kit's 7-point index of the same corner (0.0186 to 2.5074 ns and 0.001 to
   swing, at the FO4 slope. It is taken in every side state and stored value.
   `capacitance` is the greatest, and the ranges give the least and greatest.
 - Leakage is the supply current 10 us after the state was set. The storage
-  cells have weakly driven nodes that settle over microseconds, and read up
-  to ten times their leakage after 5 ns.
+  cells have weakly driven nodes that settle over microseconds, and read more
+  than ten times their leakage after 5 ns.
 
 ## Setup and hold
 
@@ -64,8 +64,10 @@ D-Q, stops the job with the deck's path.
 - Hold moves an opposite data transition towards the edge by bisection (at
   most 16 probes) until D-Q rises more than 1 ps above the least value or the
   level leaves 10% of the rail. The first transition sits at a flip-flop's
-  least D-Q and at a latch's setup time, because a latch's least D-Q lies
-  anywhere on its transparent plateau.
+  least D-Q. A latch's least D-Q lies anywhere on its transparent plateau,
+  and at its setup time D-Q already sits 1 ps above the least, so its first
+  transition sits at the probe of the setup search nearest the clock edge
+  whose D-Q is within 0.5 ps of the least.
 
 The search probes use a largest step of 10 ps, because near the hold point
 D-Q moves by about 0.1 ps for each ps of the opposite transition, and a 20 ps
@@ -88,7 +90,8 @@ time of the jobs.
   typ_1p20V_25C in a separate deck and compares setup and hold with the
   typical Liberty within 2 ps.
 - tests/kit_search.test runs the search on sg13g2_dfrbp_1 at the
-  architecture's measured case.
+  architecture's measured case, with Q_N open and with Q_N loaded as on
+  char's bench.
 - tests/liberty.test covers the Liberty and specify writers.
 
 signoff's arcs check simulates the tables again at one point each. Its test
