@@ -404,18 +404,16 @@ proc char::prepare {job levels stored} {
 # INPUT POINT
 # The cell is brought into a state (the other inputs' levels and, for a
 # storage cell, the stored value), then the input rises and falls once.
-# The charge that its source delivers gives the capacitance, VDD's energy
-# over each edge gives the input's own energy where no output moves, and
-# the quiet supply current before each edge gives the state's leakage.
+# The charge that its source delivers gives the capacitance, and VDD's
+# energy over each edge, less leakage, the input's own energy where no
+# output moves.
 proc char::input_point {sessionName job input state stored slew} {
     upvar 1 $sessionName session
     variable step
     variable quiet
-    variable sharp
     set vdd [dict get $job corner vdd]
     set fo4 [dict get $job fo4 delay]
     set load [dict get $job fo4 load]
-    set kind [dict get $job kind]
 
     set levels [dict merge $state [dict create $input 0]]
     set waves [char::prepare $job $levels $stored]
@@ -455,7 +453,6 @@ proc char::input_point {sessionName job input state stored slew} {
     # OUTPUT MOVES
     set active_rise 0
     set active_fall 0
-    set outputLevels {}
     foreach pin [dict get $job outputs] {
         set node [string tolower $pin]
         set before [expr {[dict get $values ${node}_0] > $vdd / 2}]
@@ -468,7 +465,6 @@ proc char::input_point {sessionName job input state stored slew} {
         }
         if {$before != $high} { set active_rise 1 }
         if {$high != $after} { set active_fall 1 }
-        dict set outputLevels $pin [list $before $high]
     }
 
     dict with values {}
@@ -478,7 +474,6 @@ proc char::input_point {sessionName job input state stored slew} {
         active_rise $active_rise active_fall $active_fall \
         rise_energy [expr {-$supply_rise * $vdd + ($idle0 + $idle1) / 2 * $vdd * ($fall - $rise)}] \
         fall_energy [expr {-$supply_fall * $vdd + ($idle1 + $idle2) / 2 * $vdd * ($stop - $fall)}]]
-
     return $result
 }
 
