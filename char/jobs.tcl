@@ -4,6 +4,17 @@ namespace eval char {
     variable probe_load 5e-15     ;# on every output during setup and hold searches
 }
 
+# A transient that runs 50 ps past the last measured time, so that a
+# measure at the stop time lies inside it.
+proc char::transient {step stop} {
+    return "tran $step [char::spice_number [expr {$stop + 50e-12}]]"
+}
+
+# An output whose function is the inverse state variable (IQN).
+proc char::inverted {function} {
+    return [string match *N $function]
+}
+
 # KIT FIGURES
 # The bench load is the input capacitance of 14 sg13g2_inv_1, as the kit's
 # Liberty of the corner gives it.
@@ -133,7 +144,7 @@ proc char::comb_point {sessionName job input output sense state slew load} {
         idle2 [char::current_request vdd [expr {$stop - $quiet}] $stop] \
         level1 [char::level_request $output $second] \
         level2 [char::level_request $output $stop]]
-    set values [char::measure session "tran [char::table_step $load] [char::spice_number [expr {$stop + 50e-12}]]" $requests]
+    set values [char::measure session [char::transient [char::table_step $load] $stop] $requests]
 
     dict with values {}
     if {![char::settled $level1 $rises $vdd] || ![char::settled $level2 [expr {!$rises}] $vdd]} {
@@ -256,7 +267,7 @@ proc char::clocked_point {sessionName job slew load} {
         idle0a [char::current_request vdd [expr {$capture0 - $quiet}] $capture0] \
         idle0b [char::current_request vdd [expr {$return0 - $quiet}] $return0]]
     foreach {pin function} $outputs {
-        set inverted [string match *N $function]
+        set inverted [char::inverted $function]
         set node [string tolower $pin]
         lappend requests \
             ${node}_capture1 [char::delay_request $clock 1 $pin [expr {!$inverted}] $vdd $capture1] \
@@ -267,14 +278,14 @@ proc char::clocked_point {sessionName job slew load} {
             ${node}_level1 [char::level_request $pin $return1] \
             ${node}_level0 [char::level_request $pin $return0]
     }
-    set values [char::measure session "tran [char::table_step $load] [char::spice_number [expr {$stop + 50e-12}]]" $requests]
+    set values [char::measure session [char::transient [char::table_step $load] $stop] $requests]
 
     # Each capture charges the loads of the outputs that rise in it.
     set result [dict create]
     set rising1 0
     set rising0 0
     foreach {pin function} $outputs {
-        if {[string match *N $function]} {
+        if {[char::inverted $function]} {
             incr rising0
         } else {
             incr rising1
@@ -286,7 +297,7 @@ proc char::clocked_point {sessionName job slew load} {
     set energy0 [expr {-[dict get $values charge0] * $vdd \
         + ([dict get $values idle0a] + [dict get $values idle0b]) / 2 * $vdd * ($return0 - $capture0) - $rising0 * $swing}]
     foreach {pin function} $outputs {
-        set inverted [string match *N $function]
+        set inverted [char::inverted $function]
         set node [string tolower $pin]
         if {![char::settled [dict get $values ${node}_level] $inverted $vdd]
             || ![char::settled [dict get $values ${node}_level1] [expr {!$inverted}] $vdd]
@@ -448,7 +459,7 @@ proc char::input_point {sessionName job input state stored slew} {
             ${node}_1 [char::level_request $pin $fall] \
             ${node}_2 [char::level_request $pin $stop]
     }
-    set values [char::measure session "tran $step [char::spice_number [expr {$stop + 50e-12}]]" $requests]
+    set values [char::measure session [char::transient $step $stop] $requests]
 
     # OUTPUT MOVES
     set active_rise 0
@@ -667,20 +678,20 @@ proc char::search_probe {sessionName job before {after ""}} {
     set start [expr {$begin - 0.1e-9}]
     foreach {pin function} [dict get $job functions] {
         set node [string tolower $pin]
-        set rises [expr {[string match *N $function] ? !$value : $value}]
+        set rises [expr {[char::inverted $function] ? !$value : $value}]
         lappend requests dq_$node [char::delay_request $data $value [dict get $job probe $pin] $rises $vdd $start] \
             start_$node [char::level_request [dict get $job probe $pin] $start] \
             level_$node [char::level_request [dict get $job probe $pin] $stop]
         lappend mayFail dq_$node
     }
-    set values [char::measure session "tran $search_step [char::spice_number [expr {$stop + 50e-12}]]" $requests $mayFail]
+    set values [char::measure session [char::transient $search_step $stop] $requests $mayFail]
 
     set pass 1
     set dq ""
     set first 1
     foreach {pin function} [dict get $job functions] {
         set node [string tolower $pin]
-        set rises [expr {[string match *N $function] ? !$value : $value}]
+        set rises [expr {[char::inverted $function] ? !$value : $value}]
         if {![char::settled [dict get $values start_$node] [expr {!$rises}] $vdd]} {
             error "[dict get $session deck]: $pin does not start from the opposite value"
         }

@@ -8,12 +8,6 @@ set work [file join $scratch char]
 file mkdir $work
 set typical {name typ_1p20V_25C process tt vdd 1.2 temp 25 section mos_tt}
 
-proc put {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # SYNTHETIC CURVES
 # Times in seconds. A flip-flop's D-Q grows with early data and is pushed
 # out near its failure at 40 ps; a latch's is flat at 120 ps while it is

@@ -20,3 +20,17 @@ proc run {args} {
     }
     return [list 255 $output]
 }
+
+# FILES
+proc contents {path} {
+    set handle [open $path]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+proc put {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

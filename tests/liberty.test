@@ -12,19 +12,6 @@ proc read_case {name} {
     source [file join $cases char $name.tcl]
 }
 
-proc contents {path} {
-    set handle [open $path]
-    set data [read $handle]
-    close $handle
-    return $data
-}
-
-proc put {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc trimmed {text} {
     lmap line [split $text \n] {string trim $line}
 }

@@ -42,13 +42,6 @@ test second-exit {an ngspice that ends before the marker fails with its exit cod
 } -returnCodes error -result {bench.sp: ngspice ended (exit 3) before the marker of point 1}
 
 # LIBERTY
-proc contents {path} {
-    set handle [open $path]
-    set data [read $handle]
-    close $handle
-    return $data
-}
-
 # The groups of a group body, as name, arguments and body
 proc liberty_groups {text} {
     set groups {}
