@@ -110,14 +110,14 @@ proc char::read_result {job} {
     return $result
 }
 
-proc char::cell_jobs {cell corner fo4 index base} {
+proc char::cell_jobs {cell corner fo4 index base sides} {
     set folder [file join $base [dict get $corner name] $cell]
     set kind [char::kind $cell]
     set jobs {}
     lappend jobs [char::job_base $cell $corner $fo4 $index [file join $folder inputs] inputs inputs]
     if {$kind eq "combinational"} {
         set job [char::job_base $cell $corner $fo4 $index [file join $folder arcs] arcs arcs]
-        dict set job groups [char::arc_groups $cell]
+        dict set job groups [dict get $sides $cell]
         lappend jobs $job
         return $jobs
     }
@@ -256,10 +256,12 @@ proc char::main {arguments} {
         set size [char::pool::cores]
     }
 
-    set corners [char::corners signoff/dasizer.limits.toml]
+    set allCorners [char::corners signoff/dasizer.limits.toml]
+    set corners $allCorners
     if {[llength $cornerNames]} {
-        set corners [lmap name $cornerNames {char::corner $corners $name}]
+        set corners [lmap name $cornerNames {char::corner $allCorners $name}]
     }
+    set typicalCorner [char::corner $allCorners $typical]
     set cells [char::library_cells signoff/dasizer.toml]
     if {[llength $only]} {
         set cells $only
@@ -276,7 +278,11 @@ proc char::main {arguments} {
 
     # FO4 OF EACH CORNER
     set fo4Jobs {}
-    foreach corner $corners {
+    set fo4Corners $corners
+    if {$typical ni [lmap corner $corners {dict get $corner name}]} {
+        lappend fo4Corners $typicalCorner
+    }
+    foreach corner $fo4Corners {
         set folder [file join $base [dict get $corner name] sg13g2_inv_1 fo4]
         lappend fo4Jobs [dict create type fo4 name fo4 cell sg13g2_inv_1 corner $corner \
             folder [file normalize $folder] netlist [file normalize build/extracted/sg13g2_inv_1.spice]]
@@ -289,6 +295,25 @@ proc char::main {arguments} {
         dict set fo4 [dict get $job corner name] [char::read_result $job]
     }
 
+    # SIDE STATES
+    # The typical corner chooses the when of every combinational group for
+    # all corners.
+    set stateJobs {}
+    foreach cell $cells {
+        if {[char::kind $cell] ne "combinational"} continue
+        set job [char::job_base $cell $typicalCorner [dict get $fo4 $typical] [char::kit_index $typicalCorner] \
+            [file join $base $typical $cell states] states states]
+        dict set job groups [char::arc_groups $cell]
+        lappend stateJobs $job
+    }
+    if {$run} {
+        char::pool::run [lmap job $stateJobs {char::write_job $job}] $size
+    }
+    set sides [dict create]
+    foreach job $stateJobs {
+        dict set sides [dict get $job cell] [dict get [char::read_result $job] groups]
+    }
+
     # CELL JOBS
     set jobs {}
     foreach corner $corners {
@@ -296,7 +321,7 @@ proc char::main {arguments} {
         set index [char::kit_index $corner]
         dict set indices $name $index
         foreach cell $cells {
-            lappend jobs {*}[char::cell_jobs $cell $corner [dict get $fo4 $name] $index $base]
+            lappend jobs {*}[char::cell_jobs $cell $corner [dict get $fo4 $name] $index $base $sides]
         }
     }
     # KIT FLIP-FLOP
@@ -438,7 +463,7 @@ proc char::report {corners cells jobs fo4} {
         incr total [expr {$tables + $searches}]
         lappend lines "| $name | [expr {$tables / 1000}] | [expr {$searches / 1000}] |"
     }
-    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] minutes of job time, FO4 runs aside."
+    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] minutes of job time, FO4 and side-state runs aside."
 
     file mkdir reports/char
     set handle [open reports/char/summary.md w]

@@ -188,17 +188,16 @@ proc char::open_cell_session {job title} {
     return [char::open_session $deck]
 }
 
-# COMBINATIONAL ARCS
-# Each group's side states are first timed at the bench point, and the
-# slowest gives the group's when and its tables.
-proc char::arcs_job {job} {
+# SIDE STATES
+# Each group's side states are timed at the bench point of the typical
+# corner, and the slowest gives the group's when at every corner, so that
+# the three Liberty files carry the same timing groups.
+proc char::states_job {job} {
     variable session
-    set session [char::open_cell_session $job "[dict get $job cell] arcs"]
+    set session [char::open_cell_session $job "[dict get $job cell] side states"]
     set benchSlew [dict get $job fo4 slew]
     set benchLoad [dict get $job fo4 load]
-    set keys {rise rise_slew fall fall_slew rise_energy fall_energy}
-
-    set arcs {}
+    set chosen {}
     foreach group [dict get $job groups] {
         dict with group {}
         set candidates {}
@@ -206,11 +205,25 @@ proc char::arcs_job {job} {
             set point [char::comb_point ::char::session $job $related $pin $sense $state $benchSlew $benchLoad]
             lappend candidates [list $state [dict get $point rise] [dict get $point fall]]
         }
-        set chosen [char::slowest $candidates]
-        set tables [char::tables [list char::comb_point ::char::session $job $related $pin $sense $chosen] \
+        lappend chosen [dict create related $related pin $pin sense $sense when [char::slowest $candidates] \
+            candidates $candidates]
+    }
+    char::close_session session
+    return [dict create groups $chosen]
+}
+
+# COMBINATIONAL ARCS
+# The tables of each group at the when that the side states chose.
+proc char::arcs_job {job} {
+    variable session
+    set session [char::open_cell_session $job "[dict get $job cell] arcs"]
+    set keys {rise rise_slew fall fall_slew rise_energy fall_energy}
+    set arcs {}
+    foreach group [dict get $job groups] {
+        dict with group {}
+        set tables [char::tables [list char::comb_point ::char::session $job $related $pin $sense $when] \
             [dict get $job index slew] [dict get $job index load] $keys]
-        lappend arcs [dict create related $related pin $pin sense $sense when $chosen \
-            candidates $candidates tables $tables]
+        lappend arcs [dict create related $related pin $pin sense $sense when $when tables $tables]
     }
     char::close_session session
     return [dict create arcs $arcs]
@@ -752,6 +765,7 @@ proc char::run_job {path} {
     set start [clock milliseconds]
     switch -- [dict get $job type] {
         fo4 { set result [char::fo4_job $job] }
+        states { set result [char::states_job $job] }
         arcs { set result [char::arcs_job $job] }
         clocked { set result [char::clocked_job $job] }
         inputs { set result [char::inputs_job $job] }

@@ -31,9 +31,9 @@ Findings of the design review of the plan
      - high
      - The three Liberty files go in ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS
        and ADDITIONAL_FAST_LIBS.
-     - Not built yet. The block's ORFS run and signoff's routed check come with
-       the proof block issue. Until then dasizer:routed and
-       plan:block:cfg_switchbox stand on signoff/pending.
+     - block/config.mk gives the three lists, and ``make block`` routes
+       cfg_switchbox with all 48 of our instances. signoff's routed check
+       passes on its GDS (DRC and LVS).
    * - 2
      - tech/measure_kit.py failed on the kit as installed. The NWell of
        sg13g2_dlhq_1 dips to 1.595 um inside the cell, and its overhang is not
@@ -131,10 +131,15 @@ Findings of the design review of the plan
      - holdcheck also simulates the added capture-clock delay at which the
        capture meets the Liberty hold criterion, and that slack must lie within
        15 ps of OpenSTA's.
-     - Not built yet. The chain_hold_slack_error row and the wrong-corner
-       Liberty fault come with the proof block issue
-       (dasizer:spec:chain_hold_slack_error, plan:bench:holdcheck and
-       plan:fault:wrong_corner_liberty on signoff/pending).
+     - open. block/holdcheck.tcl prints the simulated slack and the
+       wrong_corner_liberty [[fault]] plants the typical Liberty at the fast
+       corner, but neither holds. The simulated slack misses OpenSTA's by
+       more than 15 ps at two corners because the Liberty hold is taken with
+       the data at its least D-Q point, and the fault moves the difference by
+       6 ps only, because the typical Liberty's later Clk-Q is offset by its
+       longer hold. dasizer:spec:chain_hold_slack_error and
+       dasizer:faults:wrong_corner_liberty on signoff/pending give the
+       figures, and the review of the proof block below has the details.
    * - 10
      - Release-1 CI on 2 cores ran far past 60 minutes. Liberty searches as
        separate ngspice processes alone took 36 to 65 core-minutes, and the
@@ -185,9 +190,9 @@ Findings of the design review of the plan
        held the release-1 cells only.
      - medium
      - From release 3 the block instantiates every row cell.
-     - Not due yet. The routed check itself comes with the proof block issue,
-       and each release-3 cell must join the block when it lands.
-       dasizer:routed stands on signoff/pending now.
+     - Met for release 1. block/cfg_switchbox.v instantiates all four row
+       cells and signoff's routed check passes. Each release-3 cell must join
+       the block when it lands.
 
 
 A second review of the plan

@@ -16,7 +16,8 @@ needed.
 
 | job | per cell and corner | what it gives |
 |---|---|---|
-| arcs | combinational cells | the delay, slew and energy tables of every arc group, at the group's slowest side state |
+| states | combinational cells, typical corner only | the slowest side state of every arc group |
+| arcs | combinational cells | the delay, slew and energy tables of every arc group, at that side state |
 | clocked | flip-flop and latch | CLK to Q and QN, GATE to Q and D to Q tables, and their energy |
 | inputs | every cell | pin capacitance in every side state, the input's own energy where no output moves, leakage in every state |
 | search | 18 per storage cell | setup and hold of one data slew, clock slew and data edge |
@@ -29,9 +30,12 @@ the kit's 7-point index of the same corner (0.0186 to 2.5074 ns and 0.001 to
 
 - An arc group is a related input, an output and a sense. The mux's groups
   are its four data pins and the two senses of each select pin, each with
-  eight side states. Every side state is timed at the bench point (the FO4
-  slope of the corner and 14 sg13g2_inv_1 inputs), and the state whose slower
-  edge is slowest gives the group's `when` and its tables.
+  eight side states. Every side state is timed at the bench point of the
+  typical corner (its FO4 slope and 14 sg13g2_inv_1 inputs), and the state
+  whose slower edge is slowest gives the group's `when` and its tables at
+  every corner. Choosing at each corner gave different states at the slow
+  and fast corners, and OpenSTA could then pair none of those groups across
+  the corners of the block's flow (STA-1111).
 - Internal energy is the energy from the cell's VDD over the edge's window,
   less leakage and, where an output rises, its load's C V^2. A flip-flop's
   clock edge moves Q and QN together, and the edge's energy stands in the

@@ -36,8 +36,8 @@ The wall time of each job as it recorded it, summed by corner and kind. It is CP
 
 | corner | tables and inputs (s) | searches (s) |
 |---|---|---|
-| typ_1p20V_25C | 183 | 648 |
-| slow_1p08V_125C | 202 | 622 |
-| fast_1p32V_m40C | 160 | 619 |
+| typ_1p20V_25C | 170 | 620 |
+| slow_1p08V_125C | 193 | 652 |
+| fast_1p32V_m40C | 154 | 617 |
 
-In all 40.6 minutes of job time, FO4 runs aside.
+In all 40.1 minutes of job time, FO4 and side-state runs aside.
