@@ -80,10 +80,7 @@ proc holdcheck::sta_script {path libraries odb sdc spef} {
         "}" \
         "puts {holdcheck: end}" \
         "exit 0"
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [char::write_lines $path $lines]
 }
 
 proc holdcheck::run_sta {folder corner} {
@@ -256,27 +253,26 @@ proc holdcheck::path_line {pathsName pathName line source} {
     if {[regexp {^\(rising edge-triggered flip-flop clocked by \S+\)$} $line]} return
     if {[regexp {^Path Group: \S+$} $line] || $line eq "Path Type: min"} return
     if {[regexp {^Cap\s+Slew\s+Delay\s+Time\s+Description$} $line]} return
-    if {[regexp "^($number)\\s+($number)\\s+data arrival time$" $line]} return
-    if {[regexp "^($number)\\s+data arrival time$" $line]} return
-    if {[regexp "^($number)\\s+($number)\\s+data required time$" $line]} return
-    if {[regexp "^($number)\\s+data required time$" $line]} return
-    if {[regexp "^($number)\\s+($number)\\s+clock (\\S+) \\(rise edge\\)$" $line]} return
-    if {[regexp "^($number)\\s+($number)\\s+clock source latency$" $line]} return
-    if {[regexp "^($number)\\s+($number)\\s+clock uncertainty$" $line -> uncertainty]} {
-        dict set path uncertainty $uncertainty
-        return
-    }
-    if {[regexp "^($number)\\s+($number)\\s+clock reconvergence pessimism$" $line -> delay]} {
-        dict set path reconvergence $delay
-        return
-    }
-    if {[regexp "^($number)\\s+($number)\\s+library hold time$" $line -> hold]} {
-        dict set path hold $hold
-        return
-    }
-    if {[regexp "^($number)\\s+slack \\((MET|VIOLATED)\\)$" $line -> slack]} {
-        dict set path slack $slack
-        return
+
+    # SUMMARY LINES: [delay] time label, some of them kept
+    foreach {label key} {
+        {data arrival time} {}
+        {data required time} {}
+        {clock \S+ \(rise edge\)} {}
+        {clock source latency} {}
+        {clock uncertainty} uncertainty
+        {clock reconvergence pessimism} reconvergence
+        {library hold time} hold
+        {slack \((?:MET|VIOLATED)\)} slack
+    } {
+        if {[regexp "^(?:($number)\\s+)?($number)\\s+$label$" $line -> delay time]} {
+            if {$key eq "slack"} {
+                dict set path slack $time
+            } elseif {$key ne ""} {
+                dict set path $key $delay
+            }
+            return
+        }
     }
 
     # PIN LINES: [cap] slew delay time edge pin (cell)
@@ -594,10 +590,7 @@ proc holdcheck::write_deck {path header netlist wire loads} {
         lappend lines {*}[char::pwl_source $pin]
     }
     lappend lines .end
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [char::write_lines $path $lines]
 }
 
 # PROBE

@@ -73,6 +73,10 @@ proc char::write_deck {path title cell netlist corner inputs outputs {extra {}}}
     }
     lappend lines {*}$extra
     lappend lines .end
+    return [char::write_lines $path $lines]
+}
+
+proc char::write_lines {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle

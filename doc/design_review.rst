@@ -757,3 +757,127 @@ Findings
      - fixed. The column is labelled wall time, which is CPU time only where
        every worker has a core.
 
+
+
+Review of the proof block
+-------------------------
+
+The proof block adds block/ (the Verilog, the flow set-up, keep.tcl and
+holdcheck.tcl), the holdcheck bench, the wrong-corner fault and one change
+to char/: the typical corner now chooses the side state of every
+combinational arc group for all three corners. A reviewer who had no part in
+the work read the block's files, tests/holdcheck.test, its report fixture,
+the fault patch, the Makefile target and the signoff entries, with the
+specification's hold definition, the architecture's sections
+Characterisation and Proof block, and findings 1, 9 and 14. It reran
+copies of signoff's typical and fast holdcheck decks in a scratch folder
+with one ngspice thread, at 10, 2 and 1 ps steps and with the bracket moved.
+It did not run OpenSTA, the flow or signoff, did not open the routed
+database, and judged the tests against the team's rules without running
+them. The review was of the first version of holdcheck, whose plain
+bisection gave 210.32 ps at the typical corner.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - Clk-Q is not monotonic in the added delay. At typ_1p20V_25C it is
+       1.09 ps late at 125 ps and 0.55 ps late at 200 ps, the same at 10, 2
+       and 1 ps steps. A plain bisection skipped the bump by 0.005 ps and
+       returned 210.32 ps; with the bracket 4 ps lower it returned 110.41 ps.
+     - high
+     - Define the simulated slack as the least added delay at which the
+       criterion fails: scan from the early end, then bisect the first
+       failing step.
+     - fixed. holdcheck.tcl scans in 10 ps steps and bisects to 0.5 ps.
+       holdcheck-search-hump finds 120 ps under a synthetic bump with the
+       bracket centred at 86 and at 90.2 ps.
+   * - 2
+     - The first reading of the typical corner (120 ps) came mostly from
+       finding 1. With the first failure the typical gap is about 17 ps of
+       hold; the fast corner's 39 ps stands.
+     - high
+     - Rerun all corners after finding 1 and report both holds at each.
+     - done. The proof block note, section Hold check, gives the three
+       corners. The row misses at typ
+       (+17.19 ps) and fast (+41.25 ps) and stands on signoff/pending for a
+       decision of the specification.
+   * - 3
+     - The wrong-corner fault cannot be caught by chain_hold_slack_error
+       even with a correct simulation. OpenSTA's slack moves by -8.1 ps and
+       the difference by +6.9 ps, because the typical Liberty's later Clk-Q
+       is offset by its longer hold. Only the arrival error moves far.
+     - high
+     - A change of the specification, such as a bound on the data arrival
+       at the capture D.
+     - open. holdcheck prints arrival_error_ps for the study, and
+       dasizer:faults:wrong_corner_liberty stands on signoff/pending.
+   * - 4
+     - The reconvergence credit was read but not used, so the simulated
+       capture edge was 1.4 ps late.
+     - medium
+     - Place the capture edge at the arrival plus uncertainty plus the
+       credit, as the required time does.
+     - fixed. holdcheck-setting expects 0.1737 ns on the worst typical
+       path.
+   * - 5
+     - Warnings before the first section were never read, and a net without
+       parasitics would be timed on pin capacitance alone.
+     - medium
+     - Fail on any OpenSTA warning or error, and require every connected
+       driver to carry parasitics.
+     - fixed. Any ``[WARNING`` or ``[ERROR`` line fails, and
+       report_parasitic_annotation must list only outputs that the report
+       gives as open (the flip-flops' QN). Six report tests cover it.
+   * - 6
+     - The tests missed the bump, the 1 ps margin, the 10% level, the signs,
+       most missing fields and several SPEF faults.
+     - medium
+     - Add the cases and move main's checks into a procedure.
+     - fixed. holdcheck::path_setting, holdcheck::judge and
+       holdcheck::sign_agree are tested, with 0.99 and 1.01 ps, 9.9% and
+       10.1% of the rail, both orders of the signs and a zero, every path
+       field, a branched SPEF net and a missing or unknown unit.
+   * - 7
+     - The capture's output load was the launch's, and the wire resistance
+       was the sum over the net's branches.
+     - low
+     - Take the capture's own Q net, and the path resistance through the
+       SPEF tree.
+     - fixed. holdcheck-spef-net and holdcheck-spef-branch cover the walk.
+       The clocks stay ideal ramps at the pins, with OpenSTA's pin slews.
+   * - 8
+     - The simulated hold used the arrival of the last probe.
+     - low
+     - Keep the arrival of the probe that sets the slack.
+     - fixed. Arrivals are kept by added delay.
+   * - 9
+     - keep.tcl claimed that the other cells had no kit equivalent, but
+       cfg_lat_1 and rmux4_1 have the functions of sg13g2_dlhq_1 and
+       sg13g2_mux4_1.
+     - low
+     - Correct the comment and count the masters in the final database.
+     - fixed. Our Liberty gives no cell_footprint, so the footprint-matched
+       repair steps exchange none of them; signoff's routed check counts
+       16, 16, 8 and 8.
+
+Found while building the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- rmux4_1's data arcs took the ``when`` of the slowest side state at each
+  corner, and the slow and fast corners chose different states, so OpenSTA
+  could pair none of those groups across the flow's corners (16 STA-1111
+  warnings). The typical corner now chooses for all three, and
+  char-mux-groups-corners holds the committed files to the same groups.
+- With the ports constrained to their sides, detailed routing ended with
+  one Metal1 spacing violation at cfg_dffms_1's Q (plan:cell:pin_inset on
+  signoff/pending).

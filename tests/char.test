@@ -207,6 +207,39 @@ test char-mux-groups {rmux4_1 has one group a data pin and two a select pin} -bo
     lmap group $groups {list [dict get $group related] [dict get $group sense] [llength [dict get $group states]]}
 } -result {{A0 positive_unate 8} {A1 positive_unate 8} {A2 positive_unate 8} {A3 positive_unate 8} {S0 positive_unate 8} {S0 negative_unate 8} {S1 positive_unate 8} {S1 negative_unate 8}}
 
+# SIDE STATES
+# The typical corner's choice reaches the arcs job of every corner.
+test char-sides-every-corner {each corner's arcs job takes the chosen side states} -body {
+    source [file join $root char char.tcl]
+    dasizer::load rmux4_1
+    set sides [dict create rmux4_1 [list [dict create related A0 pin X sense positive_unate when {A1 1 A2 0 A3 1 S0 0 S1 0}]]]
+    lmap corner {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {
+        set jobs [char::cell_jobs rmux4_1 [list name $corner] {} {} $work $sides]
+        set arcs [lsearch -inline -index 1 -exact [lmap job $jobs {list [dict get $job type] [dict get $job type] $job}] arcs]
+        dict get [lindex [dict get [lindex $arcs 2] groups] 0] when
+    }
+} -result {{A1 1 A2 0 A3 1 S0 0 S1 0} {A1 1 A2 0 A3 1 S0 0 S1 0} {A1 1 A2 0 A3 1 S0 0 S1 0}}
+
+# The committed Liberty files give rmux4_1 the same timing groups at every
+# corner, or OpenSTA pairs none of the differing groups across corners.
+proc timing_groups {path cell} {
+    set text [contents $path]
+    set start [string first "cell ($cell)" $text]
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    set body [string range $text $start $end]
+    return [lsort [regexp -all -inline {related_pin : "[^"]+";\s+timing_sense : \w+;\s+timing_type : \w+;\s+when : "[^"]+"} $body]]
+}
+
+test char-mux-groups-corners {rmux4_1's timing groups agree at the three corners} -body {
+    set groups [timing_groups [file join $root lib dasizer_typ_1p20V_25C.lib] rmux4_1]
+    list [llength $groups] \
+        [expr {[timing_groups [file join $root lib dasizer_slow_1p08V_125C.lib] rmux4_1] eq $groups}] \
+        [expr {[timing_groups [file join $root lib dasizer_fast_1p32V_m40C.lib] rmux4_1] eq $groups}]
+} -result {8 1 1}
+
 test char-evaluate-token {an unknown token in a function fails} -body {
     char::evaluate {A0 ^ S0} {A0 1 S0 0}
 } -returnCodes error -result {expression 'A0 ^ S0': unknown token '^'}

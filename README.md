@@ -12,7 +12,7 @@ compares two independent descriptions of the same sizes.
 On a fresh machine, from the repository's root:
 
 ```
-make          # draws every cell, then characterises them with ngspice
+make          # draws every cell, characterises them, then routes the proof block
 make check    # the tests, then signoff run signoff/dasizer.toml
 ```
 
@@ -22,9 +22,11 @@ the extracted netlists at the three corners of the specification and writes
 build/lib/dasizer_CORNER.lib and the Verilog models with their specify block
 in build/verilog. The characterisation runs `nproc` ngspice processes at a
 time (`make CHAR_JOBS=2` for fewer) and takes most of the build's time.
-`make update` copies the built LEF, CDL, Liberty and Verilog over the
-committed ones, which must then be committed. `make template` measures the
-kit's row again.
+`make block` then places and routes cfg_switchbox, the proof block of
+block/, with OpenROAD-flow-scripts in build/block (`make BLOCK_JOBS=2` for
+fewer threads). `make update` copies the built LEF, CDL, Liberty and Verilog
+over the committed ones, which must then be committed. `make template`
+measures the kit's row again.
 
 ## Tools
 
@@ -37,8 +39,9 @@ folder that holds ihp-sg13g2:
 | tclsh 8.6 with tcltest | the package's own code and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | measuring the kit's row template |
 | signoff | the project's sign-off |
-| ngspice (with the kit's PSP OSDI models) | characterisation (char/), and the setup and hold sweep of tests/second.test |
+| ngspice (with the kit's PSP OSDI models) | characterisation (char/), block/holdcheck.tcl, and the setup and hold sweep of tests/second.test |
 | OpenSTA (`sta`), Yosys | the tests read a Liberty file that char/liberty.tcl writes |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with `openroad`, Yosys and KLayout | the proof block, and OpenSTA in block/holdcheck.tcl |
 | Icarus Verilog (`iverilog`) | the tests read the models with their written specify blocks |
 
 `signoff run signoff/dasizer.toml` is the project's sign-off. Only a run
@@ -57,4 +60,5 @@ also lists every part of the specification that is not built yet.
 
 The widths are those of the committed LEF files. doc/cells.md describes the
 layouts, doc/template.md the row and doc/characterisation.md the benches
-behind the Liberty files in lib/.
+behind the Liberty files in lib/. doc/block.md describes the proof block
+and its chain hold check.

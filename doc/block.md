@@ -1,0 +1,148 @@
+# Proof block
+
+cfg_switchbox is the smallest block that uses every row cell the way a
+fabric does. Sixteen cfg_dffms_1 form a configuration shift chain from SI to
+SO on CLK. Each stage's Q also feeds a cfg_lat_1 shadow latch, which takes
+the chain's value while LOAD is high, so a new configuration can be shifted
+in without disturbing the switch box. Latch pairs drive S0 and S1 of eight
+rmux4_1, each choosing one bit of the four 8-bit input sides, and eight
+rbuf_2 drive the outputs. The Verilog is structural (block/cfg_switchbox.v).
+
+| port | direction | width | use |
+|---|---|---|---|
+| CLK | input | 1 | configuration clock, 10 ns in block/constraint.sdc |
+| SI | input | 1 | chain input, D of stage 0 |
+| SO | output | 1 | chain output, Q of stage 15 |
+| LOAD | input | 1 | shadow latches transparent while high |
+| NORTH, EAST, SOUTH, WEST | input | 8 each | A0, A1, A2 and A3 of the mux of the same lane |
+| OUT | output | 8 | rbuf_2 outputs |
+
+Lane i selects with the shadow latches of stages 2i (S0) and 2i+1 (S1).
+
+## Flow
+
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` in build/block
+with block/config.mk, after the cells and their Liberty are built. The flow
+reads our LEF and GDS from build/ as ADDITIONAL_LEFS and ADDITIONAL_GDS, and
+the three Liberty files as ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
+ADDITIONAL_FAST_LIBS, because the platform never reads ADDITIONAL_LIBS. It
+times the slow and fast corners. The die is 140 by 140 um with a core of 100
+by 100 um, the least that the platform's power ring accepts. Fill uses
+sg13g2_fill_1 and sg13g2_fill_2 only, since the kit's decap cells break rule
+M1.b. The clock tree and the port buffers are the kit's cells.
+
+Global placement removes every buffer it finds, and rbuf_2 is one by its
+function, so block/keep.tcl marks the rbuf_2 instances dont_touch before
+that step. Marking them before the power grid would leave their supply pins
+unconnected in the netlist. The flow's own `make lvs` is not run, because it
+fails as installed; signoff's routed check extracts the GDS and compares it
+with the database instead.
+
+| figure | value |
+|---|---|
+| our cells | 16 cfg_dffms_1, 16 cfg_lat_1, 8 rmux4_1, 8 rbuf_2 (1393.5 um2) |
+| kit cells | 35 sg13g2_buf_1 on the ports, 5 sg13g2_buf_4 in the clock tree |
+| core area | 9434.9 um2 |
+| cell area and utilisation | 1720.1 um2, 18.2% |
+| detailed route violations | 0 |
+| signoff routed check (DRC and LVS of the GDS) | pass |
+
+These figures come from `make block` and `signoff run signoff/dasizer.toml
+--only routed,spec` on this commit's sources, at 8 threads. The flow gives
+the same database at 2 threads (reports/ci_time.md).
+
+## Hold check
+
+A configuration chain has no logic between its stages, so its hold margin
+is the Clk-Q of one flip-flop against the hold of the next, less the clock
+skew. block/holdcheck.tcl is the [[bench]] holdcheck, which signoff runs at
+every corner on the extracted cfg_dffms_1.
+
+1. OpenSTA (in openroad) reads the routed database, the flow's SPEF and the
+   corner's Liberty, and reports the hold paths from every chain flip-flop
+   to the next, one for each endpoint, and the Q net of each flip-flop. The
+   report is read line by line, and any line that is not understood, any
+   OpenSTA warning and any connected driver without parasitics stops the
+   check. The worst path is the one of least slack.
+2. An ngspice deck holds the launch and capture cfg_dffms_1, the Q-to-D net
+   as a pi model (the net's SPEF capacitance, split in halves, and the
+   resistance from Q to the capture D through the SPEF tree), the shadow
+   latch's D capacitance at the far end and the capture's own output load.
+   Both clock pins get ramps at the arrival times and slews of the report.
+   The capture edge sits where OpenSTA's required time puts it, that is
+   with the reconvergence credit.
+3. Three clock edges are simulated. The first two set the launch flip-flop
+   to the value that the capture must keep and the capture to its opposite;
+   the capture's second edge comes 0.5 ns early, clear of any race. At the
+   third edge the launch Q makes the raced transition while the capture
+   edge is delayed by an added amount.
+4. A probe meets the hold criterion when the capture keeps its value, with
+   Q and QN within 10% of their rails, and its Clk-Q is within 1 ps of the
+   race-free Clk-Q. The captured value reaches D a cycle earlier, as in the
+   chain, so its D-Q is that Clk-Q plus a constant. The simulated slack is
+   the least added delay at which the criterion fails. It is found by a
+   scan in 10 ps steps from 250 ps before OpenSTA's slack, then bisection
+   to 0.5 ps, because Clk-Q does not rise steadily with the added delay (an
+   opposite D edge during the capture's output transition pushes Q out by
+   about a picosecond and then lets it go).
+
+The bench prints sta_slack_ps, sim_slack_ps, slack_error_ps (simulated less
+OpenSTA's) and sign_agree, which the specification's rows judge, and for the
+study the added delay at which the wrong value is captured, the data
+arrival error, both holds and the race-free Clk-Q.
+
+| corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | wrong value from (ps) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 90.20 | 107.39 | +17.19 | +6.49 | 148.10 | 137.40 | 251.92 |
+| slow_1p08V_125C | 119.50 | 116.69 | -2.81 | +6.55 | 265.70 | 275.06 | 396.96 |
+| fast_1p32V_m40C | 98.30 | 139.55 | +41.25 | +4.09 | 57.60 | 20.44 | 163.96 |
+
+The worst path is stage 3 to stage 4 at the typical and fast corners and
+stage 1 to stage 2 at the slow corner. The signs agree at every corner, and
+OpenSTA's slack meets its row. The difference meets its 15 ps only at the
+slow corner.
+
+OpenSTA's data arrival at the capture D agrees with the simulation within
+6.6 ps at every corner, so the Clk-Q tables, the wire and the clock arrivals
+are right. The difference lies in the hold. The Liberty hold follows the
+specification's definition, in which the captured value's own D transition
+sits at its least D-Q point and the opposite transition is moved in until
+D-Q rises by 1 ps. In the chain the captured value arrives a whole cycle
+earlier. At the fast corner the flip-flop then holds with 20.4 ps against
+the table's 57.6 ps. At the typical corner the 1 ps criterion trips on the
+push-out bump described in step 4, which happens to lie near the table's
+hold. At the slow corner the same kind of bump, about 2 ps high, trips it
+10 ps past the table. The row chain_hold_slack_error stands on
+signoff/pending until the specification settles which hold the chain is
+judged by.
+
+The typical figure is fragile. The bump there is 1.09 ps high against the
+1 ps criterion, so a small change of load or clock slew can move the first
+failure from about 107 ps to about 210 ps, where the real push-out begins.
+
+## Wrong-corner Liberty
+
+The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
+the fast corner. OpenSTA's slack moves from 98.30 ps to 90.20 ps, because
+the typical Clk-Q arrives 79.2 ps later but the typical hold is 90.5 ps
+longer. The simulated slack hardly moves, and the difference goes from
+41.25 ps to 48.12 ps. The fault would therefore not be caught by
+chain_hold_slack_error even with the hold question settled, while the
+arrival error separates the two clearly (+4.09 ps against -75.08 ps).
+signoff's faults check reports the fault as unable to catch anything while
+the row fails without it, and dasizer:faults:wrong_corner_liberty stands on
+signoff/pending.
+
+## Cell pin access
+
+With the ports constrained to their sides (NORTH on the top edge and so on)
+the placement changed, and detailed routing ended every iteration with one
+Metal1 spacing violation. Two cfg_dffms_1 abutted in MX, and the router
+reached stage 10's Q with a Via1 at x = 10.41 um in the cell, 0.08 um past
+the pin's edge, leaving 0.17 um to the next cell's Metal1 against M1.b's
+0.18 um. cfg_dffms_1 keeps its Metal1 0.125 um from both cell edges and
+rmux4_1 0.15 um, where the kit's neighbours keep 0.14 to 0.375 um, and
+cfg_dffms_1's Q strip sits between its VDD strap and the cell edge with
+room for a Via1 at a few positions only. The
+committed block leaves the ports to the I/O placer, which routes clean, and
+plan:cell:pin_inset on signoff/pending holds the cell fix.
