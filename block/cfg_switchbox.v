@@ -1,9 +1,4 @@
-// cfg_switchbox: the proof block of the specification, section "Proof block".
-// A 16-bit configuration shift chain of cfg_dffms_1 (SI to SO on CLK) loads
-// 16 shadow cfg_lat_1 while LOAD is high. Latch pairs select, in each of 8
-// rmux4_1, one of the four 8-bit input sides (A0 north, A1 east, A2 south,
-// A3 west), and 8 rbuf_2 drive the outputs. Structural: every cell is
-// instantiated by name, and synthesis keeps them all.
+// The proof block: a 16-bit configuration chain whose shadow latches steer an 8-lane switch box.
 
 module cfg_switchbox (
   input  wire       CLK,

@@ -1,6 +1,3 @@
-# cfg_switchbox: one configuration clock. The chain shifts at 100 MHz; the
-# switch box paths are combinational from the side inputs to OUT.
-
 current_design cfg_switchbox
 
 set clock_period 10.0

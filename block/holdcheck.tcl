@@ -1,21 +1,7 @@
-# block/holdcheck.tcl: the chain hold check of the proof block at one corner.
-#
-# OpenSTA times the routed block with its extracted parasitics and the
-# corner's Liberty, and the worst hold slack over the chain's flop-to-flop
-# paths is taken. ngspice then simulates that path: launch and capture
-# cfg_dffms_1 from the extracted netlist, the Q-to-D wire as a pi model from
-# the SPEF, and both clock pins driven at the arrival times and slews that
-# OpenSTA reports. Bisection on an added capture-clock delay finds where the
-# capture stops meeting the Liberty hold criterion: the captured value's
-# D-Q within 1 ps of its value with no race, and Q and QN within 10% of
-# their rails. As in the chain, the captured value reaches D a cycle before
-# the raced edge, so its D-Q is its Clk-Q plus a constant. That delay is the
-# simulated slack.
-#
-# A signoff [[bench]] runs it once for each corner with SIGNOFF_CORNER,
-# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set, from the
-# project's root. It prints "name = value" lines and exits non-zero on any
-# failure.
+# Run by signoff's [[bench]] holdcheck, once for each corner, from the
+# project's root with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER,
+# SIGNOFF_NETLIST and SIGNOFF_VDD set. Prints "name = value" lines and exits
+# non-zero on any failure.
 
 namespace eval holdcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]

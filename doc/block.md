@@ -86,6 +86,9 @@ every corner on the extracted cfg_dffms_1.
    opposite D edge during the capture's output transition pushes Q out by
    about a picosecond and then lets it go).
 
+OpenSTA reads the committed Liberty of lib/, which signoff's rebuilt check
+holds to the files that the flow read from build/lib.
+
 The bench prints sta_slack_ps, sim_slack_ps, slack_error_ps (simulated less
 OpenSTA's) and sign_agree, which the specification's rows judge, and for the
 study the added delay at which the wrong value is captured, the data
