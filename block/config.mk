@@ -30,5 +30,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.35
+export IO_CONSTRAINTS = $(DASIZER_ROOT)/block/pins.tcl
 
 export OR_SEED = 1

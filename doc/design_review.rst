@@ -808,9 +808,8 @@ Findings
      - high
      - Rerun all corners after finding 1 and report both holds at each.
      - done. The proof block note, section Hold check, gives the three
-       corners. The row misses at typ
-       (+17.19 ps) and fast (+41.25 ps) and stands on signoff/pending for a
-       decision of the specification.
+       corners. The row misses at typ (+17.19 ps) and fast (+38.12 ps) and
+       stands on signoff/pending for a decision of the specification.
    * - 3
      - The wrong-corner fault cannot be caught by chain_hold_slack_error
        even with a correct simulation. OpenSTA's slack moves by -8.1 ps and
@@ -827,7 +826,7 @@ Findings
      - medium
      - Place the capture edge at the arrival plus uncertainty plus the
        credit, as the required time does.
-     - fixed. holdcheck-setting expects 0.1737 ns on the worst typical
+     - fixed. holdcheck-setting expects 0.1732 ns on the worst typical
        path.
    * - 5
      - Warnings before the first section were never read, and a net without
@@ -879,5 +878,8 @@ Found while building the block
   warnings). The typical corner now chooses for all three, and
   char-mux-groups-corners holds the committed files to the same groups.
 - With the ports constrained to their sides, detailed routing ended with
-  one Metal1 spacing violation at cfg_dffms_1's Q (plan:cell:pin_inset on
-  signoff/pending).
+  one Metal1 spacing violation at cfg_dffms_1's Q, which sat 0.125 um from
+  the cell's side. The generator now keeps every cell's Metal1 at least
+  0.14 um from its sides (place-inset-at and place-inset-past), so
+  cfg_dffms_1 is 23 sites wide, and the block routes clean with its ports
+  on their sides.

@@ -6,6 +6,7 @@
 namespace eval ::dasizer {
     variable psd_gate_space 0.30   ;# pSD.i and pSD.j, gate to pSD edge
     variable metal_area 0.09       ;# M1.d, least Metal1 area in um2
+    variable metal_inset 0.14      ;# least Metal1 distance from a cell side, the kit's least
 }
 
 proc dasizer::rule {key} {
@@ -332,6 +333,12 @@ proc dasizer::place {name} {
     }
 
     # WIDTH IN SITES
+    # An end contact's Metal1 stops short of the column's end by the break
+    # less its half width. Two cells with Metal1 0.125 um from their sides
+    # left the router no room for a Via1 on a pin there, whose Metal1 came
+    # 0.08 um past the pin against the 0.18 um of M1.b, so the width keeps
+    # the inset on both sides. The shift below rounds down to 0.01 um, so
+    # the margin rounds up to it.
     set right 0.0
     foreach row {P N} {
         lassign [dict get $last $row] index lastX
@@ -343,7 +350,9 @@ proc dasizer::place {name} {
         set right [expr {max($right, $lastX + [dict get $pitch contact_break])}]
     }
     set site $::dasizer::template::site_width
-    set sites [expr {int(ceil($right / $site - 1e-9))}]
+    set recess [expr {[dict get $pitch contact_break] - [dict get $pitch metal] / 2.0 - [dict get $pitch metal_end]}]
+    set margin [expr {ceil(max(0.0, $::dasizer::metal_inset - $recess) * 100.0 - 1e-6) / 100.0}]
+    set sites [expr {int(ceil(($right + 2 * $margin) / $site - 1e-9))}]
     set width [dasizer::grid [expr {$sites * $site}]]
     set shift [expr {floor(($width - $right) / 2.0 * 100.0 + 1e-6) / 100.0}]
     set xs [lmap x $xs {dasizer::grid [expr {$x + $shift}]}]

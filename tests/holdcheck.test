@@ -29,13 +29,13 @@ test holdcheck-report-paths {the typical report gives every chain path and the w
     list [llength $paths] [dict size $nets] [dict get $worst start] [dict get $worst end] \
         [dict get $worst slack] [dict get $worst hold] [dict get $worst q edge] [dict get $worst d edge] \
         [dict get $worst launch_clock time] [dict get $worst capture_clock time] [dict get $worst q cap]
-} -result {15 16 {stage[3].flop} {stage[4].flop} 0.0902 0.1481 fall fall 0.1712 0.1751 0.0075}
+} -result {15 16 {stage[9].flop} {stage[10].flop} 0.0903 0.1444 fall fall 0.1725 0.1746 0.0050}
 
 test holdcheck-report-net {the worst path's net gives its driver and both load pins} -body {
     lassign [holdcheck::read_report $report] paths nets
-    set net [dict get $nets {stage[3].flop/Q}]
+    set net [dict get $nets {stage[9].flop/Q}]
     list [dict get $net name] [dict get $net loads]
-} -result {{chain[4]} {{{stage[3].shadow/D} cfg_lat_1 0.002015} {{stage[4].flop/D} cfg_dffms_1 0.002009}}}
+} -result {{chain[10]} {{{stage[10].flop/D} cfg_dffms_1 0.002017} {{stage[9].shadow/D} cfg_lat_1 0.002015}}}
 
 test holdcheck-report-missing {a missing report fails} -body {
     holdcheck::read_report [file join $scratch no_such_report.rpt]
@@ -373,24 +373,24 @@ test holdcheck-setting {the worst path's net, loads and capture edge} -body {
     lassign [holdcheck::read_report $report] paths nets
     set found [holdcheck::path_setting [holdcheck::worst $paths] $nets test]
     list [dict get $found net] [dict get $found far] [format %.4f [dict get $found capture_time]]
-} -result {{chain[4]} 0.002015 0.1737}
+} -result {{chain[10]} 0.002015 0.1732}
 
 test holdcheck-setting-no-net {a driver with no net report fails} -body {
     lassign [holdcheck::read_report $report] paths nets
-    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[3].flop/Q}] test
-} -returnCodes error -result {test: no net report for the driver stage[3].flop/Q}
+    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[9].flop/Q}] test
+} -returnCodes error -result {test: no net report for the driver stage[9].flop/Q}
 
 test holdcheck-setting-not-a-load {a capture pin that is not a load of the net fails} -body {
     lassign [holdcheck::read_report $report] paths nets
     set path [holdcheck::worst $paths]
     dict set path d pin {stage[9].flop/D}
     holdcheck::path_setting $path $nets test
-} -returnCodes error -result {test: the capture pin stage[9].flop/D is not a load of net chain[4]}
+} -returnCodes error -result {test: the capture pin stage[9].flop/D is not a load of net chain[10]}
 
 test holdcheck-setting-no-output {a capture whose output net is not reported fails} -body {
     lassign [holdcheck::read_report $report] paths nets
-    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[4].flop/Q}] test
-} -returnCodes error -result {test: no net report for the capture's output stage[4].flop/Q}
+    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[10].flop/Q}] test
+} -returnCodes error -result {test: no net report for the capture's output stage[10].flop/Q}
 
 test holdcheck-path-fields {a path without any one of its fields fails} -body {
     lassign [holdcheck::read_report $report] paths nets
@@ -403,7 +403,7 @@ test holdcheck-path-fields {a path without any one of its fields fails} -body {
         lappend messages $message
     }
     set messages
-} -result {{test: the path from stage[3].flop gives no end} {test: the path from stage[3].flop gives no slack} {test: the path from stage[3].flop gives no hold} {test: the path from stage[3].flop gives no launch_clock} {test: the path from stage[3].flop gives no capture_clock} {test: the path from stage[3].flop gives no q} {test: the path from stage[3].flop gives no d}}
+} -result {{test: the path from stage[9].flop gives no end} {test: the path from stage[9].flop gives no slack} {test: the path from stage[9].flop gives no hold} {test: the path from stage[9].flop gives no launch_clock} {test: the path from stage[9].flop gives no capture_clock} {test: the path from stage[9].flop gives no q} {test: the path from stage[9].flop gives no d}}
 
 # HAND CALCULATION
 # The worst typical path's slack from the Liberty tables by hand: Clk-Q of

@@ -15,8 +15,8 @@ module cfg_dffms_1 (D, CLK, Q, QN);
 
     // Written by char/liberty.tcl from the typical Liberty at a slew of 0.0662122 ns and a load of 0.0401443 pF.
     specify
-        (posedge CLK => (Q +: D)) = (0.3967, 0.3313);
-        (posedge CLK => (QN -: D)) = (0.3438, 0.3682);
-        $setuphold(posedge CLK, D, 0.0527, 0.1782);
+        (posedge CLK => (Q +: D)) = (0.3966, 0.3313);
+        (posedge CLK => (QN -: D)) = (0.3438, 0.3681);
+        $setuphold(posedge CLK, D, 0.0527, 0.1780);
     endspecify
 endmodule

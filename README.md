@@ -53,7 +53,7 @@ also lists every part of the specification that is not built yet.
 
 | cell | sites | kit neighbour | neighbour's sites |
 |---|---|---|---|
-| cfg_dffms_1 | 22 | sg13g2_dfrbp_1 | 29 |
+| cfg_dffms_1 | 23 | sg13g2_dfrbp_1 | 29 |
 | cfg_lat_1 | 14 | sg13g2_dlhq_1 | 17 |
 | rmux4_1 | 19 | sg13g2_mux4_1 | 21 |
 | rbuf_2 | 5 | sg13g2_buf_2 | 5 |

@@ -22,7 +22,9 @@ Lane i selects with the shadow latches of stages 2i (S0) and 2i+1 (S1).
 ## Flow
 
 `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` in build/block
-with block/config.mk, after the cells and their Liberty are built. The flow
+with block/config.mk, after the cells and their Liberty are built. Each
+input side has its own edge of the die (block/pins.tcl), the outputs share
+the east edge and the configuration port the west. The flow
 reads our LEF and GDS from build/ as ADDITIONAL_LEFS and ADDITIONAL_GDS, and
 the three Liberty files as ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
 ADDITIONAL_FAST_LIBS, because the platform never reads ADDITIONAL_LIBS. It
@@ -40,16 +42,15 @@ with the database instead.
 
 | figure | value |
 |---|---|
-| our cells | 16 cfg_dffms_1, 16 cfg_lat_1, 8 rmux4_1, 8 rbuf_2 (1393.5 um2) |
+| our cells | 16 cfg_dffms_1, 16 cfg_lat_1, 8 rmux4_1, 8 rbuf_2 (1422.5 um2) |
 | kit cells | 35 sg13g2_buf_1 on the ports, 5 sg13g2_buf_4 in the clock tree |
 | core area | 9434.9 um2 |
-| cell area and utilisation | 1720.1 um2, 18.2% |
+| cell area and utilisation | 1749.1 um2, 18.5% |
 | detailed route violations | 0 |
 | signoff routed check (DRC and LVS of the GDS) | pass |
 
-These figures come from `make block` and `signoff run signoff/dasizer.toml
---only routed,spec` on this commit's sources, at 8 threads. The flow gives
-the same database at 2 threads (reports/ci_time.md).
+These figures come from `make block` (6 threads) and `signoff run
+signoff/dasizer.toml --only routed,spec` on this commit's sources.
 
 ## Hold check
 
@@ -96,56 +97,56 @@ arrival error, both holds and the race-free Clk-Q.
 
 | corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | wrong value from (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 90.20 | 107.39 | +17.19 | +6.49 | 148.10 | 137.40 | 251.92 |
-| slow_1p08V_125C | 119.50 | 116.69 | -2.81 | +6.55 | 265.70 | 275.06 | 396.96 |
-| fast_1p32V_m40C | 98.30 | 139.55 | +41.25 | +4.09 | 57.60 | 20.44 | 163.96 |
+| typ_1p20V_25C | 90.30 | 107.49 | +17.19 | +5.08 | 144.40 | 132.39 | 244.21 |
+| slow_1p08V_125C | 119.60 | 118.35 | -1.25 | +7.11 | 267.00 | 275.36 | 399.11 |
+| fast_1p32V_m40C | 99.10 | 137.22 | +38.12 | +3.77 | 55.80 | 21.45 | 161.64 |
 
-The worst path is stage 3 to stage 4 at the typical and fast corners and
-stage 1 to stage 2 at the slow corner. The signs agree at every corner, and
+The worst path is stage 9 to stage 10 at the typical and slow corners and
+stage 4 to stage 5 at the fast corner. The signs agree at every corner, and
 OpenSTA's slack meets its row. The difference meets its 15 ps only at the
 slow corner.
 
 OpenSTA's data arrival at the capture D agrees with the simulation within
-6.6 ps at every corner, so the Clk-Q tables, the wire and the clock arrivals
+7.2 ps at every corner, so the Clk-Q tables, the wire and the clock arrivals
 are right. The difference lies in the hold. The Liberty hold follows the
 specification's definition, in which the captured value's own D transition
 sits at its least D-Q point and the opposite transition is moved in until
 D-Q rises by 1 ps. In the chain the captured value arrives a whole cycle
-earlier. At the fast corner the flip-flop then holds with 20.4 ps against
-the table's 57.6 ps. At the typical corner the 1 ps criterion trips on the
+earlier. At the fast corner the flip-flop then holds with 21.5 ps against
+the table's 55.8 ps. At the typical corner the 1 ps criterion trips on the
 push-out bump described in step 4, which happens to lie near the table's
 hold. At the slow corner the same kind of bump, about 2 ps high, trips it
-10 ps past the table. The row chain_hold_slack_error stands on
+8 ps past the table. The row chain_hold_slack_error stands on
 signoff/pending until the specification settles which hold the chain is
 judged by.
 
-The typical figure is fragile. The bump there is 1.09 ps high against the
-1 ps criterion, so a small change of load or clock slew can move the first
-failure from about 107 ps to about 210 ps, where the real push-out begins.
+The typical figure is fragile. The bump there was 1.09 ps high against the
+1 ps criterion on an earlier placement, so a small change of load or clock
+slew can move the first failure from about 107 ps to about 210 ps, where
+the real push-out begins.
 
 ## Wrong-corner Liberty
 
 The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
-the fast corner. OpenSTA's slack moves from 98.30 ps to 90.20 ps, because
-the typical Clk-Q arrives 79.2 ps later but the typical hold is 90.5 ps
+the fast corner. OpenSTA's slack moves from 99.10 ps to 90.30 ps, because
+the typical Clk-Q arrives 78.1 ps later but the typical hold is 88.6 ps
 longer. The simulated slack hardly moves, and the difference goes from
-41.25 ps to 48.12 ps. The fault would therefore not be caught by
+38.12 ps to 44.06 ps. The fault would therefore not be caught by
 chain_hold_slack_error even with the hold question settled, while the
-arrival error separates the two clearly (+4.09 ps against -75.08 ps).
+arrival error separates the two clearly (+3.77 ps against -74.30 ps).
 signoff's faults check reports the fault as unable to catch anything while
 the row fails without it, and dasizer:faults:wrong_corner_liberty stands on
 signoff/pending.
 
 ## Cell pin access
 
-With the ports constrained to their sides (NORTH on the top edge and so on)
-the placement changed, and detailed routing ended every iteration with one
-Metal1 spacing violation. Two cfg_dffms_1 abutted in MX, and the router
-reached stage 10's Q with a Via1 at x = 10.41 um in the cell, 0.08 um past
-the pin's edge, leaving 0.17 um to the next cell's Metal1 against M1.b's
-0.18 um. cfg_dffms_1 keeps its Metal1 0.125 um from both cell edges and
-rmux4_1 0.15 um, where the kit's neighbours keep 0.14 to 0.375 um, and
-cfg_dffms_1's Q strip sits between its VDD strap and the cell edge with
-room for a Via1 at a few positions only. The
-committed block leaves the ports to the I/O placer, which routes clean, and
-plan:cell:pin_inset on signoff/pending holds the cell fix.
+With the ports on their sides, detailed routing of the first drawings
+ended every iteration with one Metal1 spacing violation. Two cfg_dffms_1
+abutted in MX, and the router reached stage 10's Q with a Via1 at x = 10.41
+um in the cell, whose Metal1 came 0.08 um past the pin and 0.17 um from the
+next cell's Metal1, against the 0.18 um of M1.b. cfg_dffms_1 kept its
+Metal1 0.125 um from both sides. The generator now keeps every cell's
+Metal1 at least 0.14 um from its sides, the least inset of the kit's
+neighbours, so cfg_dffms_1 grew from 22 to 23 sites (0.365 um of inset);
+the other three cells already met it. The block then routes with no
+violation.

@@ -52,8 +52,12 @@ the poly contacts around them.
 | inverter from S to X | 0.42 | 0.64 |
 | output inverters | 0.72 | 1.00 |
 
-The cell is 22 sites wide, against a budget of 24 and the 29 sites of
-sg13g2_dfrbp_1.
+The cell is 23 sites wide, against a budget of 24 and the 29 sites of
+sg13g2_dfrbp_1. Its columns need 22 sites, but they would leave its Metal1
+0.125 um from both sides, and the router could not reach Q between two
+abutted cells in the proof block. Every cell keeps its
+Metal1 at least 0.14 um from its sides, the least inset of the kit's
+neighbours, so this one takes a 23rd site.
 
 The wiring sits at fixed heights between the rows, so these widths can move
 by little before the cell breaks a rule, and every finger count is 1. The

@@ -15,8 +15,8 @@ Data and clock slews of 18.6 ps, 5 fF on every output. D-Q is the later of the o
 
 | cell | corner | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | probes |
 |---|---|---|---|---|---|---|---|
-| cfg_dffms_1 | typ_1p20V_25C | rising | 333.7 | 50.8 | 46.7 | 135.8 | 35 |
-| cfg_dffms_1 | typ_1p20V_25C | falling | 286.9 | 45.4 | 40.6 | 131.7 | 36 |
+| cfg_dffms_1 | typ_1p20V_25C | rising | 333.7 | 50.8 | 46.7 | 135.5 | 35 |
+| cfg_dffms_1 | typ_1p20V_25C | falling | 286.9 | 44.9 | 40.5 | 132.2 | 35 |
 | cfg_lat_1 | typ_1p20V_25C | rising | 114.8 | 103.0 | 83.0 | 15.1 | 36 |
 | cfg_lat_1 | typ_1p20V_25C | falling | 143.6 | 113.8 | 105.7 | 18.9 | 36 |
 | cfg_dffms_1 | slow_1p08V_125C | rising | 543.6 | 88.5 | 82.9 | 274.7 | 36 |
@@ -36,8 +36,8 @@ The wall time of each job as it recorded it, summed by corner and kind. It is CP
 
 | corner | tables and inputs (s) | searches (s) |
 |---|---|---|
-| typ_1p20V_25C | 170 | 620 |
-| slow_1p08V_125C | 193 | 652 |
-| fast_1p32V_m40C | 154 | 617 |
+| typ_1p20V_25C | 169 | 636 |
+| slow_1p08V_125C | 193 | 595 |
+| fast_1p32V_m40C | 154 | 609 |
 
-In all 40.1 minutes of job time, FO4 and side-state runs aside.
+In all 39.3 minutes of job time, FO4 and side-state runs aside.
