@@ -110,6 +110,25 @@ proc char::read_result {job} {
     return $result
 }
 
+# A stored arcs result must carry the side states that the typical corner
+# chose, or the corners' Liberty files would disagree in their groups (a
+# result kept from an older run with -write 1, say).
+proc char::check_sides {job result} {
+    set arcs [dict get $result arcs]
+    set groups [dict get $job groups]
+    set where "[dict get $job cell] at [dict get $job corner name]"
+    if {[llength $arcs] != [llength $groups]} {
+        error "$where: [llength $arcs] arc groups in the result against [llength $groups] side-state groups; run the corner again"
+    }
+    foreach arc $arcs group $groups {
+        foreach key {related pin sense when} {
+            if {[dict get $arc $key] ne [dict get $group $key]} {
+                error "$where: the arcs of [dict get $group related] to [dict get $group pin] have $key '[dict get $arc $key]', not the typical corner's '[dict get $group $key]'; run the corner again"
+            }
+        }
+    }
+}
+
 proc char::cell_jobs {cell corner fo4 index base sides} {
     set folder [file join $base [dict get $corner name] $cell]
     set kind [char::kind $cell]
@@ -117,6 +136,9 @@ proc char::cell_jobs {cell corner fo4 index base sides} {
     lappend jobs [char::job_base $cell $corner $fo4 $index [file join $folder inputs] inputs inputs]
     if {$kind eq "combinational"} {
         set job [char::job_base $cell $corner $fo4 $index [file join $folder arcs] arcs arcs]
+        if {![dict exists $sides $cell]} {
+            error "$cell: no side states from the typical corner"
+        }
         dict set job groups [dict get $sides $cell]
         lappend jobs $job
         return $jobs
@@ -363,7 +385,11 @@ proc char::main {arguments} {
                 set result [char::read_result $job]
                 switch -- [dict get $job type] {
                     inputs { dict set results inputs $result }
-                    arcs - clocked { dict lappend results arcs {*}[dict get $result arcs] }
+                    arcs {
+                        char::check_sides $job $result
+                        dict lappend results arcs {*}[dict get $result arcs]
+                    }
+                    clocked { dict lappend results arcs {*}[dict get $result arcs] }
                     search {
                         dict set results searches [char::search_key $job] $result
                     }

@@ -883,3 +883,82 @@ Found while building the block
   0.14 um from its sides (place-inset-at and place-inset-past), so
   cfg_dffms_1 is 23 sites wide, and the block routes clean with its ports
   on their sides.
+
+
+Review of the Metal1 inset and the shared side states
+-----------------------------------------------------
+
+The Metal1 inset of the generator and the typical corner's choice of side
+states for every corner were reviewed by a reviewer who had no part in
+them. It read the changes to tcl/draw.tcl, tests/place.test, char/char.tcl
+and char/jobs.tcl with their tests, the rest of tcl/draw.tcl, rmux4_1's cell
+file and the kit generator's contact drawing. In a clone it ran the char and
+place tests, built the four cells and a copy of rmux4_1 with one gap
+widened, and compared the rmux4_1 groups of the Liberty files before and
+after the change. It did not run make, char, signoff or the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - Metal1 of a cell's own wiring block had no bound. rmux4_1's S0 and S1
+       pins sit 0.09 um inside the column end, and a copy with one gap
+       widened by 0.04 um built at 19 sites with them 0.13 um from both
+       sides.
+     - high
+     - Measure the built Metal1 and fail the build when it is nearer a side
+       than the inset.
+     - fixed. tcl/build.tcl checks every LEF it writes
+       (dasizer::check_inset). tests/budget.test holds 0.140 um, fails 0.135
+       um on either side, a garbled rectangle and a LEF with rails only, and
+       checks the four committed LEFs.
+   * - 2
+     - 0.14 um is the least inset of the four kit neighbours, not of the
+       kit, which has pins 0.105 um from a side (sg13g2_and2_1). The only
+       evidence that it is enough is one clean route.
+     - low
+     - Correct the comment and say the bound is empirical.
+     - fixed in the comment. The block is routed in every CI run, and
+       signoff's routed check fails on any DRC violation.
+   * - 3
+     - The recess comment left out the Metal1 end that the code subtracts.
+     - low
+     - Name the kit generator's horizontal enclosure.
+     - fixed.
+   * - 4
+     - The place tests measured the left side only, and no case left an odd
+       5 nm to share.
+     - low
+     - Check both sides and add the odd case.
+     - fixed. place-inset-at gives 0.145 um on both sides and
+       place-inset-odd 0.145 and 0.150 um.
+   * - 5
+     - With ``-write 1``, arcs results kept from an older run are written
+       whatever side states they used.
+     - medium
+     - Compare each arcs result with the typical choice when the Liberty is
+       assembled.
+     - fixed. char::check_sides stops the run and names the corner to run
+       again (char-sides-agree, char-sides-stale and char-sides-count).
+   * - 6
+     - Nothing shows what imposing the typical choice costs at the slow and
+       fast corners. Today the groups that changed moved by 0.11 ps at
+       most, but a cell whose side states rank differently at 125 C would
+       get an optimistic table.
+     - medium
+     - Time the side states at the bench point of every corner and fail
+       past a stated tolerance.
+     - open. It costs 64 more points a corner for rmux4_1 and a tolerance
+       that the specification does not give.
+   * - 7
+     - A combinational cell missing from the side states failed with Tcl's
+       own message.
+     - low
+     - Give it a clear error.
+     - fixed (char-sides-missing).

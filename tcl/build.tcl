@@ -6,6 +6,7 @@ set status [catch {
         set placement [dasizer::build $name]
         dasizer::write_gds $name [file join $out gds $name.gds]
         dasizer::write_lef $name [file join $out lef $name.lef]
+        dasizer::check_inset $name [file join $out lef $name.lef]
         puts "dasizer: $name [dict get $placement sites] sites"
     }
 } message]

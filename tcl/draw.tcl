@@ -6,7 +6,7 @@
 namespace eval ::dasizer {
     variable psd_gate_space 0.30   ;# pSD.i and pSD.j, gate to pSD edge
     variable metal_area 0.09       ;# M1.d, least Metal1 area in um2
-    variable metal_inset 0.14      ;# least Metal1 distance from a cell side, the kit's least
+    variable metal_inset 0.14      ;# least Metal1 distance from a cell side
 }
 
 proc dasizer::rule {key} {
@@ -333,12 +333,15 @@ proc dasizer::place {name} {
     }
 
     # WIDTH IN SITES
-    # An end contact's Metal1 stops short of the column's end by the break
-    # less its half width. Two cells with Metal1 0.125 um from their sides
-    # left the router no room for a Via1 on a pin there, whose Metal1 came
-    # 0.08 um past the pin against the 0.18 um of M1.b, so the width keeps
-    # the inset on both sides. The shift below rounds down to 0.01 um, so
-    # the margin rounds up to it.
+    # The Metal1 that the kit's generator draws around an end contact (its
+    # horizontal enclosure) stops short of the column's end by the break
+    # less the contact's half width and that enclosure. Two cfg_dffms_1
+    # with Metal1 0.125 um from their sides left the router no room for a
+    # Via1 on Q, whose Metal1 came 0.08 um past the pin against the 0.18 um
+    # of M1.b. The width keeps 0.14 um on both sides, the least of the kit
+    # neighbours, which two of our cells abutted leave with 0.02 um to
+    # spare. The shift below rounds down to 0.01 um, so the margin rounds
+    # up to it. Wiring can still come nearer; the build checks the LEF.
     set right 0.0
     foreach row {P N} {
         lassign [dict get $last $row] index lastX

@@ -100,3 +100,58 @@ proc dasizer::check_budget {name path} {
     }
     return $sites
 }
+
+# METAL INSET
+# The least distance of a LEF's Metal1 from the cell's left and right
+# sides, rails aside. Wiring drawn in a cell's own wiring block can come
+# nearer a side than the placement allowed for, so every build checks it.
+
+proc dasizer::lef_inset {path} {
+    set text [dasizer::lef_text $path]
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+            || ![string is double -strict $width]} {
+        error "$path: no SIZE line with a width"
+    }
+    set layer ""
+    set left ""
+    set right ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^LAYER\s+(\S+)\s*;$} $line -> name]} {
+            set layer $name
+            continue
+        }
+        if {[string match END* $line]} {
+            set layer ""
+            continue
+        }
+        if {$layer ne "Metal1" || ![string match RECT* $line]} continue
+        if {![regexp {^RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;$} $line -> x0 y0 x1 y1]
+                || ![string is double -strict $x0] || ![string is double -strict $x1]} {
+            error "$path: unparsed Metal1 rectangle: $line"
+        }
+        if {$x0 <= 1e-9 && $x1 >= $width - 1e-9} continue
+        set fromLeft $x0
+        set fromRight [expr {$width - $x1}]
+        if {$left eq "" || $fromLeft < $left} {
+            set left $fromLeft
+        }
+        if {$right eq "" || $fromRight < $right} {
+            set right $fromRight
+        }
+    }
+    if {$left eq ""} {
+        error "$path: no Metal1 besides the rails"
+    }
+    return [list [format %.3f $left] [format %.3f $right]]
+}
+
+proc dasizer::check_inset {name path} {
+    lassign [dasizer::lef_inset $path] left right
+    foreach side {left right} {
+        if {[set $side] < $::dasizer::metal_inset - 1e-9} {
+            error "cell $name: Metal1 [set $side] um from its $side side, nearer than $::dasizer::metal_inset um"
+        }
+    }
+    return [list $left $right]
+}

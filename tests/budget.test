@@ -61,4 +61,35 @@ foreach cellFile [lsort [glob -nocomplain -directory [file join $root tcl cells]
     } -match regexp -result {^[0-9]+$}
 }
 
+
+# METAL INSET
+# Every side keeps its Metal1, rails aside, 0.14 um from the cell's edge.
+# GatPoly nearer a side does not count.
+test budget-inset-at {Metal1 0.140 um from both sides passes} -body {
+    dasizer::check_inset split [file join $lefs inset_at.lef]
+} -result {0.140 0.140}
+
+test budget-inset-left-past {Metal1 0.135 um from the left side fails} -body {
+    dasizer::check_inset split [file join $lefs inset_left_past.lef]
+} -returnCodes error -result {cell split: Metal1 0.135 um from its left side, nearer than 0.14 um}
+
+test budget-inset-right-past {Metal1 0.135 um from the right side fails} -body {
+    dasizer::check_inset split [file join $lefs inset_right_past.lef]
+} -returnCodes error -result {cell split: Metal1 0.135 um from its right side, nearer than 0.14 um}
+
+test budget-inset-garbled {a garbled Metal1 rectangle fails} -body {
+    dasizer::lef_inset [file join $lefs inset_garbled.lef]
+} -returnCodes error -match glob -result {*inset_garbled.lef: unparsed Metal1 rectangle: RECT 1.500 1.290 2.2x0 1.550 ;}
+
+test budget-inset-rails-only {a LEF with no Metal1 besides the rails fails} -body {
+    dasizer::lef_inset [file join $lefs five_sites.lef]
+} -returnCodes error -match glob -result {*five_sites.lef: no Metal1 besides the rails}
+
+# The committed views keep the inset.
+foreach name {cfg_dffms_1 cfg_lat_1 rmux4_1 rbuf_2} {
+    test budget-inset-committed-$name "the committed $name keeps its Metal1 0.14 um from its sides" -body {
+        llength [dasizer::check_inset $name [file join $root lef $name.lef]]
+    } -result 2
+}
+
 cleanupTests

@@ -220,6 +220,27 @@ test char-sides-every-corner {each corner's arcs job takes the chosen side state
     }
 } -result {{A1 1 A2 0 A3 1 S0 0 S1 0} {A1 1 A2 0 A3 1 S0 0 S1 0} {A1 1 A2 0 A3 1 S0 0 S1 0}}
 
+test char-sides-missing {a combinational cell without side states fails} -body {
+    char::cell_jobs rmux4_1 {name slow_1p08V_125C} {} {} $work {}
+} -returnCodes error -result {rmux4_1: no side states from the typical corner}
+
+# A stored arcs result against the typical corner's choice.
+set chosen [dict create related A0 pin X sense positive_unate when {A1 1 A2 0 A3 1 S0 0 S1 0}]
+set sideJob [dict create cell rmux4_1 corner {name slow_1p08V_125C} groups [list $chosen]]
+
+test char-sides-agree {an arcs result with the chosen when passes} -body {
+    char::check_sides $sideJob [dict create arcs [list [dict merge $chosen {tables {}}]]]
+} -result {}
+
+test char-sides-stale {an arcs result with another when fails and names the corner} -body {
+    set stale [dict replace $chosen when {A1 0 A2 0 A3 1 S0 0 S1 0} tables {}]
+    char::check_sides $sideJob [dict create arcs [list $stale]]
+} -returnCodes error -result {rmux4_1 at slow_1p08V_125C: the arcs of A0 to X have when 'A1 0 A2 0 A3 1 S0 0 S1 0', not the typical corner's 'A1 1 A2 0 A3 1 S0 0 S1 0'; run the corner again}
+
+test char-sides-count {an arcs result with a group missing fails} -body {
+    char::check_sides $sideJob [dict create arcs {}]
+} -returnCodes error -result {rmux4_1 at slow_1p08V_125C: 0 arc groups in the result against 1 side-state groups; run the corner again}
+
 # The committed Liberty files give rmux4_1 the same timing groups at every
 # corner, or OpenSTA pairs none of the differing groups across corners.
 proc timing_groups {path cell} {

@@ -10,7 +10,7 @@ set placements {
     inverter fingers stack split tall_left tall_right long_n long_p
     wrong_row no_gate stack_width stack_nets wrong_net gate_first finger_beside
     unplaced placed_twice dogbone tall_n too_tall_n tall_p too_tall_p
-    inset_at inset_past
+    inset_at inset_past inset_odd
 }
 set builds {narrow wrong_row inverter}
 
@@ -179,17 +179,29 @@ test place-tall-right {a gate right of a taller contact sits 0.285 from it} -bod
 # METAL INSET
 # An end contact's Metal1 lies 0.125 um inside the column's end, and every
 # side keeps 0.14 um of Metal1 inset: a margin of 0.015 um, rounded up to
-# the 0.01 um of the shift. A last contact 1.145 um from the first ends the
-# columns at 1.40 um, 0.02 um a side short of 3 sites; 5 nm further needs a
-# fourth site.
+# the 0.01 um of the shift. A last contact at x = 1.145 um ends the columns
+# at 1.40 um, 0.02 um a side short of 3 sites; 5 nm further needs a fourth
+# site. With 0.045 um to share, the left side takes 0.02 um and the right
+# 0.025 um.
+proc insets {name} {
+    set result [layout $name]
+    set xs [dict get $result xs]
+    set width [expr {[dict get $result sites] * 0.48}]
+    list [dict get $result sites] [format %.3f [expr {[lindex $xs 0] - 0.255 + 0.125}]] \
+        [format %.3f [expr {$width - [lindex $xs end] - 0.255 + 0.125}]]
+}
+
 test place-inset-at {a cell that leaves the margin keeps its sites} -body {
-    set result [layout inset_at]
-    list [dict get $result sites] [format %.3f [expr {[lindex [dict get $result xs] 0] - 0.255 + 0.125}]]
-} -result {3 0.145}
+    insets inset_at
+} -result {3 0.145 0.145}
 
 test place-inset-past {a cell 5 nm wider takes one more site} -body {
     dict get [layout inset_past] sites
 } -result 4
+
+test place-inset-odd {an odd 5 nm of spare width goes to the right side} -body {
+    insets inset_odd
+} -result {3 0.145 0.150}
 
 # LONGER ROW
 # The width comes from whichever row ends further right.

@@ -1,0 +1,5 @@
+dasizer::sizes inset_odd {
+    wn 0.55
+    wp 0.84
+    nf 1
+}
