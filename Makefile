@@ -48,7 +48,7 @@ $(LIBS) $(MODELS) &: $(CELLS:%=build/gds/%.gds) $(wildcard char/*.tcl) signoff/d
 # target is not run: signoff's routed check is the block's LVS.
 block: $(BLOCK)
 
-$(BLOCK) &: block/cfg_switchbox.v block/constraint.sdc block/config.mk $(LIBS) $(CELLS:%=build/gds/%.gds)
+$(BLOCK) &: block/cfg_switchbox.v block/constraint.sdc block/config.mk block/keep.tcl block/pins.tcl $(LIBS) $(CELLS:%=build/gds/%.gds)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf build/block
 	mkdir -p build/block

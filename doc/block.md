@@ -107,16 +107,16 @@ OpenSTA's slack meets its row. The difference meets its 15 ps only at the
 slow corner.
 
 OpenSTA's data arrival at the capture D agrees with the simulation within
-7.2 ps at every corner, so the Clk-Q tables, the wire and the clock arrivals
-are right. The difference lies in the hold. The Liberty hold follows the
+a few picoseconds at every corner, so the Clk-Q tables, the wire and the
+clock arrivals are right. The difference lies in the hold. The Liberty hold follows the
 specification's definition, in which the captured value's own D transition
 sits at its least D-Q point and the opposite transition is moved in until
 D-Q rises by 1 ps. In the chain the captured value arrives a whole cycle
-earlier. At the fast corner the flip-flop then holds with 21.5 ps against
-the table's 55.8 ps. At the typical corner the 1 ps criterion trips on the
+earlier. At the fast corner the flip-flop then holds with well under half
+of the table's hold. At the typical corner the 1 ps criterion trips on the
 push-out bump described in step 4, which happens to lie near the table's
 hold. At the slow corner the same kind of bump, about 2 ps high, trips it
-8 ps past the table. The row chain_hold_slack_error stands on
+a little past the table's hold. The row chain_hold_slack_error stands on
 signoff/pending until the specification settles which hold the chain is
 judged by.
 
