@@ -888,14 +888,15 @@ Found while building the block
 Review of the Metal1 inset and the shared side states
 -----------------------------------------------------
 
-The Metal1 inset of the generator and the typical corner's choice of side
-states for every corner were reviewed by a reviewer who had no part in
-them. It read the changes to tcl/draw.tcl, tests/place.test, char/char.tcl
-and char/jobs.tcl with their tests, the rest of tcl/draw.tcl, rmux4_1's cell
-file and the kit generator's contact drawing. In a clone it ran the char and
-place tests, built the four cells and a copy of rmux4_1 with one gap
-widened, and compared the rmux4_1 groups of the Liberty files before and
-after the change. It did not run make, char, signoff or the flow.
+A reviewer who had no part in the generator's Metal1 inset or in the
+typical corner's choice of side states for every corner read both changes:
+tcl/draw.tcl, tests/place.test, char/char.tcl and char/jobs.tcl with their
+tests, the rest of tcl/draw.tcl, rmux4_1's cell file and the kit
+generator's contact drawing. In a clone it ran the char and place tests,
+built the four cells and a copy of rmux4_1 with one gap widened, and
+compared the rmux4_1 groups of the Liberty files before and after the
+change. It did not run make, char, signoff or the flow. The fixes in the
+table came after its reading and were not read by it.
 
 .. list-table::
    :header-rows: 1
