@@ -676,7 +676,7 @@ proc holdcheck::judge {result kept vdd deck} {
 # Clk-Q within 1 ps of the race-free Clk-Q.
 proc holdcheck::meets {probe delay baseline} {
     lassign [char::search::call $probe $delay] pass clkq
-    return [expr {$pass && $clkq <= $baseline + $char::search::margin}]
+    return [char::search::within $pass $clkq $baseline]
 }
 
 # The simulated slack is the least added delay at which the criterion

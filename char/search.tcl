@@ -30,6 +30,12 @@ proc char::search::call {probe time} {
     return [list $pass $dq]
 }
 
+# A probe is good when it captures with D-Q within the margin of the least.
+proc char::search::within {pass dq least} {
+    variable margin
+    return [expr {$pass && $dq <= $least + $margin}]
+}
+
 proc char::search::ps {time} {
     return [format %.2f [expr {$time * 1e12}]]
 }
@@ -122,15 +128,13 @@ proc char::search::setup {probe near far fo4 slope} {
 # edge. The far end must leave the capture and its D-Q undisturbed, and the
 # near end must disturb it.
 proc char::search::hold {probe near far least} {
-    variable margin
-
     set span [char::search::bracket $near $far]
     lassign [char::search::call $probe $far] pass dq
-    if {!$pass || $dq > $least + $margin} {
+    if {![char::search::within $pass $dq $least]} {
         error "hold: the far end disturbs the capture, $span"
     }
     lassign [char::search::call $probe $near] pass dq
-    if {$pass && $dq <= $least + $margin} {
+    if {[char::search::within $pass $dq $least]} {
         error "hold: the near end does not disturb the capture, $span"
     }
 
@@ -176,14 +180,12 @@ proc char::search::golden_probe {probe time span} {
 }
 
 # BISECTION
-# Moves good and bad together until they lie within the tolerance, where a
-# probe is good when it captures with D-Q within the margin of the least.
+# Moves good and bad together until they lie within the tolerance.
 # Returns the good end, the count of probes and their history.
 proc char::search::bisect {search probe good bad least} {
     variable bisection_limit
     variable tolerance
     variable rounding
-    variable margin
     set steps 0
     set history {}
     while {abs($good - $bad) > $tolerance * (1 + $rounding)} {
@@ -193,7 +195,7 @@ proc char::search::bisect {search probe good bad least} {
         set time [expr {($good + $bad) / 2}]
         lassign [char::search::call $probe $time] pass dq
         lappend history $time $pass $dq
-        if {$pass && $dq <= $least + $margin} {
+        if {[char::search::within $pass $dq $least]} {
             set good $time
         } else {
             set bad $time

@@ -67,14 +67,18 @@ proc dasizer::lef_text {path} {
     return $text
 }
 
-proc dasizer::lef_sites {path} {
-    set text [dasizer::lef_text $path]
+proc dasizer::lef_width {path text} {
     if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
         error "$path: no SIZE line"
     }
     if {![string is double -strict $width]} {
         error "$path: SIZE width '$width' is not a number"
     }
+    return $width
+}
+
+proc dasizer::lef_sites {path} {
+    set width [dasizer::lef_width $path [dasizer::lef_text $path]]
     set site $::dasizer::template::site_width
     set sites [expr {$width / $site}]
     if {abs($sites - round($sites)) > 1e-6} {
@@ -108,10 +112,7 @@ proc dasizer::check_budget {name path} {
 
 proc dasizer::lef_inset {path} {
     set text [dasizer::lef_text $path]
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-            || ![string is double -strict $width]} {
-        error "$path: no SIZE line with a width"
-    }
+    set width [dasizer::lef_width $path $text]
     set layer ""
     set left ""
     set right ""

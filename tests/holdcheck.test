@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root block holdcheck.tcl]
+source [file join $root char liberty.tcl]
 
 set report [file join $cases holdcheck typ.rpt]
 set typicalLiberty [file join $root lib dasizer_typ_1p20V_25C.lib]
@@ -436,23 +437,10 @@ proc liberty_table {path cell pin related type table} {
     return [list [split [string map {" " {}} $index1] ,] [split [string map {" " {}} $index2] ,] $values]
 }
 
+# Bilinear as OpenSTA's, by char's interpolation of the specify blocks.
 proc interpolate {table x y} {
     lassign $table index1 index2 values
-    set i [expr {[llength $index1] - 2}]
-    for {set k 0} {$k < [llength $index1] - 1} {incr k} {
-        if {$x <= [lindex $index1 [expr {$k + 1}]]} { set i $k; break }
-    }
-    set j [expr {[llength $index2] - 2}]
-    for {set k 0} {$k < [llength $index2] - 1} {incr k} {
-        if {$y <= [lindex $index2 [expr {$k + 1}]]} { set j $k; break }
-    }
-    set x0 [lindex $index1 $i]; set x1 [lindex $index1 [expr {$i + 1}]]
-    set y0 [lindex $index2 $j]; set y1 [lindex $index2 [expr {$j + 1}]]
-    set u [expr {($x - $x0) / ($x1 - $x0)}]
-    set v [expr {($y - $y0) / ($y1 - $y0)}]
-    set v00 [lindex $values $i $j]; set v01 [lindex $values $i [expr {$j + 1}]]
-    set v10 [lindex $values [expr {$i + 1}] $j]; set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01 + $u * (1 - $v) * $v10 + $u * $v * $v11}]
+    return [char::interpolate $values $index1 $index2 $x $y]
 }
 
 test holdcheck-hand-slack {the typical slack by hand lies within 5 ps of OpenSTA's} -body {
