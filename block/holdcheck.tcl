@@ -7,8 +7,7 @@ namespace eval holdcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable results build/block/results/ihp-sg13g2/cfg_switchbox/base
     variable flop cfg_dffms_1
-    variable window 250e-12     ;# bracket half width around OpenSTA's slack
-    variable scan 10e-12        ;# step of the scan from the bracket's early end
+    variable window 250e-12     ;# reach of the wrong-capture bisection past the slack
     variable period 1.5e-9      ;# clock period of the simulated chain
     variable prepare 0.5e-9     ;# capture edges before the raced one come this early
     variable tail 1e-9          ;# simulated time after the raced edge
@@ -18,6 +17,7 @@ namespace eval holdcheck {
 source [file join $holdcheck::root char ngspice.tcl]
 source [file join $holdcheck::root char benches.tcl]
 source [file join $holdcheck::root char search.tcl]
+source [file join $holdcheck::root char summary.tcl]
 
 # LIBERTY
 # The corner's Liberty: the kit's standard cells and the project's cells.
@@ -682,32 +682,23 @@ proc holdcheck::meets {probe delay baseline} {
 # The simulated slack is the least added delay at which the criterion
 # fails. Clk-Q need not rise steadily with the delay: an opposite D edge
 # during the capture's output transition can push Q out by a picosecond
-# and then let it go, so a plain bisection over the bracket could step
-# over the first failure. A scan from the bracket's early end, which must
-# meet the criterion, finds the first failing step, and bisection narrows
-# that step to the tolerance.
-proc holdcheck::search {probe centre baseline} {
-    variable window
-    variable scan
-    set early [expr {$centre - $window}]
-    set late [expr {$centre + $window}]
-    set span [char::search::bracket $early $late]
-    if {![holdcheck::meets $probe $early $baseline]} {
-        error "holdcheck: the early end of the bracket does not meet the hold criterion, $span"
-    }
-    set good $early
-    set limit [expr {int(round(($late - $early) / $scan))}]
-    set steps 0
-    while 1 {
-        if {[incr steps] > $limit} {
-            error "holdcheck: the late end of the bracket still meets the hold criterion, $span"
-        }
-        set delay [expr {$early + $steps * $scan}]
-        if {![holdcheck::meets $probe $delay $baseline]} break
-        set good $delay
-    }
-    lassign [char::search::bisect holdcheck $probe $good $delay $baseline] slack count history
-    return $slack
+# and then let it go, so the search is char's hold procedure on its fixed
+# grid of clock-to-data times. The raced transition reaches the capture D
+# at the same time (arrival) in every probe, so a clock-to-data time t is
+# an added delay of arrival - capture - t. The safe end follows from the
+# race-free Clk-Q (baseline), the corner's FO4 and the D slew; the kept
+# value is a whole period early.
+proc holdcheck::search {probe arrival capture baseline fo4 slew} {
+    variable period
+    set step [char::search::grid_step $fo4 $slew]
+    set safe [char::search::safe_end $step [char::ramp $slew] $baseline $fo4 $period]
+    set timed [list holdcheck::delay_probe $probe [expr {$arrival - $capture}]]
+    set hold [char::search::hold $timed $step $safe [expr {-$period / 2}] $baseline]
+    return [expr {$arrival - $capture - [dict get $hold hold]}]
+}
+
+proc holdcheck::delay_probe {probe offset time} {
+    return [{*}$probe [expr {$offset - $time}]]
 }
 
 # The added delay at which the capture takes the raced value: from the
@@ -808,6 +799,8 @@ proc holdcheck::main {} {
             slew [expr {[dict get $path capture_clock slew] * 1e-9}]]]
 
     # SIMULATION
+    set summary [char::summary::read [file join $root reports char summary.md]]
+    set fo4 [dict get [char::summary::corner $summary $corner] delay]
     variable session [char::open_session $deck]
     set baseline [dict get [holdcheck::probe session $setting 0 0] dq]
     if {![string is double -strict $baseline]} {
@@ -816,7 +809,9 @@ proc holdcheck::main {} {
     set staSlack [expr {[dict get $path slack] * 1e-9}]
     set probe [list holdcheck::session_probe $setting]
     set arrivals [dict create]
-    set simSlack [holdcheck::search $probe $staSlack $baseline]
+    holdcheck::session_probe $setting 0
+    set simSlack [holdcheck::search $probe [dict get $arrivals 0] [dict get $setting capture_clock time] \
+        $baseline $fo4 [expr {[dict get $path d slew] * 1e-9}]]
     set arrival [dict get $arrivals $simSlack]
     set wrong [holdcheck::wrong_capture $probe $simSlack]
     char::close_session session

@@ -149,3 +149,10 @@ proc char::settled {level high vdd} {
 proc char::settle {load fo4} {
     return [expr {0.3e-9 + 6 * $fo4 + 12e-9 * $load / 1e-12 * $fo4 / 64e-12}]
 }
+
+# The same after a search probe's last edge. Only a capture near the least
+# D-Q must settle in it; a later one fails its level check and counts as
+# outside the margin, which it is in either case.
+proc char::probe_settle {load fo4} {
+    return [expr {0.2e-9 + 6 * $fo4 + 6e-9 * $load / 1e-12 * $fo4 / 64e-12}]
+}

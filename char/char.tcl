@@ -129,7 +129,7 @@ proc char::check_sides {job result} {
     }
 }
 
-proc char::cell_jobs {cell corner fo4 index base sides} {
+proc char::cell_jobs {cell corner fo4 index base sides {benchOutputs {}}} {
     set folder [file join $base [dict get $corner name] $cell]
     set kind [char::kind $cell]
     set jobs {}
@@ -144,20 +144,32 @@ proc char::cell_jobs {cell corner fo4 index base sides} {
         return $jobs
     }
     lappend jobs [char::job_base $cell $corner $fo4 $index [file join $folder clocked] clocked clocked]
+    if {![dict exists $benchOutputs $cell]} {
+        error "$cell: no bench output from the typical corner"
+    }
+    set loads [char::search_loads [char::outputs $cell] [dict get $benchOutputs $cell] [dict get $fo4 load]]
     set slews [dict get $index constraint]
-    foreach edge {1 0} {
-        foreach dataSlew $slews {
-            foreach clockSlew $slews {
-                set name search_[expr {$edge ? "rise" : "fall"}]_${dataSlew}_$clockSlew
-                set job [char::job_base $cell $corner $fo4 $index [file join $folder $name] search $name]
-                dict set job edge $edge
-                dict set job data_slew [expr {$dataSlew * 1e-9}]
-                dict set job clock_slew [expr {$clockSlew * 1e-9}]
-                lappend jobs $job
-            }
+    foreach dataSlew $slews {
+        foreach clockSlew $slews {
+            set name search_${dataSlew}_$clockSlew
+            set job [char::job_base $cell $corner $fo4 $index [file join $folder $name] search $name]
+            dict set job edges {1 0}
+            dict set job loads $loads
+            dict set job data_slew [expr {$dataSlew * 1e-9}]
+            dict set job clock_slew [expr {$clockSlew * 1e-9}]
+            lappend jobs $job
         }
     }
     return $jobs
+}
+
+# The kit's flip-flop, with RESET_B high, for the report's comparison.
+proc char::kit_flop {corner fo4 base name} {
+    return [dict create type search name $name cell sg13g2_dfrbp_1 kit 1 \
+        corner $corner fo4 $fo4 netlist [file normalize build/extracted/sg13g2_dfrbp_1.spice] \
+        folder [file normalize [file join $base [dict get $corner name] sg13g2_dfrbp_1 $name]] \
+        inputs {D CLK RESET_B} outputs {Q Q_N} probe {Q Q Q_N Q_N} \
+        functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1}]
 }
 
 # CELL DICT
@@ -242,7 +254,7 @@ proc char::assemble {cell corner index results} {
                 foreach dataSlew [dict get $index constraint] {
                     set row {}
                     foreach clockSlew [dict get $index constraint] {
-                        set search [dict get $searches ${direction}_${dataSlew}_$clockSlew]
+                        set search [dict get $searches ${dataSlew}_$clockSlew $direction]
                         lappend row [expr {[dict get $search $check] * 1e9}]
                     }
                     lappend rows $row
@@ -336,6 +348,32 @@ proc char::main {arguments} {
         dict set sides [dict get $job cell] [dict get [char::read_result $job] groups]
     }
 
+    # BENCH OUTPUTS
+    # The typical corner chooses the output that carries the bench load in
+    # the setup and hold searches of every corner.
+    set outputJobs {}
+    foreach cell $cells {
+        if {[char::kind $cell] eq "combinational"} continue
+        set job [char::job_base $cell $typicalCorner [dict get $fo4 $typical] [char::kit_index $typicalCorner] \
+            [file join $base $typical $cell output] output output]
+        lappend outputJobs $job
+    }
+    lappend outputJobs [dict replace [char::kit_flop $typicalCorner [dict get $fo4 $typical] $base output] type output]
+    if {$run} {
+        char::pool::run [lmap job $outputJobs {char::write_job $job}] $size
+    }
+    set benchOutputs [dict create]
+    foreach job $outputJobs {
+        set result [char::read_result $job]
+        dict set benchOutputs [dict get $job cell] [dict get $result output]
+        set delays [lmap candidate [dict get $result candidates] {
+            lassign $candidate pin rise fall
+            format "%s %.1f ps" $pin [expr {max($rise, $fall) * 1e12}]
+        }]
+        puts "char: [dict get $job cell] carries the bench load on [dict get $result output]\
+            ([expr {[llength $delays] ? [join $delays {, }] : "its one output"}])"
+    }
+
     # CELL JOBS
     set jobs {}
     foreach corner $corners {
@@ -343,7 +381,7 @@ proc char::main {arguments} {
         set index [char::kit_index $corner]
         dict set indices $name $index
         foreach cell $cells {
-            lappend jobs {*}[char::cell_jobs $cell $corner [dict get $fo4 $name] $index $base $sides]
+            lappend jobs {*}[char::cell_jobs $cell $corner [dict get $fo4 $name] $index $base $sides $benchOutputs]
         }
     }
     # KIT FLIP-FLOP
@@ -351,17 +389,14 @@ proc char::main {arguments} {
     # report only.
     foreach corner $corners {
         if {[dict get $corner name] ne $typical} continue
-        foreach edge {1 0} {
-            set slew [lindex [dict get $indices $typical constraint] 0]
-            set name search_[expr {$edge ? "rise" : "fall"}]_${slew}_$slew
-            lappend jobs [dict create type search name $name cell sg13g2_dfrbp_1 kit 1 \
-                corner $corner fo4 [dict get $fo4 $typical] \
-                netlist [file normalize build/extracted/sg13g2_dfrbp_1.spice] \
-                folder [file normalize [file join $base $typical sg13g2_dfrbp_1 $name]] \
-                inputs {D CLK RESET_B} outputs {Q Q_N} probe {Q Q Q_N Q_N} \
-                functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1} \
-                edge $edge data_slew [expr {$slew * 1e-9}] clock_slew [expr {$slew * 1e-9}]]
-        }
+        set slew [lindex [dict get $indices $typical constraint] 0]
+        set job [char::kit_flop $corner [dict get $fo4 $typical] $base search_${slew}_$slew]
+        dict set job edges {1 0}
+        dict set job loads [char::search_loads {Q Q_N} [dict get $benchOutputs sg13g2_dfrbp_1] \
+            [dict get $fo4 $typical load]]
+        dict set job data_slew [expr {$slew * 1e-9}]
+        dict set job clock_slew [expr {$slew * 1e-9}]
+        lappend jobs $job
     }
 
     # Longest first, so that the searches do not trail at the end.
@@ -414,12 +449,11 @@ proc char::main {arguments} {
             }
         }
     }
-    char::report $corners $cells $jobs $fo4
+    char::report $corners $cells $jobs $fo4 [concat $fo4Jobs $stateJobs $outputJobs] $libraries
 }
 
 proc char::search_key {job} {
-    set edge [expr {[dict get $job edge] ? "rise" : "fall"}]
-    return ${edge}_[char::index_text [dict get $job data_slew]]_[char::index_text [dict get $job clock_slew]]
+    return [char::index_text [dict get $job data_slew]]_[char::index_text [dict get $job clock_slew]]
 }
 
 proc char::index_text {seconds} {
@@ -433,13 +467,58 @@ proc char::area {cell} {
 }
 
 # REPORT
-# reports/char/summary.md: the FO4 of each corner, the searches at the
-# first constraint index point, and the CPU time of the runs.
+# reports/char/summary.md: the FO4 of each corner, the bench outputs, every
+# search with its probes, the CPU time of the runs, and the setup and hold
+# tables against the committed Liberty files.
 proc char::ps {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
 
-proc char::report {corners cells jobs fo4} {
+proc char::job_time {job} {
+    set path [file join [dict get $job folder] time.txt]
+    if {![file exists $path]} {
+        error "no run time $path"
+    }
+    set handle [open $path]
+    set times [read $handle]
+    close $handle
+    if {[catch {dict get $times cpu_ms} cpu] || ![string is entier -strict $cpu]} {
+        error "$path: no CPU time"
+    }
+    return $cpu
+}
+
+# The setup and hold tables of a Liberty file that char/liberty.tcl wrote:
+# cell, check, direction to rows of values in ns. A missing file gives none.
+proc char::committed_constraints {path} {
+    set found [dict create]
+    if {![file exists $path]} {
+        return $found
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set cells [regexp -all -inline -indices {\n  cell \(([A-Za-z0-9_]+)\)} $text]
+    set starts [lmap {whole name} $cells {lindex $whole 0}]
+    lappend starts [string length $text]
+    set index 0
+    foreach {whole name} $cells {
+        set cell [string range $text {*}$name]
+        set body [string range $text [lindex $starts $index] [lindex $starts [incr index]]]
+        set pattern {timing_type : (setup|hold)_\w+;\s*rise_constraint \([^)]*\) \{[^\}]*values \(([^)]*)\);\s*\}\s*fall_constraint \([^)]*\) \{[^\}]*values \(([^)]*)\);}
+        foreach {all check rise fall} [regexp -all -inline $pattern $body] {
+            foreach direction {rise fall} values [list $rise $fall] {
+                set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
+                    split [string map {{"} {} { } {}} $row] ,
+                }]
+                dict set found $cell $check $direction $rows
+            }
+        }
+    }
+    return $found
+}
+
+proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
     variable typical
     set lines [list "<!-- Written by char/char.tcl (make lib) from the runs in build/char; do not edit. -->" \
         "# Characterisation summary" "" \
@@ -450,36 +529,59 @@ proc char::report {corners cells jobs fo4} {
         lappend lines "| $name | [char::ps [dict get $fo4 $name delay]] | [char::ps [dict get $fo4 $name slew]] | [format %.2f [expr {[dict get $fo4 $name load] * 1e15}]] |"
     }
 
-    lappend lines "" "## Setup and hold" "" \
-        "Data and clock slews of 18.6 ps, 5 fF on every output. D-Q is the later of the outputs; setup and hold are those of the Liberty tables. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
-        "| cell | corner | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | probes |" "|---|---|---|---|---|---|---|---|"
-    foreach job $jobs {
-        if {[dict get $job type] ne "search"} continue
-        if {[dict get $job data_slew] != 18.6e-12 || [dict get $job clock_slew] != 18.6e-12} continue
+    # BENCH OUTPUTS
+    lappend lines "" "## Bench output" "" \
+        "At $typical each output in turn carries the bench load and the others 5 fF; its delay is the slower of its edges from the clock at the FO4 slope. The output with the longer delay carries the bench load in every setup and hold search." "" \
+        "| cell | output with the bench load | delays when loaded (ps) |" "|---|---|---|"
+    foreach job $benchJobs {
+        if {[dict get $job type] ne "output"} continue
         set result [char::read_result $job]
-        lappend lines "| [dict get $job cell] | [dict get $job corner name] | [expr {[dict get $job edge] ? "rising" : "falling"}] |\
-            [char::ps [dict get $result least]] | [char::ps [dict get $result least_time]] |\
-            [char::ps [dict get $result setup]] | [char::ps [dict get $result hold]] |\
-            [expr {[dict get $result setup_probes] + [dict get $result hold_probes]}] |"
+        set delays [lmap candidate [dict get $result candidates] {
+            lassign $candidate pin rise fall
+            format "%s %.1f" $pin [expr {max($rise, $fall) * 1e12}]
+        }]
+        lappend lines "| [dict get $job cell] | [dict get $result output] | [expr {[llength $delays] ? [join $delays {, }] : {one output}}] |"
     }
 
+    # SEARCHES
+    lappend lines "" "## Setup and hold searches" "" \
+        "D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
+        "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set probes [dict create]
+    foreach job $jobs {
+        if {[dict get $job type] ne "search"} continue
+        set result [char::read_result $job]
+        dict for {direction search} $result {
+            set start [dict get $search start]
+            set start [expr {$start eq "" ? "full" : ($start eq "warm" ? "warm" : "full after warm")}]
+            set count [expr {[dict get $search least_probes] + [dict get $search setup_probes] + [dict get $search hold_probes]}]
+            dict incr probes [dict get $job corner name] $count
+            lappend lines "| [dict get $job cell] | [dict get $job corner name] |\
+                [char::ps [dict get $job data_slew]] | [char::ps [dict get $job clock_slew]] |\
+                [expr {$direction eq "rise" ? "rising" : "falling"}] |\
+                [char::ps [dict get $search least]] | [char::ps [dict get $search least_time]] |\
+                [char::ps [dict get $search setup]] | [char::ps [dict get $search hold]] |\
+                [char::ps [dict get $search grid_step]] | [char::ps [dict get $search safe]] | $start |\
+                [dict get $search least_probes], [dict get $search setup_probes], [dict get $search hold_probes] |"
+        }
+    }
+
+    # RUN TIME
     lappend lines "" "## Run time" "" \
-        "The wall time of each job as it recorded it, summed by corner and kind. It is CPU time only where the pool had a free core for each worker." "" \
-        "| corner | tables and inputs (s) | searches (s) |" "|---|---|---|"
+        "CPU time of each job and of the ngspice runs it closed, read from /proc, summed by corner and kind. The FO4, side-state and bench-output runs are counted once, in the total." "" \
+        "| corner | search probes | searches (s) | tables and inputs (s) |" "|---|---|---|---|"
     set total 0
+    foreach job $benchJobs {
+        incr total [char::job_time $job]
+    }
     foreach corner $corners {
         set name [dict get $corner name]
         set tables 0
         set searches 0
         foreach job $jobs {
             if {[dict get $job corner name] ne $name} continue
-            set path [file join [dict get $job folder] time.txt]
-            if {![file exists $path]} {
-                error "no run time $path"
-            }
-            set handle [open $path]
-            set milliseconds [lindex [read $handle] 0]
-            close $handle
+            set milliseconds [char::job_time $job]
             if {[dict get $job type] eq "search"} {
                 incr searches $milliseconds
             } else {
@@ -487,9 +589,53 @@ proc char::report {corners cells jobs fo4} {
             }
         }
         incr total [expr {$tables + $searches}]
-        lappend lines "| $name | [expr {$tables / 1000}] | [expr {$searches / 1000}] |"
+        lappend lines "| $name | [dict get $probes $name] | [expr {$searches / 1000}] | [expr {$tables / 1000}] |"
     }
-    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] minutes of job time, FO4 and side-state runs aside."
+    lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] core-minutes."
+
+    # AGAINST THE COMMITTED TABLES
+    lappend lines "" "## Setup and hold tables against the committed Liberty" "" \
+        "Each entry is the committed value, the built one and the difference, in ps." ""
+    set clockSlews [dict get [lindex [dict get $cellDicts [dict get [lindex $corners 0] name]] 0] index constraint]
+    lappend lines "| cell | corner | check | D | data slew (ns) | [join [lmap slew $clockSlews {format "clock slew %s ns" $slew}] { | }] |" \
+        "|---|---|---|---|---|[string repeat ---| [llength $clockSlews]]"
+    set largest ""
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set committed [char::committed_constraints lib/dasizer_$name.lib]
+        foreach cellDict [dict get $cellDicts $name] {
+            set cell [dict get $cellDict cell]
+            if {[dict get $cellDict index constraint] ne $clockSlews} {
+                error "$cell at $name: constraint index [dict get $cellDict index constraint] against $clockSlews"
+            }
+            foreach entry [dict get $cellDict timing] {
+                if {![regexp {^(setup|hold)_} [dict get $entry type] -> check]} continue
+                foreach direction {rise fall} {
+                    set built [dict get $entry ${direction}_constraint]
+                    set old [expr {[dict exists $committed $cell $check $direction] ? [dict get $committed $cell $check $direction] : {}}]
+                    foreach row $built slew [dict get $cellDict index constraint] rowIndex [char::search::indices $built] {
+                        set cells {}
+                        foreach value $row column [char::search::indices $row] {
+                            set before [lindex $old $rowIndex $column]
+                            if {$before eq ""} {
+                                lappend cells "- / [format %.1f [expr {$value * 1e3}]]"
+                                continue
+                            }
+                            set change [expr {($value - $before) * 1e3}]
+                            lappend cells [format "%.1f / %.1f / %+.1f" [expr {$before * 1e3}] [expr {$value * 1e3}] $change]
+                            if {$largest eq "" || abs($change) > abs([lindex $largest 0])} {
+                                set largest [list $change "$cell $name $check $direction, data slew $slew ns, clock slew [lindex [dict get $cellDict index constraint] $column] ns"]
+                            }
+                        }
+                        lappend lines "| $cell | $name | $check | [expr {$direction eq "rise" ? "rising" : "falling"}] | $slew | [join $cells { | }] |"
+                    }
+                }
+            }
+        }
+    }
+    if {$largest ne ""} {
+        lappend lines "" "The largest change is [format %+.1f [lindex $largest 0]] ps, at [lindex $largest 1]."
+    }
 
     file mkdir reports/char
     set handle [open reports/char/summary.md w]

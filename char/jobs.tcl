@@ -1,7 +1,7 @@
 namespace eval char {
     variable step 20e-12          ;# largest time step of tables and input benches
     variable search_step 10e-12   ;# of setup and hold probes, whose hold moves several ps at 20 ps
-    variable probe_load 5e-15     ;# on every output during setup and hold searches
+    variable probe_load 5e-15     ;# on the outputs that do not carry the bench load in a search
 }
 
 # A transient that runs 50 ps past the last measured time, so that a
@@ -229,12 +229,22 @@ proc char::arcs_job {job} {
     return [dict create arcs $arcs]
 }
 
+# Pins that a kit cell ties off (RESET_B of sg13g2_dfrbp_1) hold their level.
+proc char::tie {job waves} {
+    if {[dict exists $job ties]} {
+        dict for {pin level} [dict get $job ties] {
+            dict set waves $pin [list $level {}]
+        }
+    }
+    return $waves
+}
+
 # CLOCKED POINT
 # The storage is first loaded with 0. Data then rises, an active clock edge
 # at the slew captures 1, the clock returns, data falls and a second active
 # edge captures 0. A flip-flop's clock starts low with a sharp pulse; a
 # latch's enable starts high and closes sharply.
-proc char::clocked_point {sessionName job slew load} {
+proc char::clocked_point {sessionName job slew load {pinLoads {}}} {
     upvar 1 $sessionName session
     variable step
     variable quiet
@@ -245,8 +255,15 @@ proc char::clocked_point {sessionName job slew load} {
     set data [dict get $job data]
     set outputs [dict get $job functions]
 
+    set loads [dict create]
+    foreach pin [dict get $job outputs] {
+        dict set loads $pin $load
+    }
+    set loads [dict merge $loads $pinLoads]
+    set heaviest [tcl::mathfunc::max {*}[dict values $loads]]
+
     set ramp [char::ramp $slew]
-    set settle [char::settle $load $fo4]
+    set settle [char::settle $heaviest $fo4]
     set back [expr {$ramp + 0.5e-9 + 10 * $fo4}]
     set capture1 [expr {0.6e-9 + $settle}]
     set return1 [expr {$capture1 + $ramp + $settle}]
@@ -266,10 +283,7 @@ proc char::clocked_point {sessionName job slew load} {
     }
     set waves [dict create $clock [list $start $transitions] \
         $data [list 0 [list [list 0.7e-9 $sharp 1] [list $dataFall $sharp -1]]]]
-    set loads [dict create]
-    foreach pin [dict get $job outputs] {
-        dict set loads $pin $load
-    }
+    set waves [char::tie $job $waves]
     char::set_inputs session $waves $loads $vdd
 
     set requests [list \
@@ -291,24 +305,24 @@ proc char::clocked_point {sessionName job slew load} {
             ${node}_level1 [char::level_request $pin $return1] \
             ${node}_level0 [char::level_request $pin $return0]
     }
-    set values [char::measure session [char::transient [char::table_step $load] $stop] $requests]
+    set values [char::measure session [char::transient [char::table_step $heaviest] $stop] $requests]
 
     # Each capture charges the loads of the outputs that rise in it.
     set result [dict create]
-    set rising1 0
-    set rising0 0
+    set swing1 0.0
+    set swing0 0.0
     foreach {pin function} $outputs {
+        set swing [expr {[dict get $loads $pin] * $vdd * $vdd}]
         if {[char::inverted $function]} {
-            incr rising0
+            set swing0 [expr {$swing0 + $swing}]
         } else {
-            incr rising1
+            set swing1 [expr {$swing1 + $swing}]
         }
     }
-    set swing [expr {$load * $vdd * $vdd}]
     set energy1 [expr {-[dict get $values charge1] * $vdd \
-        + ([dict get $values idle1a] + [dict get $values idle1b]) / 2 * $vdd * ($return1 - $capture1) - $rising1 * $swing}]
+        + ([dict get $values idle1a] + [dict get $values idle1b]) / 2 * $vdd * ($return1 - $capture1) - $swing1}]
     set energy0 [expr {-[dict get $values charge0] * $vdd \
-        + ([dict get $values idle0a] + [dict get $values idle0b]) / 2 * $vdd * ($return0 - $capture0) - $rising0 * $swing}]
+        + ([dict get $values idle0a] + [dict get $values idle0b]) / 2 * $vdd * ($return0 - $capture0) - $swing0}]
     foreach {pin function} $outputs {
         set inverted [char::inverted $function]
         set node [string tolower $pin]
@@ -637,6 +651,48 @@ proc char::inputs_job {job} {
     return [dict create pins $pins leakage $table]
 }
 
+# BENCH OUTPUT
+# The output with the longer delay carries the bench load in the setup and
+# hold searches. Each output in turn carries it at the typical corner, the
+# others 5 fF, and its slower edge from the clock at the FO4 slope is its
+# delay; the slowest output is kept at every corner, a tie keeping the first.
+proc char::output_job {job} {
+    variable session
+    variable probe_load
+    set outputs [dict get $job outputs]
+    set benchLoad [dict get $job fo4 load]
+    set candidates {}
+    if {[llength $outputs] > 1} {
+        set session [char::open_cell_session $job "[dict get $job cell] bench output"]
+        foreach pin $outputs {
+            set loads [dict create]
+            foreach other $outputs {
+                dict set loads $other [expr {$other eq $pin ? $benchLoad : $probe_load}]
+            }
+            set point [char::clocked_point session $job [dict get $job fo4 slew] $probe_load $loads]
+            lappend candidates [list $pin [dict get $point $pin rise] [dict get $point $pin fall]]
+        }
+        char::close_session session
+        set chosen [char::slowest $candidates]
+    } else {
+        set chosen [lindex $outputs 0]
+    }
+    return [dict create output $chosen candidates $candidates]
+}
+
+# The search loads: the bench load on the chosen output, 5 fF on the others.
+proc char::search_loads {outputs chosen benchLoad} {
+    variable probe_load
+    if {$chosen ni $outputs} {
+        error "bench output '$chosen' is not one of $outputs"
+    }
+    set loads [dict create]
+    foreach pin $outputs {
+        dict set loads $pin [expr {$pin eq $chosen ? $benchLoad : $probe_load}]
+    }
+    return $loads
+}
+
 # SEARCH PROBE
 # The storage first holds the opposite of the captured value. Data then
 # moves to that value at time before the active clock edge (the
@@ -648,7 +704,6 @@ proc char::search_probe {sessionName job before {after ""}} {
     upvar 1 $sessionName session
     variable search_step
     variable sharp
-    variable probe_load
     set vdd [dict get $job corner vdd]
     set fo4 [dict get $job fo4 delay]
     set clock [dict get $job clock]
@@ -657,7 +712,13 @@ proc char::search_probe {sessionName job before {after ""}} {
     set dataRamp [char::ramp [dict get $job data_slew]]
     set clockRamp [char::ramp [dict get $job clock_slew]]
 
-    set begin 0.8e-9
+    # A flip-flop stores the opposite value through a clock pulse at
+    # 0.1 ns, and its outputs settle under their loads before the data
+    # moves; the window of every probe starts this fixed time before the
+    # first data edge.
+    set loads [dict get $job loads]
+    set heaviest [tcl::mathfunc::max {*}[dict values $loads]]
+    set begin [expr {0.2e-9 + [char::probe_settle $heaviest $fo4]}]
     set edge [expr {$begin + max($dataRamp / 2 + $before, $clockRamp / 2)}]
     set last [expr {$edge + $clockRamp / 2}]
     set step1 [expr {$value ? 1 : -1}]
@@ -666,7 +727,7 @@ proc char::search_probe {sessionName job before {after ""}} {
         lappend moves [list [expr {$edge + $after}] [dict get $job data_slew] [expr {-$step1}]]
         set last [expr {max($last, $edge + $after + $dataRamp / 2)}]
     }
-    set stop [expr {$last + 0.2e-9 + 6 * $fo4}]
+    set stop [expr {$last + [char::probe_settle $heaviest $fo4]}]
 
     if {[dict get $job kind] eq "ff"} {
         set clockWave [list 0 [list [list 0.1e-9 $sharp 1] [list 0.5e-9 $sharp -1] \
@@ -674,16 +735,7 @@ proc char::search_probe {sessionName job before {after ""}} {
     } else {
         set clockWave [list 1 [list [list $edge [dict get $job clock_slew] -1]]]
     }
-    set waves [dict create $clock $clockWave $data [list [expr {!$value}] $moves]]
-    if {[dict exists $job ties]} {
-        dict for {pin level} [dict get $job ties] {
-            dict set waves $pin [list $level {}]
-        }
-    }
-    set loads [dict create]
-    foreach pin [dict get $job outputs] {
-        dict set loads $pin $probe_load
-    }
+    set waves [char::tie $job [dict create $clock $clockWave $data [list [expr {!$value}] $moves]]]
     char::set_inputs session $waves $loads $vdd
 
     set requests {}
@@ -722,34 +774,50 @@ proc char::search_probe {sessionName job before {after ""}} {
 }
 
 # SETUP AND HOLD
-# The bracket of both searches reaches 3 FO4 and both full ramps from the
-# clock edge. Setup's near end has the data cross one FO4 after the clock
-# ramp has ended. Hold's near end puts the opposite transition on the
-# first, so the data never moves.
+# The setup bracket reaches 3 FO4 and both full ramps from the clock edge,
+# and its near end has the data cross one FO4 after the clock ramp has
+# ended. The job searches each data edge in turn, the second warm-started
+# from the first's least-D-Q time. The hold probes keep the first transition
+# at the least D-Q, or at the end of a latch's plateau, and scan the grid
+# from its safe end; the captured output's transition that places the safe
+# end is a flip-flop's with early data (one FO4 past the far end of the
+# setup bracket) and a latch's at the end of its plateau, because a latch's
+# output follows early data while it is transparent. The hold grid never
+# reaches past the first transition.
 proc char::search_job {job} {
     variable search_session
     set search_session [char::open_cell_session $job "[dict get $job cell] setup and hold"]
     set fo4 [dict get $job fo4 delay]
-    set dataRamp [char::ramp [dict get $job data_slew]]
+    set dataSlew [dict get $job data_slew]
+    set dataRamp [char::ramp $dataSlew]
     set clockRamp [char::ramp [dict get $job clock_slew]]
     set reach [expr {3 * $fo4 + $dataRamp + $clockRamp}]
     set slope [expr {[dict get $job kind] eq "ff" ? 1 : 0}]
+    set step [char::search::grid_step $fo4 $dataSlew]
 
-    set probe [list char::search_probe ::char::search_session $job]
-    set setup [char::search::setup $probe [expr {-($clockRamp / 2 + $fo4)}] $reach $fo4 $slope]
-    set least [dict get $setup least]
-    set leastTime [dict get $setup least_time]
+    set results [dict create]
+    set warm ""
+    foreach edge [dict get $job edges] {
+        set edgeJob [dict replace $job edge $edge]
+        set probe [list char::search_probe ::char::search_session $edgeJob]
+        set setup [char::search::setup $probe [expr {-($clockRamp / 2 + $fo4)}] $reach $fo4 $slope $warm]
+        set least [dict get $setup least]
+        set first [dict get $setup least_time]
+        set output [dict get $setup early_output]
+        if {[dict get $job kind] eq "latch"} {
+            lassign [char::search::plateau_end [dict get $setup history] $least] first firstDq
+            set output [expr {$firstDq - $first}]
+        }
+        set warm [dict get $setup least_time]
 
-    # A latch's least D-Q lies anywhere on its transparent plateau, so its
-    # hold probes start from the end of the plateau instead.
-    set first $leastTime
-    if {[dict get $job kind] eq "latch"} {
-        set first [char::search::plateau_end [dict get $setup history] $least]
+        set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]
+        set probe [list char::search_probe ::char::search_session $edgeJob $first]
+        set hold [char::search::hold $probe $step $safe [expr {max(-$reach, -$first)}] $least]
+        dict set results [expr {$edge ? "rise" : "fall"}] [dict merge [dict remove $setup history] \
+            [dict remove $hold history] [dict create first $first output $output]]
     }
-    set probe [list char::search_probe ::char::search_session $job $first]
-    set hold [char::search::hold $probe [expr {max(-$reach, -$first)}] $reach $least]
     char::close_session search_session
-    return [dict merge [dict remove $setup history] $hold [dict create first $first]]
+    return $results
 }
 
 # JOB FILES
@@ -765,6 +833,7 @@ proc char::run_job {path} {
     set start [clock milliseconds]
     switch -- [dict get $job type] {
         fo4 { set result [char::fo4_job $job] }
+        output { set result [char::output_job $job] }
         states { set result [char::states_job $job] }
         arcs { set result [char::arcs_job $job] }
         clocked { set result [char::clocked_job $job] }
@@ -774,7 +843,7 @@ proc char::run_job {path} {
     }
     set times [file join [file dirname $path] time.txt]
     set handle [open $times w]
-    puts $handle "[expr {[clock milliseconds] - $start}] ms"
+    puts $handle [dict create wall_ms [expr {[clock milliseconds] - $start}] cpu_ms [char::cpu_ms]]
     close $handle
     set output [file join [file dirname $path] result.tcl]
     set handle [open $output.part w]
@@ -782,4 +851,30 @@ proc char::run_job {path} {
     close $handle
     file rename -force $output.part $output
     return $output
+}
+
+# CPU TIME
+# The job's own CPU time and that of the ngspice processes it has closed,
+# from /proc, in ms.
+proc char::cpu_ms {} {
+    set path /proc/self/stat
+    if {[catch {open $path} handle]} {
+        error "cannot read $path for the CPU time: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "$path: no CPU times in '$text'"
+    }
+    foreach tick $ticks {
+        if {![string is entier -strict $tick]} {
+            error "$path: no CPU times in '$text'"
+        }
+    }
+    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate] || $rate <= 0} {
+        error "cannot read the clock tick rate (getconf CLK_TCK)"
+    }
+    return [expr {([tcl::mathop::+ {*}$ticks] * 1000) / $rate}]
 }

@@ -1,7 +1,9 @@
 namespace eval char::search {
-    variable golden_limit 24
+    variable least_limit 24       ;# probes of the least-D-Q search
     variable bisection_limit 16
-    variable tolerance 0.5e-12    ;# golden-section and bisection resolution
+    variable scan_limit 64        ;# grid points of the hold scan
+    variable moves 8              ;# one-FO4 moves of a far end that is not flat
+    variable tolerance 0.5e-12    ;# least-D-Q and bisection resolution
     variable rounding 1e-9        ;# relative slack so that a width of exactly the tolerance ends a search
     variable margin 1e-12         ;# D-Q within this of its least value
     variable ratio [expr {(sqrt(5.0) - 1) / 2}]
@@ -44,47 +46,127 @@ proc char::search::bracket {near far} {
     return "bracket [char::search::ps $near] ps to [char::search::ps $far] ps"
 }
 
+# A bracket that fails its end checks raises an error with the code
+# CHAR BRACKET, which a warm start catches to fall back to the full one.
+proc char::search::refuse {message} {
+    return -code error -errorcode {CHAR BRACKET} $message
+}
+
 # SETUP
 # The probe's time is the data-to-clock time. The far end must lie in the
 # region where the clock alone sets the output: one FO4 further out, D-Q
 # changes by slope times FO4 within the margin (slope 1 for a flip-flop,
 # whose D-Q grows with early data, and 0 for a latch, which is
 # transparent there). The near end must fail to capture.
-proc char::search::setup {probe near far fo4 slope} {
-    variable tolerance
-    variable rounding
+#
+# warm is the least-D-Q time of the other data edge at the same slews, or
+# empty. Its bracket of one FO4 each side is tried first, and the full
+# bracket only when it fails its end checks.
+proc char::search::setup {probe near far fo4 slope {warm ""}} {
+    set history {}
+    set count 0
+    set start ""
+    if {$warm ne ""} {
+        set start warm
+        set status [catch {char::search::bracketed $probe [expr {$warm - $fo4}] [expr {$warm + $fo4}] \
+            $fo4 $slope} result options]
+        if {$status && [dict get $options -errorcode] ne {CHAR BRACKET}} {
+            return -options $options $result
+        }
+        if {$status} {
+            set start "fell back: $result"
+        }
+    }
+    if {$warm eq "" || $status} {
+        set result [char::search::bracketed $probe $near $far $fo4 $slope]
+    }
+    dict set result least_probes $count
+    dict set result start $start
+    return $result
+}
+
+# One search inside one bracket. Its probes add to the caller's count, so
+# that those of a refused bracket are counted too; the history it returns
+# is its own.
+proc char::search::bracketed {probe near far fo4 slope} {
     variable margin
-    variable ratio
+    variable moves
+    upvar 1 count count history history
+    set start [llength $history]
 
     # BRACKET ENDS
     set span [char::search::bracket $near $far]
-    lassign [char::search::call $probe $far] passFar dqFar
-    lassign [char::search::call $probe [expr {$far + $fo4}]] passOut dqOut
-    if {!$passFar || !$passOut} {
-        error "setup: the far end fails to capture, $span"
+    lassign [char::search::counted $probe $far] passFar dqFar
+    if {!$passFar} {
+        char::search::refuse "setup: the far end fails to capture, $span"
     }
-    set change [expr {($dqOut - $dqFar) - $slope * $fo4}]
-    if {abs($change) > $margin} {
-        error "setup: the far end is not flat ([char::search::ps $change] ps one FO4 further out), $span"
+    for {set move 0} {1} {incr move} {
+        set out [expr {$far + $fo4}]
+        lassign [char::search::counted $probe $out] passOut dqOut
+        if {!$passOut} {
+            char::search::refuse "setup: one FO4 past the far end fails to capture, $span"
+        }
+        set change [expr {($dqOut - $dqFar) - $slope * $fo4}]
+        if {abs($change) <= $margin} break
+        if {$move == $moves} {
+            char::search::refuse "setup: the far end is not flat after $moves moves\
+                ([char::search::ps $change] ps one FO4 further out), [char::search::bracket $near $far]"
+        }
+        set far $out
+        set dqFar $dqOut
     }
-    lassign [char::search::call $probe $near] passNear dqNear
+    lassign [char::search::counted $probe $near] passNear dqNear
     if {$passNear} {
-        error "setup: the near end still captures, $span"
+        char::search::refuse "setup: the near end still captures, [char::search::bracket $near $far]"
     }
-    set history [list $near 0 ""]
+    set span [char::search::bracket $near $far]
 
     # LEAST D-Q
+    lassign [char::search::least $probe $near $far $span] best bestTime
+    char::search::single_minimum [lrange $history $start end] $best $span
+
+    # LATEST TIME WITHIN THE MARGIN
+    # The bisection starts from the latest probe already made that lies
+    # outside the margin on the clock's side of the least D-Q.
+    set good $bestTime
+    set bad $near
+    foreach {time pass dq} [lrange $history $start end] {
+        if {$time < $good && $time > $bad && ![char::search::within $pass $dq $best]} {
+            set bad $time
+        }
+    }
+    lassign [char::search::bisect setup $probe $good $bad $best] good steps probes
+    return [dict create setup $good least $best least_time $bestTime \
+        early_output [expr {$dqOut - $out}] far $far setup_probes $steps \
+        history [concat [lrange $history $start end] $probes]]
+}
+
+# A probe of the bracket checks or the least-D-Q search, counted and kept.
+proc char::search::counted {probe time} {
+    upvar 1 count count history history
+    incr count
+    lassign [char::search::call $probe $time] pass dq
+    lappend history $time $pass $dq
+    return [list $pass $dq]
+}
+
+# Golden-section search for the least D-Q between near and far, to the
+# tolerance. A failed capture counts as an infinite D-Q. Returns the least
+# D-Q of all its probes and its time.
+proc char::search::least {probe near far span} {
+    variable tolerance
+    variable rounding
+    variable ratio
+    upvar 1 count count history history
+    set used 0
     set best ""
     set bestTime ""
     set low $near
     set high $far
     set inner [expr {$high - $ratio * ($high - $low)}]
     set outer [expr {$low + $ratio * ($high - $low)}]
-    set count 0
-    foreach time [list $inner $outer] {
-        lappend values [char::search::golden_probe $probe $time $span]
-    }
-    lassign $values innerValue outerValue
+    set innerValue [char::search::least_probe $probe $inner $span]
+    set outerValue [char::search::least_probe $probe $outer $span]
     while {$high - $low > $tolerance * (1 + $rounding)} {
         if {$innerValue < $outerValue} {
             set high $outer
@@ -101,45 +183,125 @@ proc char::search::setup {probe near far fo4 slope} {
         }
         if {$high - $low <= $tolerance * (1 + $rounding)} break
         set $side $time
-        set ${side}Value [char::search::golden_probe $probe $time $span]
+        set ${side}Value [char::search::least_probe $probe $time $span]
     }
     if {$best eq ""} {
         error "setup: no probe inside the bracket captured, $span"
     }
+    return [list $best $bestTime]
+}
 
-    # LATEST TIME WITHIN THE MARGIN
-    # The bisection starts from the latest probe already made that lies
-    # outside the margin on the clock's side of the least D-Q.
-    set good $bestTime
-    set bad $near
+proc char::search::least_probe {probe time span} {
+    variable least_limit
+    upvar 1 count count history history used used best best bestTime bestTime
+    if {[incr used] > $least_limit} {
+        error "setup: golden-section search needs more than $least_limit probes, $span"
+    }
+    lassign [char::search::counted $probe $time] pass dq
+    if {$pass && ($best eq "" || $dq < $best)} {
+        set best $dq
+        set bestTime $time
+    }
+    return [expr {$pass ? $dq : Inf}]
+}
+
+# A golden-section search keeps the lowest of its own probes, so it can
+# only miss a lower minimum that lies outside them. A bracket-end probe more
+# than a tenth of the margin below the least shows one, and the search
+# stops rather than return the wrong minimum. A second minimum that no
+# probe touched stays unseen.
+proc char::search::single_minimum {history least span} {
+    variable margin
     foreach {time pass dq} $history {
-        if {$time < $good && $time > $bad && !($pass && $dq <= $best + $margin)} {
-            set bad $time
+        if {$pass && $dq < $least - $margin / 10} {
+            error "setup: D-Q of [char::search::ps $dq] ps at [char::search::ps $time] ps lies below the least\
+                [char::search::ps $least] ps that the search found, so D-Q has a second minimum, $span"
         }
     }
-    lassign [char::search::bisect setup $probe $good $bad $best] good steps probes
-    lappend history {*}$probes
-    return [dict create setup $good least $best least_time $bestTime \
-        setup_probes [expr {3 + $count + $steps}] history $history]
+}
+
+proc char::search::indices {list} {
+    set indices {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
 }
 
 # HOLD
 # The probe's time is that of the opposite data transition after the clock
-# edge. The far end must leave the capture and its D-Q undisturbed, and the
-# near end must disturb it.
-proc char::search::hold {probe near far least} {
-    set span [char::search::bracket $near $far]
-    lassign [char::search::call $probe $far] pass dq
-    if {![char::search::within $pass $dq $least]} {
-        error "hold: the far end disturbs the capture, $span"
-    }
-    lassign [char::search::call $probe $near] pass dq
-    if {[char::search::within $pass $dq $least]} {
-        error "hold: the near end does not disturb the capture, $span"
-    }
+# edge (clock-to-data, 50% crossings). The criterion is not monotonic, so
+# the probes lie on a fixed grid of step one tenth of the FO4 delay plus
+# one twentieth of the data slew, counted from the clock's crossing. The
+# scan starts at the safe end and moves toward the edge until a probe fails,
+# and bisection between that point and the passing one before it gives the
+# hold.
+proc char::search::grid_step {fo4 slew} {
+    return [expr {$fo4 / 10.0 + $slew / 20.0}]
+}
 
-    lassign [char::search::bisect hold $probe $far $near $least] good steps
-    return [dict create hold $good hold_probes [expr {2 + $steps}]]
+# The safe end is the first grid point from which the opposite ramp ends one
+# FO4 after the captured output's transition (output, from the clock's
+# crossing). A latch's output follows its data while the enable is open, so
+# the transition counts no earlier than the enable's crossing. The safe end
+# never lies before the point at which the opposite ramp starts as the kept
+# value's own ramp ends: below it, at slow data slews, the two ramps overlap
+# and the kept value never reaches its rail. first is the kept value's
+# data-to-clock time and ramp its full 0-100% length.
+proc char::search::safe_end {step ramp output fo4 first} {
+    variable rounding
+    if {$step <= 0} {
+        error "hold: grid step [char::search::ps $step] ps is not positive"
+    }
+    set output [expr {max($output, 0.0)}]
+    set reach [expr {max($output + $fo4 - $ramp / 2, $ramp - $first)}]
+    set index [expr {int(ceil($reach / $step - $rounding))}]
+    return [expr {$index * $step}]
+}
+
+# A safe end that a capture does not survive (a latch whose enable closes
+# slowly is still open one FO4 after its output has followed the kept value)
+# moves out along the grid to the first point that passes, and the hold lies
+# between that point and the one before it.
+proc char::search::hold {probe step safe near least} {
+    variable scan_limit
+    set index [expr {round($safe / $step)}]
+    set count 0
+    set history {}
+    set direction -1
+    set good ""
+    while 1 {
+        set time [expr {$index * $step}]
+        if {$time <= $near} {
+            error "hold: every grid point from [char::search::ps $safe] ps to the near end at\
+                [char::search::ps $near] ps keeps the capture"
+        }
+        if {[incr count] > $scan_limit} {
+            error "hold: the scan needs more than $scan_limit grid points, [char::search::bracket $near $safe]"
+        }
+        lassign [char::search::call $probe $time] pass dq
+        lappend history $time $pass $dq
+        set kept [char::search::within $pass $dq $least]
+        if {$count == 1 && !$kept} {
+            set direction 1
+        }
+        if {$direction < 0} {
+            if {!$kept} {
+                set bad $time
+                break
+            }
+            set good $time
+        } elseif {$kept} {
+            set good $time
+            set bad [expr {($index - 1) * $step}]
+            break
+        }
+        incr index $direction
+    }
+    lassign [char::search::bisect hold $probe $good $bad $least] hold steps probes
+    return [dict create hold $hold hold_probes [expr {$count + $steps}] hold_scan $count \
+        grid_step $step safe $safe moved_out [expr {$direction > 0 ? $count - 1 : 0}] \
+        history [concat $history $probes]]
 }
 
 # FIRST TRANSITION OF A LATCH'S HOLD
@@ -154,29 +316,13 @@ proc char::search::plateau_end {history least} {
         if {!$pass || $dq > $least + $margin / 2} continue
         if {$chosen eq "" || $time < $chosen} {
             set chosen $time
+            set chosenDq $dq
         }
     }
     if {$chosen eq ""} {
         error "no probe within [char::search::ps [expr {$margin / 2}]] ps of the least D-Q"
     }
-    return $chosen
-}
-
-# One probe of the golden-section search, counted against its limit. A
-# failed capture counts as an infinite D-Q.
-proc char::search::golden_probe {probe time span} {
-    variable golden_limit
-    upvar 1 count count history history best best bestTime bestTime
-    if {[incr count] > $golden_limit} {
-        error "setup: golden-section search needs more than $golden_limit probes, $span"
-    }
-    lassign [char::search::call $probe $time] pass dq
-    lappend history $time $pass $dq
-    if {$pass && ($best eq "" || $dq < $best)} {
-        set best $dq
-        set bestTime $time
-    }
-    return [expr {$pass ? $dq : Inf}]
+    return [list $chosen $chosenDq]
 }
 
 # BISECTION

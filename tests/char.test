@@ -1,8 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl dasizer.tcl]
-foreach part {ngspice benches search cells jobs pool} {
+foreach part {ngspice benches search cells jobs pool summary} {
     source [file join $root char $part.tcl]
 }
+source [file join $root char char.tcl]
 
 set work [file join $scratch char]
 file mkdir $work
@@ -50,6 +51,48 @@ proc hold_curve {time} {
     return [dict create pass 1 dq [expr {$dq * 1e-12}]]
 }
 
+# A flip-flop's D-Q that is flat, by the slope-1 test over one FO4 of
+# 64 ps, only from 580 ps out: D-Q = t + 200 + 0.05 max(0, 600 - t).
+proc late_flat {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 40} {
+        return [dict create pass 0 dq ""]
+    }
+    return [dict create pass 1 dq [expr {($ps + 200 + 0.05 * max(0, 600 - $ps)) * 1e-12}]]
+}
+
+# Two minima: a wide basin of 121.5 ps at 150 ps, a hump of 124.7 ps at
+# 330 ps and the transparent plateau of 120 ps from 380 ps out, which only
+# the bracket's far end reaches.
+proc two_minima {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 30} {
+        return [dict create pass 0 dq ""]
+    }
+    if {$ps < 330} {
+        set dq [expr {121.5 + (($ps - 150) / 100.0) ** 2}]
+    } elseif {$ps < 380} {
+        set dq [expr {124.74 - ($ps - 330) * 4.74 / 50}]
+    } else {
+        set dq 120.0
+    }
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+# The same with its lower minimum a dip of 2 ps width to 110 ps at 251 ps,
+# between the probes, and the plateau at 121.6 ps.
+proc hidden_minimum {time} {
+    set ps [expr {$time * 1e12}]
+    set result [two_minima $time]
+    if {[dict get $result pass] && $ps >= 380} {
+        dict set result dq 121.6e-12
+    }
+    if {$ps >= 250 && $ps <= 252} {
+        dict set result dq 110e-12
+    }
+    return $result
+}
+
 # SETUP SEARCH
 test char-flop-setup {golden section finds the flop's least D-Q and bisection its setup} -body {
     set result [char::search::setup flop -100e-12 254e-12 64e-12 1]
@@ -57,8 +100,8 @@ test char-flop-setup {golden section finds the flop's least D-Q and bisection it
     # (267.28 ps); it is 1 ps above that at t = 49.92 ps.
     list [expr {abs([dict get $result least_time] * 1e12 - 53.14) < 0.5}] \
         [format %.2f [expr {[dict get $result least] * 1e12}]] \
-        [expr {abs([dict get $result setup] * 1e12 - 49.92) < 0.5}]
-} -result {1 267.28 1}
+        [expr {abs([dict get $result setup] * 1e12 - 49.92) < 0.5}] [dict get $result start]
+} -result {1 267.28 1 {}}
 
 test char-latch-setup {a latch's setup is the end of its flat plateau} -body {
     set result [char::search::setup latch -100e-12 400e-12 64e-12 0]
@@ -67,9 +110,12 @@ test char-latch-setup {a latch's setup is the end of its flat plateau} -body {
         [expr {abs([dict get $result setup] * 1e12 - 58) < 0.5}]
 } -result {120.00 1}
 
-test char-far-not-flat {a far end that is not flat stops the search and prints the bracket} -body {
-    char::search::setup steep -100e-12 80e-12 64e-12 1
-} -returnCodes error -match glob -result {setup: the far end is not flat (* ps one FO4 further out), bracket -100.00 ps to 80.00 ps}
+# The clock-to-output time with early data is D-Q one FO4 past the far end
+# less that time: 254 + 64 + 200 + 200/279 - 318 = 200.72 ps.
+test char-early-output {the far end gives the output's time with early data} -body {
+    set result [char::search::setup flop -100e-12 254e-12 64e-12 1]
+    format %.2f [expr {[dict get $result early_output] * 1e12}]
+} -result 200.72
 
 test char-near-captures {a near end that still captures stops the search and prints the bracket} -body {
     char::search::setup flop 45e-12 254e-12 64e-12 1
@@ -78,6 +124,54 @@ test char-near-captures {a near end that still captures stops the search and pri
 test char-far-fails {a far end that does not capture stops the search} -body {
     char::search::setup flop -100e-12 20e-12 10e-12 1
 } -returnCodes error -result {setup: the far end fails to capture, bracket -100.00 ps to 20.00 ps}
+
+# FAR END MOVES
+# late_flat is flat from a far end of 580 ps: from 70 ps the far end moves
+# out exactly 8 times (582 ps), from 60 ps it needs a ninth (636 ps).
+test char-far-moves-eight {a far end that needs 8 moves of one FO4 is taken} -body {
+    set result [char::search::setup late_flat -100e-12 70e-12 64e-12 1]
+    format %.2f [expr {[dict get $result far] * 1e12}]
+} -result 582.00
+
+test char-far-moves-nine {a far end that needs a ninth move stops the search} -body {
+    char::search::setup late_flat -100e-12 60e-12 64e-12 1
+} -returnCodes error -result {setup: the far end is not flat after 8 moves (-1.40 ps one FO4 further out), bracket -100.00 ps to 572.00 ps}
+
+# WARM START
+# The bracket of one FO4 either side of the other edge's least-D-Q time is
+# taken where its ends pass their checks, and the full one where they fail.
+test char-warm-start {a warm start near the least D-Q keeps its bracket} -body {
+    set result [char::search::setup flop -100e-12 254e-12 64e-12 1 60e-12]
+    list [dict get $result start] [expr {abs([dict get $result least_time] * 1e12 - 53.14) < 0.5}]
+} -result {warm 1}
+
+test char-warm-fall-back {a warm bracket whose near end still captures falls back to the full one} -body {
+    set result [char::search::setup flop -100e-12 254e-12 64e-12 1 200e-12]
+    list [dict get $result start] [expr {abs([dict get $result least_time] * 1e12 - 53.14) < 0.5}] \
+        [expr {abs([dict get $result setup] * 1e12 - 49.92) < 0.5}]
+} -result {{fell back: setup: the near end still captures, bracket 136.00 ps to 264.00 ps} 1 1}
+
+# The three probes of the refused bracket count with the full search's.
+test char-warm-fall-back-count {the probes of a refused warm bracket are counted} -body {
+    set full [char::search::setup flop -100e-12 254e-12 64e-12 1]
+    set warm [char::search::setup flop -100e-12 254e-12 64e-12 1 200e-12]
+    expr {[dict get $warm least_probes] - [dict get $full least_probes]}
+} -result 3
+
+test char-warm-other-error {an error of the bench in the warm bracket is not a fall back} -body {
+    char::search::setup {apply {{time} {error "ngspice stopped"}}} -100e-12 254e-12 64e-12 1 60e-12
+} -returnCodes error -result {ngspice stopped}
+
+# TWO MINIMA
+test char-two-minima {a lower D-Q at the bracket's far end stops the search} -body {
+    char::search::setup two_minima -80e-12 400e-12 64e-12 0
+} -returnCodes error -match glob -result {setup: D-Q of 120.00 ps at 400.00 ps lies below the least 121.50 ps that the search found, so D-Q has a second minimum, bracket -80.00 ps to 400.00 ps}
+
+# A minimum that no probe touches cannot be seen; the search should stop
+# here and returns the wider basin instead.
+test char-two-minima-unseen {a narrow lower minimum between the probes stops the search} -body {
+    char::search::setup hidden_minimum -80e-12 400e-12 64e-12 0
+} -returnCodes error -match glob -result {setup: D-Q of 110.00 ps at *}
 
 # PROBE LIMITS
 # Golden section from a bracket of width W needs n probes where W times
@@ -93,11 +187,17 @@ test char-golden-limit-exceeded {golden section that needs a 25th probe fails} -
 } -returnCodes error -match glob -result {setup: golden-section search needs more than 24 probes, bracket -80.00 ps to 50000.00 ps}
 
 test char-golden-count {the count of golden probes at the limit is exactly 24} -body {
-    set char::search::golden_limit 23
+    set char::search::least_limit 23
     set status [catch {char::search::setup latch -80e-12 29920e-12 1e-12 0} message]
-    set char::search::golden_limit 24
+    set char::search::least_limit 24
     list $status [string match {*more than 23 probes*} $message]
 } -result {1 1}
+
+# The least-D-Q probes are the golden section's 24 and the three bracket
+# checks.
+test char-least-probes {the least-D-Q search of the limit case counts 27 probes} -body {
+    dict get [char::search::setup latch -80e-12 29920e-12 1e-12 0] least_probes
+} -result 27
 
 # The setup bisection of the same search needs 15 probes: it passes with a
 # limit of 15 and fails with 14.
@@ -105,8 +205,8 @@ test char-setup-bisection-met {setup bisection with exactly its limit passes} -b
     set char::search::bisection_limit 15
     set status [catch {char::search::setup latch -80e-12 29920e-12 1e-12 0} message]
     set char::search::bisection_limit 16
-    list $status [expr {abs([dict get $message setup] * 1e12 - 58) < 0.5}]
-} -result {0 1}
+    list $status [expr {abs([dict get $message setup] * 1e12 - 58) < 0.5}] [dict get $message setup_probes]
+} -result {0 1 15}
 
 test char-setup-bisection-exceeded {setup bisection one probe short of its need fails} -body {
     set char::search::bisection_limit 14
@@ -115,40 +215,135 @@ test char-setup-bisection-exceeded {setup bisection one probe short of its need 
     list $status [string match {setup: bisection needs more than 14 probes, bracket *} $message]
 } -result {1 1}
 
-# Bisection halves 32768 x 0.5 ps = 16.38 ns to 0.5 ps in exactly 15 steps
-# and 16 from twice that.
-test char-hold-limit-met {hold bisection within 16 probes passes} -body {
-    set result [char::search::hold hold_curve 0 32768e-12 300e-12]
-    expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.6}
-} -result 1
+# HOLD GRID
+# Step: FO4/10 + data slew/20. Safe end: the first grid point where the
+# opposite ramp ends one FO4 after the output, or where it starts as the
+# kept ramp ends, whichever is later. Hand values:
+#   typ, FO4 64.0 ps, slew 18.6 ps: step 6.40 + 0.93 = 7.33 ps; output
+#     380 ps, ramp 31 ps, first 50 ps: 380 + 64 - 15.5 = 428.5 ps,
+#     58.46 steps, so 59 x 7.33 = 432.47 ps.
+#   typ, slew 2507.4 ps: step 6.40 + 125.37 = 131.77 ps; ramp 4179 ps,
+#     first 400 ps: 4179 - 400 = 3779 ps, 28.68 steps, so 29 x 131.77 =
+#     3821.33 ps.
+#   slow, FO4 100.5 ps, slew 18.6 ps: step 10.05 + 0.93 = 10.98 ps;
+#     output 600 ps: 600 + 100.5 - 15.5 = 685 ps, 62.39 steps, so 63 x
+#     10.98 = 691.74 ps.
+#   slow, slew 2507.4 ps: step 10.05 + 125.37 = 135.42 ps; first 600 ps:
+#     4179 - 600 = 3579 ps, 26.43 steps, so 27 x 135.42 = 3656.34 ps.
+test char-grid-typical {grid step and safe end at typ for 18.6 ps and 2.5 ns data slews} -body {
+    set fast [char::search::grid_step 64.0e-12 18.6e-12]
+    set slow [char::search::grid_step 64.0e-12 2507.4e-12]
+    lmap value [list $fast [char::search::safe_end $fast 31e-12 380e-12 64.0e-12 50e-12] \
+        $slow [char::search::safe_end $slow 4179e-12 380e-12 64.0e-12 400e-12]] {
+        format %.2f [expr {$value * 1e12}]
+    }
+} -result {7.33 432.47 131.77 3821.33}
 
-test char-hold-limit-exceeded {hold bisection that needs a 17th probe fails} -body {
-    char::search::hold hold_curve 0 65537e-12 300e-12
-} -returnCodes error -match glob -result {hold: bisection needs more than 16 probes, bracket *}
+test char-grid-slow {grid step and safe end at slow for 18.6 ps and 2.5 ns data slews} -body {
+    set fast [char::search::grid_step 100.5e-12 18.6e-12]
+    set slow [char::search::grid_step 100.5e-12 2507.4e-12]
+    lmap value [list $fast [char::search::safe_end $fast 31e-12 600e-12 100.5e-12 50e-12] \
+        $slow [char::search::safe_end $slow 4179e-12 600e-12 100.5e-12 600e-12]] {
+        format %.2f [expr {$value * 1e12}]
+    }
+} -result {10.98 691.74 135.42 3656.34}
 
-test char-hold-far {a hold bracket whose far end disturbs the capture fails} -body {
-    char::search::hold hold_curve 0 10e-12 300e-12
-} -returnCodes error -result {hold: the far end disturbs the capture, bracket 0.00 ps to 10.00 ps}
+# A latch's output that followed its data 200 ps before the enable closed
+# counts at the enable's crossing: 64 - 15.5 = 48.5 ps, so 7 x 7.33 ps.
+test char-grid-latch {an output before the clock's crossing counts at the crossing} -body {
+    format %.2f [expr {[char::search::safe_end 7.33e-12 31e-12 -200e-12 64e-12 100e-12] * 1e12}]
+} -result 51.31
 
-test char-hold-near {a hold bracket whose near end leaves the capture alone fails} -body {
-    char::search::hold hold_curve 30e-12 100e-12 300e-12
-} -returnCodes error -result {hold: the near end does not disturb the capture, bracket 30.00 ps to 100.00 ps}
+test char-grid-step-zero {a grid step that is not positive fails} -body {
+    char::search::safe_end 0 31e-12 380e-12 64e-12 50e-12
+} -returnCodes error -result {hold: grid step 0.00 ps is not positive}
 
+# HOLD SCAN
 test char-hold-value {hold is the least time that keeps D-Q within 1 ps} -body {
-    set result [char::search::hold hold_curve -50e-12 500e-12 300e-12]
+    set result [char::search::hold hold_curve 7.33e-12 102.62e-12 -50e-12 300e-12]
     # 300 + (20 - t) * 0.4 = 301 at t = 17.5 ps.
     expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.5}
 } -result 1
+
+# From 102.62 ps (14 steps) down to 14.66 ps (2 steps), the first to fail,
+# are 13 grid probes; bisection of 7.33 ps to 0.5 ps takes 4 more.
+test char-hold-probes {the hold scan's probe count} -body {
+    set result [char::search::hold hold_curve 7.33e-12 102.62e-12 -50e-12 300e-12]
+    list [dict get $result hold_scan] [dict get $result hold_probes]
+} -result {13 17}
+
+# A hump: the criterion fails below 20 ps, passes to 60 ps, fails again to
+# 80 ps (D-Q 2 ps out) and passes after it. The hold is the hump's far edge.
+proc hump {width time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 5} {
+        return [dict create pass 0 dq ""]
+    }
+    set dq 300.0
+    if {$ps < 20 || ($ps >= 60 && $ps < 60 + $width)} {
+        set dq 302.0
+    }
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+test char-hold-hump {the hold is the far edge of a bump that the grid reaches} -body {
+    set result [char::search::hold {hump 20} 7.33e-12 197.91e-12 -50e-12 300e-12]
+    expr {abs([dict get $result hold] * 1e12 - 80) <= 0.5}
+} -result 1
+
+# A bump from 60 to 63 ps lies between the grid points 58.64 and 65.97 ps,
+# so the scan steps over it and the hold comes out at 20 ps. The grid's
+# step sets this resolution; the case is listed in tests/misses.
+test char-hold-narrow-bump {the hold is the far edge of a bump narrower than the grid step} -body {
+    set result [char::search::hold {hump 3} 7.33e-12 197.91e-12 -50e-12 300e-12]
+    expr {abs([dict get $result hold] * 1e12 - 63) <= 0.5 ? "at 63 ps" : "at [format %.1f [expr {[dict get $result hold] * 1e12}]] ps"}
+} -result {at 63 ps}
+
+# A safe end that disturbs the capture moves out to the first grid point
+# that passes: 14.66 ps fails, 21.99 ps passes.
+test char-hold-safe-fails {a failing safe end moves out along the grid} -body {
+    set result [char::search::hold hold_curve 7.33e-12 14.66e-12 -50e-12 300e-12]
+    list [expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.5}] [dict get $result moved_out]
+} -result {1 1}
+
+# The scan limit is 64 grid points. With a step of 1 ps, the scan from
+# 80 ps down to 17 ps, the first to fail, takes exactly 64; from 81 ps, 65.
+test char-hold-scan-limit-met {a scan of exactly 64 grid points passes} -body {
+    set result [char::search::hold hold_curve 1e-12 80e-12 -50e-12 300e-12]
+    list [dict get $result hold_scan] [expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.5}]
+} -result {64 1}
+
+test char-hold-scan-limit-exceeded {a scan that needs a 65th grid point fails} -body {
+    char::search::hold hold_curve 1e-12 81e-12 -50e-12 300e-12
+} -returnCodes error -result {hold: the scan needs more than 64 grid points, bracket -50.00 ps to 81.00 ps}
+
+test char-hold-near {a scan that reaches the near end without a failure fails} -body {
+    char::search::hold hold_curve 7.33e-12 102.62e-12 30e-12 300e-12
+} -returnCodes error -result {hold: every grid point from 102.62 ps to the near end at 30.00 ps keeps the capture}
+
+# The last grid step is bisected. A step of 2^16 times the tolerance needs
+# exactly 16 probes, the limit; twice that needs 17.
+test char-hold-bisection-met {hold bisection of exactly 16 probes passes} -body {
+    set step [expr {0.5e-12 * 2**16}]
+    set result [char::search::hold hold_curve $step $step -50e-12 300e-12]
+    list [expr {[dict get $result hold_probes] - [dict get $result hold_scan]}] \
+        [expr {abs([dict get $result hold] * 1e12 - 17.5) < 0.5}]
+} -result {16 1}
+
+test char-hold-bisection-exceeded {hold bisection that needs a 17th probe fails} -body {
+    set step [expr {0.5e-12 * 2**17}]
+    char::search::hold hold_curve $step $step -50e-12 300e-12
+} -returnCodes error -match glob -result {hold: bisection needs more than 16 probes, bracket *}
 
 # END OF A LATCH'S PLATEAU
 # History entries are time, pass and D-Q; the least D-Q is 120 ps.
 test char-plateau-end {the earliest probe within half a ps of the least is the plateau's end} -body {
     char::search::plateau_end {60e-12 1 120.3e-12 50e-12 1 120.8e-12 80e-12 1 120e-12 20e-12 0 {}} 120e-12
-} -result 60e-12
+} -result {60e-12 120.3e-12}
 
 test char-plateau-end-reversed {the same history in the other order} -body {
     char::search::plateau_end {20e-12 0 {} 80e-12 1 120e-12 50e-12 1 120.8e-12 60e-12 1 120.3e-12} 120e-12
-} -result 60e-12
+} -result {60e-12 120.3e-12}
 
 test char-plateau-end-none {a history with no probe within half a ps fails} -body {
     char::search::plateau_end {50e-12 1 120.8e-12 20e-12 0 {}} 120e-12
@@ -199,6 +394,59 @@ test char-slowest-garbled {a side state without a number fails} -body {
 test char-slowest-empty {no side state fails} -body {
     char::slowest {}
 } -returnCodes error -result {no side state to choose from}
+
+# BENCH OUTPUT
+test char-search-loads {the bench load goes on the chosen output and 5 fF on the other} -body {
+    char::search_loads {Q QN} QN 40e-15
+} -result {Q 5e-15 QN 4e-14}
+
+test char-search-loads-unknown {a bench output that the cell lacks fails} -body {
+    char::search_loads {Q QN} Q_N 40e-15
+} -returnCodes error -result {bench output 'Q_N' is not one of Q QN}
+
+# SUMMARY READER
+test char-summary {the summary gives each corner's FO4 and bench load and each bench output} -body {
+    set summary [char::summary::read [file join $cases char summary.md]]
+    set slow [char::summary::corner $summary slow_1p08V_125C]
+    list [format %.1f [expr {[dict get $slow delay] * 1e12}]] [format %.2f [expr {[dict get $slow load] * 1e15}]] \
+        [char::summary::output $summary cfg_dffms_1] [char::summary::output $summary cfg_lat_1]
+} -result {100.5 37.84 Q Q}
+
+test char-summary-garbled {a garbled FO4 row fails} -body {
+    char::summary::read [file join $cases char summary_garbled.md]
+} -returnCodes error -match glob -result {*summary_garbled.md: unparsed FO4 row: | slow_1p08V_125C | 100.5 | 100,5 | 37.84 |}
+
+test char-summary-no-output {a summary without the bench output table fails} -body {
+    char::summary::read [file join $cases char summary_no_output.md]
+} -returnCodes error -match glob -result {*summary_no_output.md: no bench output table}
+
+test char-summary-missing {a missing summary fails} -body {
+    char::summary::read [file join $work none.md]
+} -returnCodes error -match glob -result {no characterisation summary *none.md (make lib)}
+
+test char-summary-no-corner {a corner the summary lacks fails} -body {
+    char::summary::corner [char::summary::read [file join $cases char summary.md]] fast_1p32V_m40C
+} -returnCodes error -result {no FO4 of corner fast_1p32V_m40C in the characterisation summary}
+
+# COMMITTED TABLES
+# The report compares the built setup and hold tables with those of the
+# committed Liberty; the reader must find every one of them.
+test char-committed-tables {the committed typical Liberty gives both storage cells' setup and hold tables} -body {
+    set tables [char::committed_constraints [file join $root lib dasizer_typ_1p20V_25C.lib]]
+    lmap cell {cfg_dffms_1 cfg_lat_1} {
+        list $cell [lsort [dict keys [dict get $tables $cell]]] \
+            [llength [dict get $tables $cell hold fall]] [llength [lindex [dict get $tables $cell setup rise] 2]]
+    }
+} -result {{cfg_dffms_1 {hold setup} 3 3} {cfg_lat_1 {hold setup} 3 3}}
+
+test char-committed-tables-missing {a missing committed Liberty gives no tables} -body {
+    char::committed_constraints [file join $work none.lib]
+} -result {}
+
+# CPU TIME
+test char-cpu-time {the CPU time of this process is a count of ms} -body {
+    string is entier -strict [char::cpu_ms]
+} -result 1
 
 # LOGIC
 test char-mux-groups {rmux4_1 has one group a data pin and two a select pin} -body {
@@ -401,7 +649,7 @@ test char-misnamed-probe {a probe on a misnamed node fails} -body {
         netlist [file join $root build extracted cfg_dffms_1.spice] \
         folder [file join $work misnamed] inputs {D CLK} outputs {Q QN} \
         probe {Q x1/n QN QN} functions {Q IQ QN IQN} kind ff clock CLK data D \
-        edge 1 data_slew 18.6e-12 clock_slew 18.6e-12]
+        edges 1 loads {Q 40e-15 QN 5e-15} data_slew 18.6e-12 clock_slew 18.6e-12]
     char::search_job $job
 } -returnCodes error -match glob -result {*misnamed.sp: ngspice: Error: no such vector as v(x1/n).}
 

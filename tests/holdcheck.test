@@ -265,15 +265,29 @@ proc late_by {picoseconds delay} {
     return [dict create pass 1 dq [expr {(300 + $picoseconds) * 1e-12}]]
 }
 
+# The search runs on char's hold grid in clock-to-data times: with the raced
+# data at 500 ps and the capture edge at 300 ps, an added delay d is a
+# clock-to-data time of 200 ps - d. With a race-free Clk-Q of 300 ps, FO4
+# of 64 ps and an 18.6 ps D slew, the grid step is 7.33 ps and the safe end
+# 351.84 ps (48 steps), an added delay of -151.84 ps.
+proc grid_search {probe} {
+    holdcheck::search $probe 500e-12 300e-12 300e-12 64e-12 18.6e-12
+}
+
 test holdcheck-search {the search ends within the tolerance of the 1 ps point} -body {
     # Clk-Q is 1 ps above 300 ps at 62 ps of added delay.
-    set slack [holdcheck::search capture 50e-12 300e-12]
+    set slack [grid_search capture]
     expr {abs($slack * 1e12 - 62) <= 0.5}
 } -result 1
 
-test holdcheck-search-hump {the first failure is found under a hump, wherever the bracket lies} -body {
-    lmap centre {86e-12 90.2e-12} {
-        set slack [holdcheck::search humped $centre 300e-12]
+test holdcheck-search-hump {the first failure is found under a hump} -body {
+    set slack [grid_search humped]
+    expr {abs($slack * 1e12 - 120) <= 0.5}
+} -result 1
+
+test holdcheck-search-offset {the slack does not depend on where the raced data arrives} -body {
+    lmap arrival {500e-12 523.7e-12} {
+        set slack [holdcheck::search humped $arrival 300e-12 300e-12 64e-12 18.6e-12]
         expr {abs($slack * 1e12 - 120) <= 0.5}
     }
 } -result {1 1}
@@ -291,36 +305,16 @@ test holdcheck-wrong-capture {the wrong value is captured past 90 ps} -body {
     expr {abs($wrong * 1e12 - 90) <= 0.5}
 } -result 1
 
-# The last scan step is bisected. A step of 2^16 times the tolerance needs
-# exactly 16 probes, the limit; twice that needs 17.
-proc limited_search {factor} {
-    set savedScan $holdcheck::scan
-    set savedWindow $holdcheck::window
-    set holdcheck::scan [expr {$char::search::tolerance * 2**$factor}]
-    set holdcheck::window $holdcheck::scan
-    set status [catch {holdcheck::search capture 0 300e-12} message]
-    set holdcheck::scan $savedScan
-    set holdcheck::window $savedWindow
-    return [list $status $message]
-}
+# The bisection and scan limits are char's, tested in tests/char.test.
+# From the safe end to the near end at -750 ps lie 150 grid points, so a
+# capture that always meets the criterion stops at the scan limit.
+test holdcheck-grid-never-fails {a capture that always meets the criterion fails at the scan limit} -body {
+    grid_search always_good
+} -returnCodes error -result {hold: the scan needs more than 64 grid points, bracket -750.00 ps to 351.84 ps}
 
-test holdcheck-bisection-limit-met {a bisection of exactly 16 probes passes} -body {
-    lassign [limited_search 16] status message
-    list $status [expr {$status == 0 && abs($message * 1e12 - 62) <= 0.5}]
-} -result {0 1}
-
-test holdcheck-bisection-limit-exceeded {a bisection that needs a 17th probe fails} -body {
-    lassign [limited_search 17] status message
-    list $status [string match {holdcheck: bisection needs more than 16 probes, bracket *} $message]
-} -result {1 1}
-
-test holdcheck-bracket-late-end {a bracket whose late end still holds fails} -body {
-    holdcheck::search always_good 50e-12 300e-12
-} -returnCodes error -result {holdcheck: the late end of the bracket still meets the hold criterion, bracket -200.00 ps to 300.00 ps}
-
-test holdcheck-bracket-early-end {a bracket whose early end fails fails} -body {
-    holdcheck::search never_good 50e-12 300e-12
-} -returnCodes error -result {holdcheck: the early end of the bracket does not meet the hold criterion, bracket -200.00 ps to 300.00 ps}
+test holdcheck-grid-never-meets {a capture that never meets the criterion fails at the scan limit} -body {
+    grid_search never_good
+} -returnCodes error -result {hold: the scan needs more than 64 grid points, bracket -750.00 ps to 351.84 ps}
 
 test holdcheck-wrong-capture-never {a capture that never takes the wrong value fails} -body {
     holdcheck::wrong_capture always_good 62e-12

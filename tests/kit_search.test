@@ -9,60 +9,64 @@ file mkdir $work
 
 # SEARCH ON THE KIT'S FLIP-FLOP
 # The architecture's measured case: sg13g2_dfrbp_1 at typ_1p20V_25C with
-# 18.6 ps edges and 5 fF on Q, rising D, has its least D-Q of 348 ps at
-# 150 ps data-to-clock. The edges are read as the Liberty benches read a
-# transition, 18.6 ps from 20% to 80%. Q_N is not measured and RESET_B is
-# tied high. One search serves both cases.
-proc dfrbp_search {} {
-    global root work result
-    if {[info exists result]} {
-        return $result
+# full 18.6 ps ramps on D and CLK and 5 fF on Q and Q_N, rising D, has its
+# least D-Q of 348 ps at 150 ps data-to-clock. A full ramp of 18.6 ps is a
+# 20% to 80% transition of 11.16 ps. RESET_B is tied high. The case keeps
+# its own loads, not the bench load of char's searches.
+set fo4 [dict create delay 64e-12 slew 66e-12 load 40e-15]
+
+proc dfrbp_job {name outputs loads} {
+    global root work fo4
+    set corner [char::corner [char::corners [file join $root signoff dasizer.limits.toml]] typ_1p20V_25C]
+    set probe [dict create]
+    set functions {}
+    foreach pin $outputs {
+        dict set probe $pin $pin
+        lappend functions $pin [expr {$pin eq "Q" ? "IQ" : "IQN"}]
+    }
+    return [dict create type search name $name cell sg13g2_dfrbp_1 corner $corner fo4 $fo4 \
+        netlist [file join $root build extracted sg13g2_dfrbp_1.spice] \
+        folder [file join $work $name] inputs {D CLK RESET_B} outputs $outputs probe $probe \
+        functions $functions kind ff clock CLK data D ties {RESET_B 1} \
+        edges 1 loads $loads data_slew 11.16e-12 clock_slew 11.16e-12]
+}
+
+set searches [dict create]
+proc dfrbp_search {name outputs loads} {
+    global root searches
+    if {[dict exists $searches $name]} {
+        return [dict get $searches $name]
     }
     set status [catch {exec signoff extract [file join $root signoff dasizer.toml] sg13g2_dfrbp_1 2>@1} output]
     if {$status} {
         error "signoff extract: $output"
     }
-    set corner [char::corner [char::corners [file join $root signoff dasizer.limits.toml]] typ_1p20V_25C]
-    set fo4 [dict create delay 64e-12 slew 66e-12 load 40e-15]
-    set job [dict create type search name dfrbp cell sg13g2_dfrbp_1 corner $corner fo4 $fo4 \
-        netlist [file join $root build extracted sg13g2_dfrbp_1.spice] \
-        folder [file join $work dfrbp] inputs {D CLK RESET_B} outputs {Q} probe {Q Q} \
-        functions {Q IQ} kind ff clock CLK data D ties {RESET_B 1} \
-        edge 1 data_slew 18.6e-12 clock_slew 18.6e-12]
-    set result [char::search_job $job]
-    puts "sg13g2_dfrbp_1: least D-Q [format %.1f [expr {[dict get $result least] * 1e12}]] ps\
+    set result [dict get [char::search_job [dfrbp_job $name $outputs $loads]] rise]
+    puts "sg13g2_dfrbp_1 ($name): least D-Q [format %.1f [expr {[dict get $result least] * 1e12}]] ps\
         at [format %.1f [expr {[dict get $result least_time] * 1e12}]] ps,\
         setup [format %.1f [expr {[dict get $result setup] * 1e12}]] ps,\
-        hold [format %.1f [expr {[dict get $result hold] * 1e12}]] ps"
+        hold [format %.1f [expr {[dict get $result hold] * 1e12}]] ps, far end\
+        [format %.1f [expr {[dict get $result far] * 1e12}]] ps"
+    dict set searches $name $result
     return $result
 }
 
-test kit-dfrbp-least-time {the search puts the least D-Q of sg13g2_dfrbp_1 at 150 ps within 2 ps} -body {
-    set time [expr {[dict get [dfrbp_search] least_time] * 1e12}]
-    expr {abs($time - 150) <= 2 ? "within" : "[format %.1f $time] ps"}
+proc within_case {result} {
+    set least [expr {[dict get $result least] * 1e12}]
+    set time [expr {[dict get $result least_time] * 1e12}]
+    if {abs($least - 348) <= 2 && abs($time - 150) <= 2} {
+        return within
+    }
+    return "[format %.1f $least] ps at [format %.1f $time] ps"
+}
+
+test kit-dfrbp-char-bench {with 5 fF on Q and Q_N the search finds 348 ps at 150 ps within 2 ps} -body {
+    within_case [dfrbp_search both {Q Q_N} {Q 5e-15 Q_N 5e-15}]
 } -result within
 
-test kit-dfrbp-least-dq {the search finds the least D-Q of sg13g2_dfrbp_1, 348 ps, within 2 ps} -body {
-    set least [expr {[dict get [dfrbp_search] least] * 1e12}]
-    expr {abs($least - 348) <= 2 ? "within" : "[format %.1f $least] ps"}
+# The same with Q_N open and D-Q taken on Q alone.
+test kit-dfrbp-least-dq {with Q_N open the search finds 348 ps at 150 ps within 2 ps} -body {
+    within_case [dfrbp_search open {Q} {Q 5e-15}]
 } -result within
-
-# The same case on char's own bench: 5 fF on Q and on Q_N, and D-Q the
-# later of the two, as the Liberty's searches run.
-test kit-dfrbp-char-bench {on char's bench the least D-Q of sg13g2_dfrbp_1 is 348 ps at 150 ps within 2 ps} -body {
-    set corner [char::corner [char::corners [file join $root signoff dasizer.limits.toml]] typ_1p20V_25C]
-    set fo4 [dict create delay 64e-12 slew 66e-12 load 40e-15]
-    set job [dict create type search name dfrbp_both cell sg13g2_dfrbp_1 corner $corner fo4 $fo4 \
-        netlist [file join $root build extracted sg13g2_dfrbp_1.spice] \
-        folder [file join $work dfrbp_both] inputs {D CLK RESET_B} outputs {Q Q_N} probe {Q Q Q_N Q_N} \
-        functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1} \
-        edge 1 data_slew 18.6e-12 clock_slew 18.6e-12]
-    dfrbp_search
-    set both [char::search_job $job]
-    set least [expr {[dict get $both least] * 1e12}]
-    set time [expr {[dict get $both least_time] * 1e12}]
-    puts "sg13g2_dfrbp_1 on char's bench: least D-Q [format %.1f $least] ps at [format %.1f $time] ps"
-    list [expr {abs($least - 348) <= 2}] [expr {abs($time - 150) <= 2}]
-} -result {1 1}
 
 cleanupTests

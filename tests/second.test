@@ -158,9 +158,10 @@ test second-liberty-missing {a missing table fails} -body {
 } -returnCodes error -result {0 tables rise_constraint in the setup_falling timing of pin D}
 
 # SWEEP
-# tests/sweep.tcl shares no code with char/, to keep the two simulations
-# independent. The netlist is extracted again on every run, so the sweep
-# never reads a stale one.
+# tests/sweep.tcl has its own deck, probes and measures, and takes from
+# char/ only the hold grid's step and safe end and the bench settings of
+# reports/char/summary.md. The netlist is extracted again on every run, so
+# the sweep never reads a stale one.
 set sweepResult ""
 proc sweep_figures {} {
     global root sweepResult
@@ -197,7 +198,7 @@ test second-sweep {the sweep gives every figure in both directions} -body {
     set figures [sweep_figures]
     set missing {}
     foreach direction {rise fall} {
-        foreach figure {least_dq least_dq_tdc setup hold} {
+        foreach figure {least_dq least_dq_tdc setup hold first_failure safe_end early_output hold_points} {
             if {![dict exists $figures ${direction}_$figure]} {
                 lappend missing ${direction}_$figure
             }
@@ -222,6 +223,21 @@ foreach {figure type table} {
         }
         return within
     } -result within
+}
+
+# The sweep walks in from the safe end by 1 ps, so every point after its
+# first failure passes. No clock-to-data time later than the Liberty's hold
+# fails when that failure lies below the Liberty's hold.
+foreach {direction table} {rise rise_constraint fall fall_constraint} {
+    test second-no-later-failure-$direction "no $direction clock-to-data time from the Liberty's hold to the safe end fails" -body {
+        set figures [sweep_figures]
+        set listed [expr {1000 * [liberty_constraint $liberty hold_rising $table]}]
+        set failure [dict get $figures ${direction}_first_failure]
+        if {$failure >= $listed} {
+            return "fails at $failure ps, Liberty hold $listed ps, safe end [dict get $figures ${direction}_safe_end] ps"
+        }
+        return none
+    } -result none
 }
 
 cleanupTests

@@ -3,17 +3,20 @@
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell cfg_dffms_1
+    variable corner typ_1p20V_25C
     variable netlist [file join $root build extracted $cell.spice]
     variable folder [file join $root build second sweep]
 
     # BENCH, TIMES IN PS
     variable vdd 1.2
-    variable ramp 31.0             ;# 0-100 % of an 18.6 ps slew
-    variable load 5f
+    variable slew 18.6             ;# 20-80 %, the Liberty's first index point
+    variable ramp 31.0             ;# 0-100 % of that slew
+    variable other 5f              ;# the output without the bench load
     variable preset {50 300}       ;# 50 % crossings of the clock pulse that stores the old value
-    variable quiet 450             ;# the old value has settled, data may move
-    variable clock 650             ;# 50 % crossing of the measured clock edge
-    variable settle 500            ;# clock edge to the capture check
+    variable quiet 700             ;# the old value has settled under the bench load, data may move
+    variable clock 1050            ;# 50 % crossing of the measured clock edge
+    variable settle 800            ;# clock edge to the capture check
+    variable early 300             ;# data-to-clock time of the early-data point
 
     # The hold rests on D-Q changes of a fraction of a ps, so the step is
     # 10 ps. At 20 ps the rising hold moved by 11 ps when the clock edge was
@@ -25,6 +28,13 @@ namespace eval sweep {
     variable within 1.0
     variable setupStart 100
     variable passLimit 40          ;# points in one direction of one pass
+    variable holdLimit 1000        ;# 1 ps points of one hold sweep
+
+    # Set from the characterisation summary: the FO4 delay, and the loads of
+    # Q and QN, the bench load on the output that carries it in char's
+    # searches.
+    variable fo4 ""
+    variable loads {}
 
     variable channel ""
     variable deck ""
@@ -33,13 +43,18 @@ namespace eval sweep {
     variable table {}
 }
 
+# The hold grid's step and safe end, and the summary's reader, are char's
+# own, so that the sweep covers the same safe side as the Liberty's search.
+source [file join $sweep::root char search.tcl]
+source [file join $sweep::root char summary.tcl]
+
 # DECK
 proc sweep::deck_text {} {
     variable cell
     variable netlist
     variable vdd
     variable ramp
-    variable load
+    variable loads
     variable preset
     variable clock
     variable settle
@@ -61,8 +76,8 @@ proc sweep::deck_text {} {
         "VCLK clk 0 PWL($clockWave)" \
         "VD d 0 PWL(0 {v0} {tdata1-${half}p} {v0} {tdata1+${half}p} {v1} {tdata2-${half}p} {v1} {tdata2+${half}p} {v0})" \
         "XDUT d clk q qn vdd vss $cell" \
-        "CQ q 0 $load" \
-        "CQN qn 0 $load" \
+        "CQ q 0 [dict get $loads Q]" \
+        "CQN qn 0 [dict get $loads QN]" \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -288,33 +303,47 @@ proc sweep::setup {direction} {
         setup [dict get [point $direction $setup] tdc]]
 }
 
+# EARLY DATA
+# The later of Q and QN after the clock edge, with data well ahead of it.
+proc sweep::early_output {direction} {
+    variable early
+    variable clock
+    variable deck
+    set result [point $direction $early]
+    if {![dict get $result captured]} {
+        error "$deck: $direction data not captured at $early ps"
+    }
+    return [expr {[dict get $result dq] - [dict get $result tdc]}]
+}
+
 # HOLD
 # The first data edge stays at the least D-Q. The return edge starts at the
-# latest Q or QN crossing, where it can no longer move them, and walks in.
+# safe end of char's hold grid and walks in by 1 ps to the first point that
+# fails; every point after it passes, so the hold is the point before it.
 proc sweep::hold {direction least leastTime} {
-    variable coarse
-    variable passLimit
+    variable holdLimit
     variable deck
-
-    # COARSE PASS
-    set time [expr {int(ceil(($least - $leastTime) / $coarse)) * $coarse}]
-    if {![good [point $direction $leastTime $time] $least]} {
-        error "$deck: $direction hold fails with the return edge at $time ps, after Q and QN"
+    variable fo4
+    variable slew
+    variable ramp
+    set output [early_output $direction]
+    set step [char::search::grid_step [expr {$fo4 * 1e-12}] [expr {$slew * 1e-12}]]
+    set safe [char::search::safe_end $step [expr {$ramp * 1e-12}] [expr {$output * 1e-12}] \
+        [expr {$fo4 * 1e-12}] [expr {$leastTime * 1e-12}]]
+    set start [expr {int(ceil($safe * 1e12 - 1e-6))}]
+    if {![good [point $direction $leastTime $start] $least]} {
+        error "$deck: $direction hold fails at the safe end, $start ps"
     }
+    set time $start
     for {set index 0} {1} {incr index} {
-        if {$index == $passLimit} {
-            error "$deck: $direction hold still passes at $time ps after $passLimit coarse points"
+        if {$index == $holdLimit} {
+            error "$deck: $direction hold still passes at $time ps after $holdLimit points"
         }
-        if {![good [point $direction $leastTime [expr {$time - $coarse}]] $least]} break
-        incr time -$coarse
-    }
-
-    # FINE PASS
-    for {set index 1} {$index < $coarse} {incr index} {
         if {![good [point $direction $leastTime [expr {$time - 1}]] $least]} break
         incr time -1
     }
-    return [dict get [point $direction $leastTime $time] th]
+    return [dict create hold [dict get [point $direction $leastTime $time] th] \
+        failure [expr {$time - 1}] safe $start output $output points [expr {$start - $time + 2}]]
 }
 
 # RUN
@@ -328,8 +357,19 @@ proc sweep::main {} {
     variable count
     global env
 
+    variable corner
+    variable fo4
+    variable loads
+    variable other
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist"
+    }
+    set summary [char::summary::read [file join $sweep::root reports char summary.md]]
+    set figures [char::summary::corner $summary $corner]
+    set fo4 [expr {[dict get $figures delay] * 1e12}]
+    set benchOutput [char::summary::output $summary $cell]
+    foreach pin {Q QN} {
+        dict set loads $pin [expr {$pin eq $benchOutput ? "[format %.2f [expr {[dict get $figures load] * 1e15}]]f" : $other}]
     }
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -357,7 +397,11 @@ proc sweep::main {} {
             ${direction}_least_dq [dict get $setup least] \
             ${direction}_least_dq_tdc [dict get $setup measuredTime] \
             ${direction}_setup [dict get $setup setup] \
-            ${direction}_hold $hold
+            ${direction}_hold [dict get $hold hold] \
+            ${direction}_first_failure [dict get $hold failure] \
+            ${direction}_safe_end [dict get $hold safe] \
+            ${direction}_early_output [dict get $hold output] \
+            ${direction}_hold_points [dict get $hold points]
     }
 
     # QUIT
