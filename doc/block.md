@@ -81,11 +81,16 @@ every corner on the extracted cfg_dffms_1.
    Q and QN within 10% of their rails, and its Clk-Q is within 1 ps of the
    race-free Clk-Q. The captured value reaches D a cycle earlier, as in the
    chain, so its D-Q is that Clk-Q plus a constant. The simulated slack is
-   the least added delay at which the criterion fails. It is found by a
-   scan in 10 ps steps from 250 ps before OpenSTA's slack, then bisection
-   to 0.5 ps, because Clk-Q does not rise steadily with the added delay (an
-   opposite D edge during the capture's output transition pushes Q out by
-   about a picosecond and then lets it go).
+   the least added delay at which the criterion fails. Clk-Q does not rise
+   steadily with the added delay (an opposite D edge during the capture's
+   output transition pushes Q out by about a picosecond and then lets it
+   go), so the search is char's hold procedure on its fixed grid. The raced
+   data reaches the capture D at the same time in every probe, so each
+   added delay is a clock-to-data time, and the grid's step (FO4/10 plus
+   the D slew/20) and safe end (the race-free Clk-Q plus one FO4) follow
+   from the corner's FO4 in reports/char/summary.md and OpenSTA's D slew.
+   The scan moves in from the safe end to the first failing grid point,
+   and bisection narrows the last step to 0.5 ps.
 
 OpenSTA reads the committed Liberty of lib/, which signoff's rebuilt check
 holds to the files that the flow read from build/lib.
@@ -97,43 +102,38 @@ arrival error, both holds and the race-free Clk-Q.
 
 | corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | wrong value from (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 90.30 | 107.49 | +17.19 | +5.08 | 144.40 | 132.39 | 244.21 |
-| slow_1p08V_125C | 119.60 | 118.35 | -1.25 | +7.11 | 267.00 | 275.36 | 399.11 |
-| fast_1p32V_m40C | 99.10 | 137.22 | +38.12 | +3.77 | 55.80 | 21.45 | 161.64 |
+| typ_1p20V_25C | 89.70 | 107.18 | +17.48 | +5.08 | 145.00 | 132.70 | 243.90 |
+| slow_1p08V_125C | 118.10 | 118.48 | +0.38 | +7.11 | 268.60 | 275.23 | 399.24 |
+| fast_1p32V_m40C | 97.40 | 137.00 | +39.60 | +3.77 | 57.50 | 21.67 | 161.90 |
 
-The worst path is stage 9 to stage 10 at the typical and slow corners and
-stage 4 to stage 5 at the fast corner. The signs agree at every corner, and
-OpenSTA's slack meets its row. The difference meets its 15 ps only at the
-slow corner.
+These figures come from `signoff run signoff/dasizer.toml` on the Liberty
+that the hold grid built. The worst path is stage 9 to stage 10 at the
+typical and slow corners and stage 4 to stage 5 at the fast corner. The
+signs agree at every corner, and OpenSTA's slack meets its row. The
+difference meets its 15 ps only at the slow corner.
 
 OpenSTA's data arrival at the capture D agrees with the simulation within
 a few picoseconds at every corner, so the Clk-Q tables, the wire and the
 clock arrivals are right. The difference lies in the hold. The Liberty hold follows the
 specification's definition, in which the captured value's own D transition
-sits at its least D-Q point and the opposite transition is moved in until
-D-Q rises by 1 ps. In the chain the captured value arrives a whole cycle
-earlier. At the fast corner the flip-flop then holds with well under half
-of the table's hold. At the typical corner the 1 ps criterion trips on the
-push-out bump described in step 4, which happens to lie near the table's
-hold. At the slow corner the same kind of bump, about 2 ps high, trips it
-a little past the table's hold. The row chain_hold_slack_error stands on
-signoff/pending until the specification settles which hold the chain is
-judged by.
-
-The typical figure is fragile. The bump there was 1.09 ps high against the
-1 ps criterion on an earlier placement, so a small change of load or clock
-slew can move the first failure from about 107 ps to about 210 ps, where
-the real push-out begins.
+sits at its least D-Q point and every later opposite transition, out to the
+safe end, leaves D-Q within 1 ps. In the chain the captured value arrives a
+whole cycle earlier. At the fast corner the flip-flop then holds with well
+under half of the table's hold. At the typical corner the 1 ps criterion
+trips on the push-out bump described in step 4, which lies near the
+table's hold, and at the slow corner a bump of the same kind trips it a
+little past the table's hold. The row chain_hold_slack_error stands on
+signoff/pending until holdcheck measures the hold at the Liberty's own
+condition, as the specification now asks.
 
 ## Wrong-corner Liberty
 
 The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
-the fast corner. OpenSTA's slack moves from 99.10 ps to 90.30 ps, because
-the typical Clk-Q arrives 78.1 ps later but the typical hold is 88.6 ps
-longer. The simulated slack hardly moves, and the difference goes from
-38.12 ps to 44.06 ps. The fault would therefore not be caught by
-chain_hold_slack_error even with the hold question settled, while the
-arrival error separates the two clearly (+3.77 ps against -74.30 ps).
+the fast corner. The typical Clk-Q arrives later and the typical hold is
+87.5 ps longer (145.00 ps against 57.50 ps), so the slack hardly moves, and
+the difference goes from 39.60 ps to 44.34 ps. The fault would therefore
+not be caught by chain_hold_slack_error, while the arrival error separates
+the two clearly (+3.77 ps against -74.31 ps).
 signoff's faults check reports the fault as unable to catch anything while
 the row fails without it, and dasizer:faults:wrong_corner_liberty stands on
 signoff/pending.
