@@ -778,8 +778,9 @@ proc char::search_probe {sessionName job before {after ""}} {
 # and its near end has the data cross one FO4 after the clock ramp has
 # ended. The job searches each data edge in turn, the second warm-started
 # from the first's least-D-Q time. The hold probes keep the first transition
-# at the least D-Q, or at the end of a latch's plateau, and scan the grid
-# from its safe end; the captured output's transition that places the safe
+# at the least D-Q, or at the end of a latch's plateau, rounded to whole ps
+# as the sweep of tests/second.test places it, and scan the grid from its
+# safe end; the captured output's transition that places the safe
 # end is a flip-flop's with early data (one FO4 past the far end of the
 # setup bracket) and a latch's at the end of its plateau, because a latch's
 # output follows early data while it is transparent. The hold grid never
@@ -808,6 +809,7 @@ proc char::search_job {job} {
             lassign [char::search::plateau_end [dict get $setup history] $least] first firstDq
             set output [expr {$firstDq - $first}]
         }
+        set first [char::search::whole_ps $first]
         set warm [dict get $setup least_time]
 
         set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]

@@ -95,7 +95,13 @@ proc char::search::bracketed {probe near far fo4 slope} {
     set start [llength $history]
 
     # BRACKET ENDS
+    # The near end goes first, so that a warm bracket that fails there
+    # costs one probe.
     set span [char::search::bracket $near $far]
+    lassign [char::search::counted $probe $near] passNear dqNear
+    if {$passNear} {
+        char::search::refuse "setup: the near end still captures, $span"
+    }
     lassign [char::search::counted $probe $far] passFar dqFar
     if {!$passFar} {
         char::search::refuse "setup: the far end fails to capture, $span"
@@ -114,10 +120,6 @@ proc char::search::bracketed {probe near far fo4 slope} {
         }
         set far $out
         set dqFar $dqOut
-    }
-    lassign [char::search::counted $probe $near] passNear dqNear
-    if {$passNear} {
-        char::search::refuse "setup: the near end still captures, [char::search::bracket $near $far]"
     }
     set span [char::search::bracket $near $far]
 
@@ -208,7 +210,9 @@ proc char::search::least_probe {probe time span} {
 # A golden-section search keeps the lowest of its own probes, so it can
 # only miss a lower minimum that lies outside them. A bracket-end probe more
 # than a tenth of the margin below the least shows one, and the search
-# stops rather than return the wrong minimum. A second minimum that no
+# stops rather than return the wrong minimum. This guards a latch, whose
+# far end lies on its plateau; a flip-flop's far end sits about a clock-to-
+# data time above the least and can never trip it. A second minimum that no
 # probe touched stays unseen.
 proc char::search::single_minimum {history least span} {
     variable margin
@@ -302,6 +306,13 @@ proc char::search::hold {probe step safe near least} {
     return [dict create hold $hold hold_probes [expr {$count + $steps}] hold_scan $count \
         grid_step $step safe $safe moved_out [expr {$direction > 0 ? $count - 1 : 0}] \
         history [concat $history $probes]]
+}
+
+# The hold depends on where the kept transition sits, which a search knows
+# only to its tolerance, so it sits on whole ps. Two searches whose least
+# times round apart still put it 1 ps apart.
+proc char::search::whole_ps {time} {
+    return [expr {round($time * 1e12) * 1e-12}]
 }
 
 # FIRST TRANSITION OF A LATCH'S HOLD

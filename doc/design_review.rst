@@ -963,3 +963,106 @@ table came after its reading and were not read by it.
      - low
      - Give it a clear error.
      - fixed (char-sides-missing).
+
+Review of the hold grid
+-----------------------
+
+The hold now comes from a fixed grid of clock-to-data times scanned from a
+safe end, the searches carry the bench load on the slower output, and the
+second data edge starts warm from the first. The change takes eleven
+decisions beyond the architecture. A reviewer who had no part in it read
+them at commit 8cd5d63:
+
+#. The safe end never lies before the point at which the opposite ramp
+   starts as the kept ramp ends, because at 516 ps and 2.5 ns data slews the
+   specification's safe end puts the two ramps over each other. Sound.
+#. A latch's output transition is the one with the kept data at the end of
+   its plateau, and counts no earlier than the enable's crossing. Sound.
+#. A safe end whose probe fails moves out along the grid to the first point
+   that passes. Sound; on cfg_lat_1 at 18.6 ps data and 2.5 ns enable slews,
+   falling D, the 30 grid points past the hold all passed.
+#. Golden section stays in place of Brent's method. Sound, though the trial's
+   figures are not kept in the repository.
+#. Both data edges of one slew pair run in one job, rising first. Sound; see
+   finding 1.
+#. A bracket-end probe more than 0.1 ps below the least stops the search as
+   a second minimum (finding 5).
+#. The probe's window starts 0.2 ns plus the output's settling time before
+   the data edge and stops that settling time after the last edge. Sound.
+#. The bench output is chosen at the typical corner with each output loaded
+   in turn. Sound.
+#. holdcheck runs char's hold procedure in clock-to-data times, with the
+   deck's period as the kept value's data-to-clock time. Sound for the
+   chain's slews.
+#. The sweep walks in by 1 ps from the grid's safe end. Sound; it agreed with
+   the Liberty within 0.2 ps at both edges.
+#. A job's CPU time is read from /proc/self/stat, its own and that of the
+   ngspice processes it closed. Sound.
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer read the specification's and the architecture's sections on
+characterisation, the issue, the change to char/, block/holdcheck.tcl and
+tests/, doc/characterisation.md, reports/char/summary.md, doc/block.md and
+signoff/pending. In a scratch clone it ran ``make cells``, ``signoff
+extract``, ``tclsh tests/all.tcl char`` (80 passed, the two listed misses
+failing as listed), tests/sweep.tcl (590 points, 3.3 CPU minutes), the FO4
+job at typ_1p20V_25C and five search jobs at typ_1p20V_25C through its own
+driver, with cold and warm starts. It did not run the whole Liberty,
+holdcheck, tests/kit_search.test, ``.ci/run`` or ``signoff run``.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 7 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - 1
+     - The hold moves with the kept transition, which a search knows only to
+       its tolerance. cfg_dffms_1 at typ_1p20V_25C, 18.6 ps slews, falling
+       D: a warm search put it at 45.1 ps and gave 132.8 ps, a cold one
+       45.6 ps and 131.9 ps. cfg_lat_1 gave 25.2 and 23.8 ps.
+     - medium
+     - Put the kept transition on whole ps, as the sweep does, and state the
+       spread that remains.
+     - fixed in part. char::search::whole_ps rounds it (char-kept-whole-ps),
+       and doc/characterisation.md states that two searches whose least
+       times round apart still differ by about 1 ps.
+   * - 2
+     - doc/block.md still described holdcheck's old scan and its figures.
+     - medium
+     - Run holdcheck again and update the note and the pending rows.
+     - fixed. holdcheck ran at the three corners in ``signoff run``, and
+       doc/block.md and signoff/pending carry its figures on the grid.
+   * - 3
+     - The Liberty grew dearer (5932 probes, 43.3 core-minutes), and a warm
+       bracket checked its far end, with up to 8 moves, before the near end
+       that refuses most of them (42 of 55 fell back).
+     - medium
+     - Check the near end first and record the new cost.
+     - fixed. The near end goes first, so a refusal costs one probe
+       (char-warm-fall-back-count), and reports/ci_time.md and
+       plan:budget:liberty give the measured cost.
+   * - 4
+     - tests/sweep.tcl alone took 3.3 CPU minutes against the 2 that the
+       architecture gives all tests.
+     - low
+     - Shorten each point's transient, or price the sweep.
+     - open. The walk over the whole safe side stays, as the issue asks, and
+       reports/ci_time.md gives the tests' time. Stopping each point 0.2 ns
+       earlier took the sweep from 2 min 48.6 s to 2 min 48.9 s of wall time
+       here, so the window stays.
+   * - 5
+     - The second-minimum check can never fail for a flip-flop, whose far end
+       lies a clock-to-data time above the least.
+     - low
+     - Say so, or add a check that can fail for a flip-flop.
+     - fixed in the comment and in doc/characterisation.md, which say that
+       it guards latches.

@@ -151,12 +151,19 @@ test char-warm-fall-back {a warm bracket whose near end still captures falls bac
         [expr {abs([dict get $result setup] * 1e12 - 49.92) < 0.5}]
 } -result {{fell back: setup: the near end still captures, bracket 136.00 ps to 264.00 ps} 1 1}
 
-# The three probes of the refused bracket count with the full search's.
-test char-warm-fall-back-count {the probes of a refused warm bracket are counted} -body {
+# The refused bracket's near end, its only probe, counts with the full
+# search's.
+test char-warm-fall-back-count {the probe of a refused warm bracket is counted} -body {
     set full [char::search::setup flop -100e-12 254e-12 64e-12 1]
     set warm [char::search::setup flop -100e-12 254e-12 64e-12 1 200e-12]
     expr {[dict get $warm least_probes] - [dict get $full least_probes]}
-} -result 3
+} -result 1
+
+# The kept transition of the hold probes sits on whole ps: 45.1 ps and
+# 45.6 ps go to 45 and 46 ps, and -0.4 ps to 0.
+test char-kept-whole-ps {the kept transition is rounded to whole ps} -body {
+    lmap time {45.1e-12 45.6e-12 -0.4e-12} {format %.3f [expr {[char::search::whole_ps $time] * 1e12}]}
+} -result {45.000 46.000 0.000}
 
 test char-warm-other-error {an error of the bench in the warm bracket is not a fall back} -body {
     char::search::setup {apply {{time} {error "ngspice stopped"}}} -100e-12 254e-12 64e-12 1 60e-12

@@ -103,8 +103,8 @@ arrival error, both holds and the race-free Clk-Q.
 | corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | wrong value from (ps) |
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 89.70 | 107.18 | +17.48 | +5.08 | 145.00 | 132.70 | 243.90 |
-| slow_1p08V_125C | 118.10 | 118.48 | +0.38 | +7.11 | 268.60 | 275.23 | 399.24 |
-| fast_1p32V_m40C | 97.40 | 137.00 | +39.60 | +3.77 | 57.50 | 21.67 | 161.90 |
+| slow_1p08V_125C | 117.70 | 118.48 | +0.78 | +7.11 | 269.00 | 275.23 | 399.24 |
+| fast_1p32V_m40C | 98.70 | 137.00 | +38.30 | +3.77 | 56.20 | 21.67 | 161.90 |
 
 These figures come from `signoff run signoff/dasizer.toml` on the Liberty
 that the hold grid built. The worst path is stage 9 to stage 10 at the
@@ -130,8 +130,8 @@ condition, as the specification now asks.
 
 The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
 the fast corner. The typical Clk-Q arrives later and the typical hold is
-87.5 ps longer (145.00 ps against 57.50 ps), so the slack hardly moves, and
-the difference goes from 39.60 ps to 44.34 ps. The fault would therefore
+88.8 ps longer (145.00 ps against 56.20 ps), so the slack hardly moves, and
+the difference goes from 38.30 ps to 44.34 ps. The fault would therefore
 not be caught by chain_hold_slack_error, while the arrival error separates
 the two clearly (+3.77 ps against -74.31 ps).
 signoff's faults check reports the fault as unable to catch anything while

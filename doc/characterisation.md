@@ -65,18 +65,21 @@ of the outputs' crossings less the data's. A missing level, or a capture
 without a D-Q, stops the job with the deck's path.
 
 - The bracket reaches 3 FO4 plus both full ramps before the clock edge. Its
-  far end must be flat: one FO4 further out, a flip-flop's Clk-Q (D-Q less
-  the data-to-clock time) and a latch's D-Q change by at most 1 ps. A far
-  end that is not flat moves out one FO4 at a time, at most 8 times. Its
   near end, where the data crosses one FO4 after the clock ramp has ended,
-  must fail. Otherwise the job stops and prints the bracket.
+  must fail, and it is probed first. Its far end must be flat: one FO4
+  further out, a flip-flop's Clk-Q (D-Q less the data-to-clock time) and a
+  latch's D-Q change by at most 1 ps. A far end that is not flat moves out
+  one FO4 at a time, at most 8 times. Otherwise the job stops and prints the
+  bracket.
 - The second data edge starts from the first edge's least-D-Q time with a
   bracket of one FO4 each side, and falls back to the full bracket when
-  that bracket fails its checks. Both edges run in one job, so the warm
-  start does not depend on the order in which the pool finishes jobs.
+  that bracket fails its checks, which costs one probe where its near end
+  still captures. Both edges run in one job, so the warm start does not
+  depend on the order in which the pool finishes jobs.
 - Golden-section search finds the least D-Q to 0.5 ps in at most 24 probes.
   A bracket-end probe more than 0.1 ps below the least shows a second
-  minimum and stops the job. Setup is the latest data-to-clock time at which
+  minimum and stops the job. This guards a latch, whose far end lies on its
+  plateau; a flip-flop's far end lies a clock-to-data time above the least. Setup is the latest data-to-clock time at which
   D-Q is within 1 ps of the least, found by bisection (at most 16 probes)
   from the latest probe already made outside that margin.
 - Hold is found on a fixed grid of clock-to-data times (the opposite
@@ -105,7 +108,11 @@ without a D-Q, stops the job with the deck's path.
   lies anywhere on its transparent plateau, and at its setup time D-Q
   already sits 1 ps above the least, so its first transition sits at the
   probe of the setup search nearest the clock edge whose D-Q is within
-  0.5 ps of the least.
+  0.5 ps of the least. Either is rounded to whole ps, as the sweep places
+  it. The hold moves with it: a warm and a cold search of cfg_dffms_1's
+  falling D at typ_1p20V_25C put it at 45.1 and 45.6 ps before rounding and
+  gave holds of 132.8 and 131.9 ps, so two searches whose least times round
+  apart can still differ by about 1 ps.
 
 The search probes use a largest step of 10 ps, because near the hold point
 D-Q moves by about 0.1 ps for each ps of the opposite transition, and a 20 ps
