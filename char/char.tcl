@@ -100,14 +100,18 @@ proc char::write_job {job} {
 }
 
 proc char::read_result {job} {
-    set path [file join [dict get $job folder] result.tcl]
+    return [char::job_file $job result.tcl result]
+}
+
+proc char::job_file {job name what} {
+    set path [file join [dict get $job folder] $name]
     if {![file exists $path]} {
-        error "no result $path"
+        error "no $what $path"
     }
     set handle [open $path]
-    set result [read $handle]
+    set text [read $handle]
     close $handle
-    return $result
+    return $text
 }
 
 # A stored arcs result must carry the side states that the typical corner
@@ -475,15 +479,9 @@ proc char::ps {seconds} {
 }
 
 proc char::job_time {job} {
-    set path [file join [dict get $job folder] time.txt]
-    if {![file exists $path]} {
-        error "no run time $path"
-    }
-    set handle [open $path]
-    set times [read $handle]
-    close $handle
+    set times [char::job_file $job time.txt "run time"]
     if {[catch {dict get $times cpu_ms} cpu] || ![string is entier -strict $cpu]} {
-        error "$path: no CPU time"
+        error "[file join [dict get $job folder] time.txt]: no CPU time"
     }
     return $cpu
 }

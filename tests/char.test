@@ -450,6 +450,25 @@ test char-committed-tables-missing {a missing committed Liberty gives no tables}
     char::committed_constraints [file join $work none.lib]
 } -result {}
 
+# RUN TIME OF A JOB
+test char-job-time {a job's recorded CPU time is read} -body {
+    set folder [file join $work time_good]
+    file mkdir $folder
+    put [file join $folder time.txt] "wall_ms 1200 cpu_ms 1130\n"
+    char::job_time [dict create folder $folder]
+} -result 1130
+
+test char-job-time-garbled {a time file without a CPU time fails} -body {
+    set folder [file join $work time_garbled]
+    file mkdir $folder
+    put [file join $folder time.txt] "1200 ms\n"
+    char::job_time [dict create folder $folder]
+} -returnCodes error -match glob -result {*time_garbled/time.txt: no CPU time}
+
+test char-job-time-missing {a job without a time file fails} -body {
+    char::job_time [dict create folder [file join $work time_none]]
+} -returnCodes error -match glob -result {no run time *time_none/time.txt}
+
 # CPU TIME
 test char-cpu-time {the CPU time of this process is a count of ms} -body {
     string is entier -strict [char::cpu_ms]
