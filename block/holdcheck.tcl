@@ -673,12 +673,7 @@ proc holdcheck::judge {result kept vdd deck} {
 
 # SEARCH
 # A probe meets the hold criterion when the capture keeps its value with
-# Clk-Q within 1 ps of the race-free Clk-Q.
-proc holdcheck::meets {probe delay baseline} {
-    lassign [char::search::call $probe $delay] pass clkq
-    return [char::search::within $pass $clkq $baseline]
-}
-
+# Clk-Q within 1 ps of the race-free Clk-Q (char::search::within).
 # The simulated slack is the least added delay at which the criterion
 # fails. Clk-Q need not rise steadily with the delay: an opposite D edge
 # during the capture's output transition can push Q out by a picosecond
@@ -809,6 +804,8 @@ proc holdcheck::main {} {
     set staSlack [expr {[dict get $path slack] * 1e-9}]
     set probe [list holdcheck::session_probe $setting]
     set arrivals [dict create]
+
+    # The raced data's arrival, the same at every added delay
     holdcheck::session_probe $setting 0
     set simSlack [holdcheck::search $probe [dict get $arrivals 0] [dict get $setting capture_clock time] \
         $baseline $fo4 [expr {[dict get $path d slew] * 1e-9}]]

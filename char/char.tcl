@@ -370,12 +370,8 @@ proc char::main {arguments} {
     foreach job $outputJobs {
         set result [char::read_result $job]
         dict set benchOutputs [dict get $job cell] [dict get $result output]
-        set delays [lmap candidate [dict get $result candidates] {
-            lassign $candidate pin rise fall
-            format "%s %.1f ps" $pin [expr {max($rise, $fall) * 1e12}]
-        }]
         puts "char: [dict get $job cell] carries the bench load on [dict get $result output]\
-            ([expr {[llength $delays] ? [join $delays {, }] : "its one output"}])"
+            (delays when loaded, in ps: [char::output_delays $result])"
     }
 
     # CELL JOBS
@@ -478,6 +474,15 @@ proc char::ps {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
 
+# Each output's slower edge from the clock when it carried the bench load.
+proc char::output_delays {result} {
+    set delays [lmap candidate [dict get $result candidates] {
+        lassign $candidate pin rise fall
+        format "%s %.1f" $pin [expr {max($rise, $fall) * 1e12}]
+    }]
+    return [expr {[llength $delays] ? [join $delays {, }] : "one output"}]
+}
+
 proc char::job_time {job} {
     set times [char::job_file $job time.txt "run time"]
     if {[catch {dict get $times cpu_ms} cpu] || ![string is entier -strict $cpu]} {
@@ -534,11 +539,7 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
     foreach job $benchJobs {
         if {[dict get $job type] ne "output"} continue
         set result [char::read_result $job]
-        set delays [lmap candidate [dict get $result candidates] {
-            lassign $candidate pin rise fall
-            format "%s %.1f" $pin [expr {max($rise, $fall) * 1e12}]
-        }]
-        lappend lines "| [dict get $job cell] | [dict get $result output] | [expr {[llength $delays] ? [join $delays {, }] : {one output}}] |"
+        lappend lines "| [dict get $job cell] | [dict get $result output] | [char::output_delays $result] |"
     }
 
     # SEARCHES
@@ -611,9 +612,13 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
                 foreach direction {rise fall} {
                     set built [dict get $entry ${direction}_constraint]
                     set old [expr {[dict exists $committed $cell $check $direction] ? [dict get $committed $cell $check $direction] : {}}]
-                    foreach row $built slew [dict get $cellDict index constraint] rowIndex [char::search::indices $built] {
+                    set rowIndex -1
+                    foreach row $built slew [dict get $cellDict index constraint] {
+                        incr rowIndex
                         set cells {}
-                        foreach value $row column [char::search::indices $row] {
+                        set column -1
+                        foreach value $row {
+                            incr column
                             set before [lindex $old $rowIndex $column]
                             if {$before eq ""} {
                                 lappend cells "- / [format %.1f [expr {$value * 1e3}]]"

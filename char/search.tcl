@@ -224,14 +224,6 @@ proc char::search::single_minimum {history least span} {
     }
 }
 
-proc char::search::indices {list} {
-    set indices {}
-    for {set index 0} {$index < [llength $list]} {incr index} {
-        lappend indices $index
-    }
-    return $indices
-}
-
 # HOLD
 # The probe's time is that of the opposite data transition after the clock
 # edge (clock-to-data, 50% crossings). The criterion is not monotonic, so

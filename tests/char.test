@@ -356,6 +356,20 @@ test char-plateau-end-none {a history with no probe within half a ps fails} -bod
     char::search::plateau_end {50e-12 1 120.8e-12 20e-12 0 {}} 120e-12
 } -returnCodes error -result {no probe within 0.50 ps of the least D-Q}
 
+# HOLD CRITERION
+# A probe is good when it captures with D-Q within 1 ps of the least.
+test char-margin-inside {D-Q 0.99 ps above the least meets the criterion} -body {
+    char::search::within 1 300.99e-12 300e-12
+} -result 1
+
+test char-margin-past {D-Q 1.01 ps above the least fails the criterion} -body {
+    char::search::within 1 301.01e-12 300e-12
+} -result 0
+
+test char-margin-no-capture {a failed capture fails the criterion} -body {
+    char::search::within 0 "" 300e-12
+} -result 0
+
 # PROBE RESULTS
 test char-capture-without-dq {a probe that captures without a D-Q is a bench fault} -body {
     char::search::call {apply {{time} {dict create pass 1 dq ""}}} 1e-12

@@ -261,10 +261,6 @@ proc never_good {delay} {
     return [dict create pass 0 dq ""]
 }
 
-proc late_by {picoseconds delay} {
-    return [dict create pass 1 dq [expr {(300 + $picoseconds) * 1e-12}]]
-}
-
 # The search runs on char's hold grid in clock-to-data times: with the raced
 # data at 500 ps and the capture edge at 300 ps, an added delay d is a
 # clock-to-data time of 200 ps - d. With a race-free Clk-Q of 300 ps, FO4
@@ -291,14 +287,6 @@ test holdcheck-search-offset {the slack does not depend on where the raced data 
         expr {abs($slack * 1e12 - 120) <= 0.5}
     }
 } -result {1 1}
-
-test holdcheck-margin-inside {Clk-Q 0.99 ps late meets the criterion} -body {
-    holdcheck::meets {late_by 0.99} 0 300e-12
-} -result 1
-
-test holdcheck-margin-past {Clk-Q 1.01 ps late fails the criterion} -body {
-    holdcheck::meets {late_by 1.01} 0 300e-12
-} -result 0
 
 test holdcheck-wrong-capture {the wrong value is captured past 90 ps} -body {
     set wrong [holdcheck::wrong_capture capture 62e-12]

@@ -307,7 +307,6 @@ proc sweep::setup {direction} {
 # The later of Q and QN after the clock edge, with data well ahead of it.
 proc sweep::early_output {direction} {
     variable early
-    variable clock
     variable deck
     set result [point $direction $early]
     if {![dict get $result captured]} {
