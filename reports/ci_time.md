@@ -37,5 +37,6 @@ the probes of the bisection it replaced (46 against 12 for cfg_dffms_1's
 rising D at typ_1p20V_25C), and the bench load lengthens every probe. The Liberty
 went from about 35 core-minutes (17.6 min on 2 cores at commit 42bfbb1) to
 48.2, and the whole CI from 28.8 to 39.8 minutes on 2 cores, 13.8 over the
-architecture's 26 and within its limit of 60. plan:budget:liberty on
-signoff/pending holds the Liberty's figure.
+architecture's 26 and within its limit of 60. plan:budget:liberty,
+plan:budget:tests and plan:budget:ci on signoff/pending hold the three
+figures.
