@@ -254,11 +254,12 @@ proc char::assemble {cell corner index results} {
             set entry [dict create pin [dict get $results data] related [dict get $results clock] \
                 type ${check}_$edge]
             foreach direction {rise fall} {
+                set captured [char::captured_edge $check $direction]
                 set rows {}
                 foreach dataSlew [dict get $index constraint] {
                     set row {}
                     foreach clockSlew [dict get $index constraint] {
-                        set search [dict get $searches ${dataSlew}_$clockSlew $direction]
+                        set search [dict get $searches ${dataSlew}_$clockSlew $captured]
                         lappend row [expr {[dict get $search $check] * 1e9}]
                     }
                     lappend rows $row
@@ -491,6 +492,19 @@ proc char::job_time {job} {
     return $cpu
 }
 
+# A constraint table's edge is that of the data transition that it
+# constrains, which OpenSTA matches with the data arrival's edge: for setup
+# the transition to the captured value before the clock, for hold the
+# opposite transition after it. A search is keyed by the captured value's
+# edge.
+proc char::captured_edge {check direction} {
+    switch -- $check {
+        setup { return $direction }
+        hold { return [dict get {rise fall fall rise} $direction] }
+    }
+    error "unknown check $check"
+}
+
 # The setup and hold tables of a Liberty file that char/liberty.tcl wrote:
 # cell, check, direction to rows of values in ns. A missing file gives none.
 proc char::committed_constraints {path} {
@@ -544,7 +558,7 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
 
     # SEARCHES
     lappend lines "" "## Setup and hold searches" "" \
-        "D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
+        "D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
         "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set probes [dict create]

@@ -392,6 +392,25 @@ test char-worse-missing {a missing D-Q makes the pair missing} -body {
     list [char::worse "" 2e-10] [char::worse 2e-10 ""]
 } -result {{} {}}
 
+# CONSTRAINT TABLE EDGES
+# OpenSTA looks a hold up by the edge of the data transition after the
+# clock, the opposite of the captured value's.
+test char-table-edge-hold-rise {a rising hold table comes from the search that captures a falling value} -body {
+    char::captured_edge hold rise
+} -result fall
+
+test char-table-edge-hold-fall {a falling hold table comes from the search that captures a rising value} -body {
+    char::captured_edge hold fall
+} -result rise
+
+test char-table-edge-setup {a setup table comes from the search that captures its own edge} -body {
+    list [char::captured_edge setup rise] [char::captured_edge setup fall]
+} -result {rise fall}
+
+test char-table-edge-unknown {an unknown check fails} -body {
+    char::captured_edge recovery rise
+} -returnCodes error -result {unknown check recovery}
+
 test char-slowest-rise {the side state whose rise is the slowest delay wins} -body {
     char::slowest {{{A 0} 2.0e-10 1.5e-10} {{A 1} 2.4e-10 1.6e-10}}
 } -result {A 1}

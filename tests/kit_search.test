@@ -3,6 +3,7 @@ source [file join $root tcl dasizer.tcl]
 foreach part {ngspice benches search cells jobs} {
     source [file join $root char $part.tcl]
 }
+source [file join $root tests liberty_tables.tcl]
 
 set work [file join $scratch kit_search]
 file mkdir $work
@@ -68,5 +69,37 @@ test kit-dfrbp-char-bench {with 5 fF on Q and Q_N the search finds 348 ps at 150
 test kit-dfrbp-least-dq {with Q_N open the search finds 348 ps at 150 ps within 2 ps} -body {
     within_case [dfrbp_search open {Q} {Q 5e-15}]
 } -result within
+
+# HOLD TABLE EDGES
+# The kit's own hold_rising tables of sg13g2_dfrbp_1 say which edge a table
+# constrains. At 18.6 ps D and 516.4 ps CLK slews the rise_constraint is
+# -2.7 ps and the fall_constraint +69.6 ps. D rising 2.7 ps before the clock
+# must leave a captured 0 in place, while D falling there must disturb a
+# captured 1, which the kit holds only from +69.6 ps. So rise_constraint is
+# the hold of D rising after the clock, the edge that char/ now writes it
+# for. The kept transition comes 300 ps before the clock.
+proc kit_hold_probe {captured table} {
+    global root env
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set hold [interpolate [liberty_table $path sg13g2_dfrbp_1 D CLK hold_rising $table] 0.0186 0.51636]
+    set job [dict replace [dfrbp_job hold_$captured$table {Q Q_N} {Q 5e-15 Q_N 5e-15}] \
+        edge $captured data_slew 18.6e-12 clock_slew 516.36e-12]
+    set session [char::open_cell_session $job "sg13g2_dfrbp_1 hold edge"]
+    set result [char::search_probe session $job 300e-12 [expr {$hold * 1e-9}]]
+    char::close_session session
+    return [list [format %.1f [expr {$hold * 1e3}]] [dict get $result pass]]
+}
+
+test kit-hold-edge-rise {a captured 0 survives D rising at the kit's rise_constraint} -body {
+    kit_hold_probe 0 rise_constraint
+} -result {-2.7 1}
+
+test kit-hold-edge-swapped {a captured 1 does not survive D falling at the kit's rise_constraint} -body {
+    kit_hold_probe 1 rise_constraint
+} -result {-2.7 0}
+
+test kit-hold-edge-fall {a captured 1 survives D falling at the kit's fall_constraint} -body {
+    kit_hold_probe 1 fall_constraint
+} -result {69.6 1}
 
 cleanupTests

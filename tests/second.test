@@ -208,11 +208,14 @@ test second-sweep {the sweep gives every figure in both directions} -body {
 } -result {}
 
 # COMPARISON
+# The sweep names a direction by the captured value's edge. A setup table
+# has that edge, and a hold table the edge of the opposite transition after
+# the clock.
 foreach {figure type table} {
     rise_setup setup_rising rise_constraint
     fall_setup setup_rising fall_constraint
-    rise_hold hold_rising rise_constraint
-    fall_hold hold_rising fall_constraint
+    rise_hold hold_rising fall_constraint
+    fall_hold hold_rising rise_constraint
 } {
     lassign [split $figure _] direction kind
     test second-$kind-$direction "$figure of the sweep equals the Liberty's $type $table within $tolerance ps" -body {
@@ -228,7 +231,7 @@ foreach {figure type table} {
 # The sweep walks in from the safe end by 1 ps, so every point after its
 # first failure passes. No clock-to-data time later than the Liberty's hold
 # fails when that failure lies below the Liberty's hold.
-foreach {direction table} {rise rise_constraint fall fall_constraint} {
+foreach {direction table} {rise fall_constraint fall rise_constraint} {
     test second-no-later-failure-$direction "no $direction clock-to-data time from the Liberty's hold to the safe end fails" -body {
         set figures [sweep_figures]
         set listed [expr {1000 * [liberty_constraint $liberty hold_rising $table]}]

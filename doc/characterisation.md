@@ -127,6 +127,14 @@ flat plateau of cfg_lat_1 they chased differences of thousandths of a ps and
 needed more than 24 probes (516 ps data and 2.5 ns enable slews), so the
 search stays golden section.
 
+A search is named by the edge of the data transition to the captured value.
+Its setup goes into the Liberty's setup table of that edge, and its hold into
+the hold table of the opposite edge, because a hold table constrains the data
+transition after the clock and OpenSTA looks it up by the data arrival's edge.
+Until this was settled the hold tables carried the other edge's values, which
+differ by 3.7 ps for cfg_dffms_1 at typ_1p20V_25C and 18.6 ps slews and by
+105 ps for cfg_lat_1.
+
 reports/char/summary.md, written by each run, lists the FO4 of each corner,
 the bench outputs, every search with its least D-Q, setup, hold, grid step,
 safe end, start and probes, the CPU time of the jobs read from /proc, and
@@ -153,7 +161,11 @@ each setup and hold table entry against the committed Liberty.
   failure, for rising and falling data, so it covers the whole safe side.
 - tests/kit_search.test runs the search on sg13g2_dfrbp_1 at the
   architecture's measured case, full 18.6 ps ramps and 5 fF, with Q_N loaded
-  as on char's bench and with Q_N open.
+  as on char's bench and with Q_N open. It also reads the kit's own hold
+  tables at 18.6 ps D and 516.4 ps CLK slews (rise -2.7 ps, fall +69.6 ps):
+  a captured 0 survives D rising at the rise entry, and a captured 1 is
+  disturbed by D falling there and survives it at the fall entry, so the
+  kit's tables use the same edge convention as ours.
 - tests/liberty.test covers the Liberty and specify writers.
 
 signoff's arcs check simulates the tables again at one point each. Its test
