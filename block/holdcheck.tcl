@@ -7,17 +7,26 @@ namespace eval holdcheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable results build/block/results/ihp-sg13g2/cfg_switchbox/base
     variable flop cfg_dffms_1
-    variable window 250e-12     ;# reach of the wrong-capture bisection past the slack
-    variable period 1.5e-9      ;# clock period of the simulated chain
-    variable prepare 0.5e-9     ;# capture edges before the raced one come this early
-    variable tail 1e-9          ;# simulated time after the raced edge
-    variable step 10e-12        ;# transient step
+    variable lead 0.5e-9         ;# first launch edge
+    variable spacing 1.5e-9      ;# from the first launch edge to the second
+    variable raced 4.5e-9        ;# raced transition of a run at the Liberty's condition
+    variable prepare 0.5e-9      ;# the capture's preparing edge comes this long before the kept launch
+    variable early 0.5e-9        ;# launch data moves this long after a launch edge
+    variable pulse 0.5e-9        ;# high time of a last clock pulse
+    variable tail 1e-9           ;# simulated time after the last capture edge
+    variable step 10e-12         ;# transient step
+    variable other_load 5e-15    ;# on the output without the bench load, as char/ has it
+    variable runs {}
+    variable chain_session {}
+    variable capture_session {}
 }
 
 source [file join $holdcheck::root char ngspice.tcl]
 source [file join $holdcheck::root char benches.tcl]
 source [file join $holdcheck::root char search.tcl]
 source [file join $holdcheck::root char summary.tcl]
+source [file join $holdcheck::root block sta_report.tcl]
+source [file join $holdcheck::root block spef.tcl]
 
 # LIBERTY
 # The corner's Liberty: the kit's standard cells and the project's cells.
@@ -35,40 +44,6 @@ proc holdcheck::liberty {corner} {
     return $files
 }
 
-# STA SCRIPT
-# Reports every flop-to-flop hold path of the chain, one for each endpoint,
-# then the net of each chain flop's Q with its load pins.
-proc holdcheck::sta_script {path libraries odb sdc spef} {
-    variable flop
-    set lines {}
-    foreach library $libraries {
-        lappend lines "read_liberty {$library}"
-    }
-    lappend lines \
-        "read_db {$odb}" \
-        "read_sdc {$sdc}" \
-        "read_spef {$spef}" \
-        "set_propagated_clock \[all_clocks\]" \
-        "set flops \[get_cells -filter {ref_name == $flop} *\]" \
-        "if {\[llength \$flops\] == 0} { puts {holdcheck: no $flop in the block}; exit 1 }" \
-        "puts {holdcheck: open}" \
-        "foreach pin \[get_pins -of_objects \[get_cells *\] -filter {direction == output}\] {" \
-        "    if {\[get_nets -quiet -of_objects \$pin\] in {NULL {}}} { puts \[get_full_name \$pin\] }" \
-        "}" \
-        "puts {holdcheck: annotation}" \
-        "report_parasitic_annotation -report_unannotated" \
-        "puts {holdcheck: paths}" \
-        "report_checks -path_delay min -from \$flops -to \$flops -group_path_count 1000 -endpoint_path_count 1\
-            -format full_clock_expanded -fields {slew cap input_pins} -digits 4" \
-        "puts {holdcheck: nets}" \
-        "foreach pin \[get_pins -of_objects \$flops -filter {lib_pin_name == Q}\] {" \
-        "    report_net -digits 6 \[get_full_name \[get_nets -of_objects \$pin\]\]" \
-        "}" \
-        "puts {holdcheck: end}" \
-        "exit 0"
-    return [char::write_lines $path $lines]
-}
-
 proc holdcheck::run_sta {folder corner} {
     variable root
     variable results
@@ -80,7 +55,7 @@ proc holdcheck::run_sta {folder corner} {
             error "no routed block file $path (make block)"
         }
     }
-    set script [holdcheck::sta_script [file join $folder sta.tcl] [holdcheck::liberty $corner] $odb $sdc $spef]
+    set script [sta_report::script [file join $folder sta.tcl] [holdcheck::liberty $corner] $odb $sdc $spef]
     set report [file join $folder sta.rpt]
     if {[catch {exec openroad -no_init -no_splash -exit -threads 1 $script > $report 2>@1} message]} {
         error "OpenSTA failed on $script (report $report): $message"
@@ -88,453 +63,16 @@ proc holdcheck::run_sta {folder corner} {
     return $report
 }
 
-# REPORT
-# Reads the paths and nets of an OpenSTA report. A path is a dict with
-# start, end, slack, hold (the library hold time), and for each of
-# launch_clock, capture_clock, q and d a dict of time, slew, edge (rise or
-# fall), pin and cell; q also gives cap, the load OpenSTA sees. A net is a
-# dict with name, driver, total (capacitance) and loads, each load {pin
-# cell capacitance}, kept by its driver pin. Times are in ns and capacitances in pF. Every line of
-# a section must be one that is understood, and every path and net must
-# give every field.
-proc holdcheck::read_report {path} {
-    if {![file exists $path]} {
-        error "no OpenSTA report $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [holdcheck::parse_report $text $path]
-}
-
-proc holdcheck::parse_report {text source} {
-    set section none
-    set paths {}
-    set nets [dict create]
-    set path {}
-    set net {}
-    set seen {}
-    set open {}
-    set annotation {}
-    foreach line [split $text \n] {
-        set trimmed [string trim $line]
-        if {[regexp {^\[(WARNING|ERROR)} $trimmed]} {
-            error "$source: OpenSTA says: $trimmed"
-        }
-        switch -- $trimmed {
-            "holdcheck: open" {
-                lappend seen open
-                set section open
-                continue
-            }
-            "holdcheck: annotation" {
-                lappend seen annotation
-                set section annotation
-                continue
-            }
-            "holdcheck: paths" {
-                holdcheck::check_annotation $annotation $open $source
-                lappend seen paths
-                set section paths
-                continue
-            }
-            "holdcheck: nets" {
-                holdcheck::close_path paths path $source
-                lappend seen nets
-                set section nets
-                continue
-            }
-            "holdcheck: end" {
-                holdcheck::close_net nets net $source
-                lappend seen end
-                set section done
-                continue
-            }
-        }
-        switch -- $section {
-            open {
-                if {$trimmed ne ""} {
-                    lappend open $trimmed
-                }
-            }
-            annotation { lappend annotation $trimmed }
-            paths { holdcheck::path_line paths path $trimmed $source }
-            nets { holdcheck::net_line nets net $trimmed $source }
-            done {
-                if {$trimmed ne ""} {
-                    error "$source: unparsed line after the end: $trimmed"
-                }
-            }
-        }
-    }
-    if {$seen ne {open annotation paths nets end}} {
-        error "$source: the report is not complete (sections: [join $seen {, }])"
-    }
-    if {[llength $paths] == 0} {
-        error "$source: no hold path between chain flip-flops"
-    }
-    return [list $paths $nets]
-}
-
-# Every driver must carry parasitics from the SPEF, or OpenSTA would time
-# its net on pin capacitance alone. An output with no net at all (the
-# flip-flops' QN in this block) is listed as open and has none to carry.
-proc holdcheck::check_annotation {lines open source} {
-    set found 0
-    set list ""
-    foreach line $lines {
-        if {$line eq ""} continue
-        if {[regexp {^Found ([0-9]+) unannotated drivers\.$} $line -> count]} {
-            set found 1
-            set list unannotated
-            set listed 0
-            continue
-        }
-        if {[regexp {^Found ([0-9]+) partially unannotated drivers\.$} $line -> partial]} {
-            if {$partial > 0} {
-                error "$source: $partial drivers carry parasitics in part"
-            }
-            set list ""
-            continue
-        }
-        if {$list eq "unannotated" && [regexp {^\S+$} $line]} {
-            set pin [string map {\\ {}} $line]
-            if {$pin ni $open} {
-                error "$source: $pin drives a net without parasitics"
-            }
-            incr listed
-            continue
-        }
-        error "$source: unparsed line in the annotation report: $line"
-    }
-    if {!$found} {
-        error "$source: the annotation report gives no count of unannotated drivers"
-    }
-    if {$listed != $count} {
-        error "$source: $count unannotated drivers counted and $listed listed"
-    }
-}
-
-# One line of the path section. Lines that carry no figure the check uses
-# are named here; any other line is an error.
-proc holdcheck::path_line {pathsName pathName line source} {
-    upvar 1 $pathsName paths $pathName path
-    variable flop
-    set number {-?[0-9]+\.[0-9]+}
-
-    if {$line eq "" || [regexp {^-+$} $line] || [regexp {^=+} $line]} return
-    if {[regexp {^Startpoint: (\S+)(?: \(.*\))?$} $line -> start]} {
-        holdcheck::close_path paths path $source
-        set path [dict create start $start]
-        return
-    }
-    if {$path eq {}} {
-        if {$line eq "No paths found."} return
-        error "$source: unparsed line outside a path: $line"
-    }
-    if {[regexp {^Endpoint: (\S+)(?: \(.*\))?$} $line -> end]} {
-        dict set path end $end
-        return
-    }
-    if {[regexp {^\(rising edge-triggered flip-flop clocked by \S+\)$} $line]} return
-    if {[regexp {^Path Group: \S+$} $line] || $line eq "Path Type: min"} return
-    if {[regexp {^Cap\s+Slew\s+Delay\s+Time\s+Description$} $line]} return
-
-    # SUMMARY LINES: [delay] time label, some of them kept
-    foreach {label key} {
-        {data arrival time} {}
-        {data required time} {}
-        {clock \S+ \(rise edge\)} {}
-        {clock source latency} {}
-        {clock uncertainty} uncertainty
-        {clock reconvergence pessimism} reconvergence
-        {library hold time} hold
-        {slack \((?:MET|VIOLATED)\)} slack
-    } {
-        if {[regexp "^(?:($number)\\s+)?($number)\\s+$label$" $line -> delay time]} {
-            if {$key eq "slack"} {
-                dict set path slack $time
-            } elseif {$key ne ""} {
-                dict set path $key $delay
-            }
-            return
-        }
-    }
-
-    # PIN LINES: [cap] slew delay time edge pin (cell)
-    if {[regexp "^(?:($number)\\s+)?($number)\\s+($number)\\s+($number) (\\^|v) (\\S+) \\((\\S+)\\)$" $line \
-            -> cap slew delay time edge pin cell]} {
-        set entry [dict create time $time slew $slew edge [expr {$edge eq "^" ? "rise" : "fall"}] pin $pin cell $cell]
-        if {$cap ne ""} {
-            dict set entry cap $cap
-        }
-        if {$cell eq "in"} {
-            return
-        }
-        if {$cell eq $flop && [string match */CLK $pin]} {
-            if {![dict exists $path launch_clock]} {
-                dict set path launch_clock $entry
-            } else {
-                dict set path capture_clock $entry
-            }
-        } elseif {$cell eq $flop && [string match */Q $pin] && ![dict exists $path d]} {
-            dict set path q $entry
-        } elseif {$cell eq $flop && [string match */D $pin] && ![dict exists $path d]} {
-            dict set path d $entry
-        }
-        return
-    }
-    error "$source: unparsed line in a path: $line"
-}
-
-proc holdcheck::close_path {pathsName pathName source} {
-    upvar 1 $pathsName paths $pathName path
-    if {$path eq {}} return
-    foreach key {start end slack hold launch_clock capture_clock q d} {
-        if {![dict exists $path $key]} {
-            error "$source: the path from [dict get $path start] gives no $key"
-        }
-    }
-    lappend paths $path
-    set path {}
-}
-
-# One line of the net section: report_net's name, total capacitance, driver
-# and load pins. A capacitance given as a range counts at its greater end.
-proc holdcheck::net_line {netsName netName line source} {
-    upvar 1 $netsName nets $netName net
-    set number {-?[0-9]+(?:\.[0-9]+)?(?:e-?[0-9]+)?}
-    if {$line eq ""} return
-    if {[regexp {^Net (\S+)$} $line -> name]} {
-        holdcheck::close_net nets net $source
-        set net [dict create name $name loads {}]
-        return
-    }
-    if {$net eq {}} {
-        error "$source: unparsed line outside a net: $line"
-    }
-    if {[regexp "^Total capacitance: ($number)(?:-($number))?$" $line -> low high]} {
-        dict set net total [expr {$high eq "" ? $low : max($low, $high)}]
-        return
-    }
-    if {[regexp "^(Pin|Wire) capacitance: ($number)(?:-($number))?$" $line]} return
-    if {[regexp {^Number of (drivers|loads|pins): [0-9]+$} $line]} return
-    if {$line in {"Driver pins" "Load pins"}} {
-        dict set net list $line
-        return
-    }
-    set pinLine "^(\\S+) (input|output) \\((\\S+)\\)(?: ($number)(?:-($number))?)?(?: \\($number, $number\\))?$"
-    if {[regexp $pinLine $line -> pin direction cell low high]} {
-        if {![dict exists $net list]} {
-            error "$source: pin line before its list: $line"
-        }
-        if {[dict get $net list] eq "Driver pins"} {
-            if {[dict exists $net driver]} {
-                error "$source: net [dict get $net name] has two drivers"
-            }
-            dict set net driver $pin
-            return
-        }
-        if {$low eq ""} {
-            error "$source: load pin $pin gives no capacitance"
-        }
-        set cap [expr {$high eq "" ? $low : max($low, $high)}]
-        dict lappend net loads [list $pin $cell $cap]
-        return
-    }
-    error "$source: unparsed line in a net: $line"
-}
-
-# Nets are kept by their driver pin.
-proc holdcheck::close_net {netsName netName source} {
-    upvar 1 $netsName nets $netName net
-    if {$net eq {}} return
-    foreach key {driver total} {
-        if {![dict exists $net $key]} {
-            error "$source: net [dict get $net name] gives no $key"
-        }
-    }
-    if {[llength [dict get $net loads]] == 0} {
-        error "$source: net [dict get $net name] gives no load pin"
-    }
-    dict set nets [dict get $net driver] $net
-    set net {}
-}
-
-# WORST PATH
-# The path of least slack; of two equal slacks the first is kept.
-proc holdcheck::worst {paths} {
-    if {[llength $paths] == 0} {
-        error "no path to choose from"
-    }
-    set chosen {}
-    foreach path $paths {
-        set slack [dict get $path slack]
-        if {![string is double -strict $slack]} {
-            error "path from [dict get $path start]: slack '$slack' is not a number"
-        }
-        if {$chosen eq {} || $slack < [dict get $chosen slack]} {
-            set chosen $path
-        }
-    }
-    return $chosen
-}
-
-# SPEF
-# A net's total capacitance, the sum of its resistances and the resistance
-# of the path from one of its pins to another, in farads and ohms. Pins are
-# named instance/pin, and names are compared without their escapes.
-proc holdcheck::spef_net {path name from to} {
-    if {![file exists $path]} {
-        error "no SPEF file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [holdcheck::parse_spef $text $name $from $to $path]
-}
-
-proc holdcheck::parse_spef {text name from to source} {
-    set units {}
-    set names [dict create]
-    set wanted [string map {\\ {}} $name]
-    set state header
-    set part ""
-    set found 0
-    set capacitance ""
-    set resistors {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string match //* $line]} continue
-        if {[regexp {^\*C_UNIT\s+(\S+)\s+(\S+)$} $line -> value unit]} {
-            dict set units C [expr {$value * [holdcheck::scale $unit F $source]}]
-            continue
-        }
-        if {[regexp {^\*R_UNIT\s+(\S+)\s+(\S+)$} $line -> value unit]} {
-            dict set units R [expr {$value * [holdcheck::scale $unit OHM $source]}]
-            continue
-        }
-        if {$line eq "*NAME_MAP"} {
-            set state names
-            continue
-        }
-        if {$state eq "names" && [regexp {^(\*[0-9]+)\s+(\S+)$} $line -> key value]} {
-            dict set names $key [string map {\\ {}} $value]
-            continue
-        }
-        if {[regexp {^\*D_NET\s+(\S+)\s+(\S+)$} $line -> key total]} {
-            set state [expr {[holdcheck::spef_name $names $key] eq $wanted ? "inside" : "other"}]
-            set part ""
-            if {$state eq "inside"} {
-                if {$found} {
-                    error "$source: net $name appears twice"
-                }
-                set found 1
-                set capacitance $total
-            }
-            continue
-        }
-        if {$state ne "inside"} continue
-        if {$line eq "*END"} {
-            set state other
-            continue
-        }
-        if {$line in {*CONN *CAP *RES}} {
-            set part $line
-            continue
-        }
-        if {$part eq "*RES"} {
-            if {![regexp {^[0-9]+\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> first second value]
-                    || ![string is double -strict $value]} {
-                error "$source: unparsed resistor of net $name: $line"
-            }
-            lappend resistors [holdcheck::spef_node $names $first] [holdcheck::spef_node $names $second] $value
-        }
-    }
-    if {!$found} {
-        error "$source: no net $name"
-    }
-    foreach unit {C R} {
-        if {![dict exists $units $unit]} {
-            error "$source: no *${unit}_UNIT line"
-        }
-    }
-    if {![string is double -strict $capacitance]} {
-        error "$source: net $name: total capacitance '$capacitance' is not a number"
-    }
-    set sum 0.0
-    foreach {first second value} $resistors {
-        set sum [expr {$sum + $value}]
-    }
-    set path [holdcheck::tree_path $resistors [string map {\\ {}} $from] [string map {\\ {}} $to] "$source: net $name"]
-    return [dict create \
-        capacitance [expr {$capacitance * [dict get $units C]}] \
-        resistance [expr {$sum * [dict get $units R]}] \
-        path [expr {$path * [dict get $units R]}]]
-}
-
-proc holdcheck::spef_name {names key} {
-    set key [string map {\\ {}} $key]
-    if {[dict exists $names $key]} {
-        return [dict get $names $key]
-    }
-    return $key
-}
-
-# A node is instance:pin or net:index; it becomes instance/pin.
-proc holdcheck::spef_node {names node} {
-    set at [string last : $node]
-    if {$at < 0} {
-        return [holdcheck::spef_name $names $node]
-    }
-    return "[holdcheck::spef_name $names [string range $node 0 [expr {$at - 1}]]]/[string range $node [expr {$at + 1}] end]"
-}
-
-# The resistance between two nodes of a resistor tree, by a walk from the
-# first. A node that no resistor reaches fails.
-proc holdcheck::tree_path {resistors from to source} {
-    set links [dict create]
-    foreach {first second value} $resistors {
-        dict lappend links $first [list $second $value]
-        dict lappend links $second [list $first $value]
-    }
-    foreach node [list $from $to] {
-        if {![dict exists $links $node]} {
-            error "$source: no resistor reaches $node"
-        }
-    }
-    set distance [dict create $from 0.0]
-    set queue [list $from]
-    while {[llength $queue]} {
-        set queue [lassign $queue node]
-        foreach link [dict get $links $node] {
-            lassign $link next value
-            if {![dict exists $distance $next]} {
-                dict set distance $next [expr {[dict get $distance $node] + $value}]
-                lappend queue $next
-            }
-        }
-    }
-    if {![dict exists $distance $to]} {
-        error "$source: no resistor path from $from to $to"
-    }
-    return [dict get $distance $to]
-}
-
-proc holdcheck::scale {unit base source} {
-    set prefixes {"" 1 K 1e3 M 1e-3 U 1e-6 N 1e-9 P 1e-12 F 1e-15}
-    foreach {prefix value} $prefixes {
-        if {[string toupper $unit] eq "$prefix$base"} {
-            return $value
-        }
-    }
-    error "$source: unknown unit $unit"
-}
-
-# DECK
-# Launch and capture flip-flops with the wire between them. The launch D,
-# both clocks and the loads are set before each probe.
-proc holdcheck::write_deck {path header netlist wire loads} {
+# DECKS
+# The chain deck holds the launch and capture flip-flops with the wire
+# between them, and the capture's QN is open as in the block. The capture
+# deck drives the wire's launch end with a ramp of OpenSTA's D slew in place
+# of the launch, because a launch flip-flop cannot send the kept value and
+# its opposite as little as hold plus setup apart, and loads the capture's
+# outputs as char/ does when it characterises the hold. loads gives far
+# (the net's other pins), q and qn, empty for an open pin. Every source is
+# set before each run.
+proc holdcheck::write_deck {path header netlist wire loads driver} {
     variable flop
     foreach file [list $header $netlist] {
         if {![file exists $file]} {
@@ -543,13 +81,26 @@ proc holdcheck::write_deck {path header netlist wire loads} {
     }
     set ports [char::ports $netlist $flop]
     set map [dict create VDD vdd VSS vss]
-    set lines [list "* holdcheck: chain hold path" \
+    set lines [list "* holdcheck: chain hold path, $driver driven" \
         ".include [file normalize $header]" \
         ".include [file normalize $netlist]" \
+        ".options $char::options" \
         "Vdd vdd 0 {vdd}" \
         "Vss vss 0 0"]
-    foreach {name pins} {xlaunch {D d_launch CLK clk_launch Q q_launch QN qn_launch}
-                         xcapture {D d_capture CLK clk_capture Q q_capture QN qn_capture}} {
+    set instances {xcapture {D d_capture CLK clk_capture Q q_capture QN qn_capture}}
+    switch -- $driver {
+        launch {
+            set instances [concat {xlaunch {D d_launch CLK clk_launch Q q_launch QN qn_launch}} $instances]
+            set sources {d_launch clk_launch clk_capture}
+        }
+        ramp {
+            set sources {q_launch clk_capture}
+        }
+        default {
+            error "unknown driver $driver"
+        }
+    }
+    foreach {name pins} $instances {
         set nodes {}
         foreach port $ports {
             if {[dict exists $pins $port]} {
@@ -570,196 +121,342 @@ proc holdcheck::write_deck {path header netlist wire loads} {
     lappend lines \
         "Cnear q_launch 0 [char::spice_number $half]" \
         "Rwire q_launch d_capture [char::spice_number [expr {max([dict get $wire path], 1e-3)}]]" \
-        "Cfar d_capture 0 [char::spice_number [expr {$half + [dict get $loads far]}]]" \
-        "Cload_q_capture q_capture 0 [char::spice_number [dict get $loads q]]"
-    foreach pin {d_launch clk_launch clk_capture} {
+        "Cfar d_capture 0 [char::spice_number [expr {$half + [dict get $loads far]}]]"
+    foreach pin {q qn} {
+        if {[dict get $loads $pin] ne ""} {
+            lappend lines "Cload_${pin}_capture ${pin}_capture 0 [char::spice_number [dict get $loads $pin]]"
+        }
+    }
+    foreach pin $sources {
         lappend lines {*}[char::pwl_source $pin]
     }
     lappend lines .end
     return [char::write_lines $path $lines]
 }
 
-# PROBE
-# Three clock edges. The first two set the launch flip-flop to the value
-# the capture must keep, and the capture flip-flop to its opposite; the
-# capture's second edge comes early, clear of any race. At the third edge
-# the launch Q makes the raced transition (race 1) or stays (race 0), and
-# the capture edge is delayed by the added delay. Returns the capture's
-# Clk-Q and whether Q and QN end at the kept value.
-proc holdcheck::probe {sessionName setting delay race} {
-    upvar 1 $sessionName session
-    variable period
-    variable prepare
-    variable tail
-    variable step
-    set vdd [dict get $setting vdd]
-    set rising [dict get $setting rising]
-    set launch [dict get $setting launch_clock]
-    set capture [dict get $setting capture_clock]
-    set start [expr {$period / 2}]
-    set sharp $char::sharp
-
-    # The raced value is V1; the capture keeps V0.
-    set kept [expr {$rising ? 0 : 1}]
-    set raced [expr {1 - $kept}]
-    set data [list [list [expr {$start + $period / 2}] $sharp [expr {$kept - $raced}]]]
-    if {$race} {
-        lappend data [list [expr {$start + 1.5 * $period}] $sharp [expr {$raced - $kept}]]
-    }
-
-    set launchTime [dict get $launch time]
-    set captureTime [dict get $capture time]
-    set launchEdges {}
-    set captureEdges {}
-    foreach edge {0 1 2} {
-        set base [expr {$start + $edge * $period}]
-        lappend launchEdges [list [expr {$base + $launchTime}] [dict get $launch slew] 1] \
-            [list [expr {$base + $launchTime + $period / 2}] [dict get $launch slew] -1]
-        set at [expr {$base + $captureTime}]
-        if {$edge < 2} {
-            set at [expr {$at - $prepare}]
-        } else {
-            set at [expr {$at + $delay}]
+# CLOCKS
+# A clock rises at each of its times and falls halfway to the next rise,
+# or a pulse after the last. A pulse shorter than its own ramp would never
+# reach the rails.
+proc holdcheck::clock_wave {rises slew} {
+    variable pulse
+    set ramp [char::ramp $slew]
+    set transitions {}
+    foreach rise $rises next [lrange $rises 1 end] {
+        set fall [expr {$next eq "" ? $rise + $pulse : ($rise + $next) / 2}]
+        if {$fall - $rise < $ramp} {
+            error "holdcheck: a clock pulse of [char::search::ps [expr {$fall - $rise}]] ps at\
+                [char::search::ps $rise] ps is shorter than its [char::search::ps $ramp] ps ramp"
         }
-        lappend captureEdges [list $at [dict get $capture slew] 1] \
-            [list [expr {$at + $period / 2}] [dict get $capture slew] -1]
+        lappend transitions [list $rise $slew 1] [list $fall $slew -1]
     }
-    set raced_edge [lindex $captureEdges 4 0]
-
-    set commands [list \
-        [char::pwl_command d_launch [char::waveform $raced $data $vdd]] \
-        [char::pwl_command clk_launch [char::waveform 0 $launchEdges $vdd]] \
-        [char::pwl_command clk_capture [char::waveform 0 $captureEdges $vdd]]]
-    char::exchange session $commands {}
-
-    set stop [expr {$start + 2 * $period + $captureTime + $delay + $tail}]
-    set half [expr {$vdd / 2}]
-    set before [char::spice_number [expr {$raced_edge - [dict get $capture slew]}]]
-    set requests [list \
-        clkq "trig v(clk_capture) val=$half rise=1 td=$before targ v(q_capture) val=$half [char::direction $kept]=1 td=$before" \
-        q_end [char::level_request q_capture [expr {$stop - $step}]] \
-        qn_end [char::level_request qn_capture [expr {$stop - $step}]] \
-        q_before [char::level_request q_capture $before]]
-    set analysis "tran [char::spice_number $step] [char::spice_number $stop]"
-    if {$race} {
-        set launched [char::spice_number [expr {$start + 2 * $period + $launchTime - [dict get $launch slew]}]]
-        lappend requests arrival "when v(d_capture)=$half [char::direction $rising]=1 td=$launched"
-    }
-    set result [char::measure session $analysis $requests clkq]
-
-    set probe [holdcheck::judge $result $kept $vdd [dict get $session deck]]
-    if {$race} {
-        dict set probe arrival [expr {[dict get $result arrival] - ($start + 2 * $period)}]
-    }
-    return $probe
+    return [list 0 $transitions]
 }
 
-# A probe passes when Q and QN end within 10% of the kept value's rails.
-# The capture must have held the opposite value before the raced edge, or
-# the probe says nothing about the race.
-proc holdcheck::judge {result kept vdd deck} {
+# Data that starts at the opposite of the kept value and moves at each of
+# its times, first to the kept value.
+proc holdcheck::data_wave {kept moves slew} {
+    set transitions {}
+    set sign [expr {$kept ? 1 : -1}]
+    foreach move $moves {
+        lappend transitions [list $move $slew $sign]
+        set sign [expr {-$sign}]
+    }
+    return [list [expr {1 - $kept}] $transitions]
+}
+
+# RUNS
+# A run is a dict of the input waves, the kept value (0 or 1), the capture
+# edge, the times after which the kept and the raced transitions reach the
+# capture D (raced empty where none follows), base (the time that OpenSTA
+# counts as 0) and stop. The capture first takes the opposite of the kept
+# value at a preparing edge.
+proc holdcheck::kept_value {setting} {
+    return [expr {[dict get $setting rising] ? 0 : 1}]
+}
+
+proc holdcheck::plan {waves capture keptFrom raceFrom base} {
+    variable tail
+    return [dict create waves $waves capture $capture kept_from $keptFrom race_from $raceFrom base $base \
+        stop [expr {$capture + $tail}]]
+}
+
+# The chain at the block's own clock: the kept value is launched a whole
+# period before the raced one, with early data, and the raced capture edge
+# comes delay after OpenSTA's capture clock arrival. Without the race the
+# launch sends the kept value again.
+proc holdcheck::period_run {setting race delay} {
+    variable lead
+    variable spacing
+    variable prepare
+    variable early
+    set first [expr {$lead + $spacing}]
+    set raced [expr {$first + [dict get $setting period]}]
+    set base [expr {$raced - [dict get $setting launch_clock time]}]
+    set capture [expr {$base + [dict get $setting capture_clock time] + $delay}]
+    set moves [list [expr {$lead + $early}]]
+    if {$race} {
+        lappend moves [expr {$first + $early}]
+    }
+    set launchSlew [dict get $setting launch_clock slew]
+    set launchRamp [char::ramp $launchSlew]
+    set waves [dict create \
+        d_launch [holdcheck::data_wave [holdcheck::kept_value $setting] $moves $char::sharp] \
+        clk_launch [holdcheck::clock_wave [list $lead $first $raced] $launchSlew] \
+        clk_capture [holdcheck::clock_wave [list [expr {$first - $prepare}] $capture] \
+            [dict get $setting capture_clock slew]]]
+    return [holdcheck::plan $waves $capture [expr {$first - $launchRamp}] \
+        [expr {$race ? $raced - $launchRamp : ""}] $base]
+}
+
+# The least-D-Q run in the capture deck: the kept value crosses at the
+# launch end time before the capture edge, and no opposite transition
+# follows.
+proc holdcheck::least_run {setting time} {
+    variable lead
+    variable spacing
+    set kept [expr {$lead + $spacing}]
+    set capture [expr {$kept + $time}]
+    return [holdcheck::capture_plan $setting [list $kept] $capture]
+}
+
+# The run at the Liberty's condition in the capture deck. The raced
+# transition stays put. The capture edge comes time before it, and the kept
+# transition first before the capture edge, so the two move together.
+proc holdcheck::hold_run {setting first time} {
+    variable lead
+    variable spacing
+    variable raced
+    set capture [expr {$raced - $time}]
+    set kept [expr {$capture - $first}]
+    if {$kept < $lead + $spacing} {
+        error "holdcheck: at [char::search::ps $time] ps clock-to-data the kept transition\
+            ([char::search::ps $kept] ps) comes within [char::search::ps $spacing] ps of the preparing edge"
+    }
+    return [holdcheck::capture_plan $setting [list $kept $raced] $capture]
+}
+
+proc holdcheck::capture_plan {setting moves capture} {
+    variable lead
+    set slew [dict get $setting data_slew]
+    set ramp [char::ramp $slew]
+    set waves [dict create \
+        q_launch [holdcheck::data_wave [holdcheck::kept_value $setting] $moves $slew] \
+        clk_capture [holdcheck::clock_wave [list $lead $capture] [dict get $setting capture_clock slew]]]
+    set keptFrom [expr {[lindex $moves 0] - $ramp}]
+    set raceFrom [expr {[llength $moves] > 1 ? [lindex $moves 1] - $ramp : ""}]
+    return [holdcheck::plan $waves $capture $keptFrom $raceFrom ""]
+}
+
+# One run in an open session. The capture must hold the opposite value
+# before its edge, or the run says nothing. It passes when Q and QN end
+# within 10% of the kept value's rails. Clk-Q is the later of Q and QN's
+# crossings less the capture edge, and D-Q the same less the kept
+# transition's crossing at the capture D. A run whose data never makes a
+# transition that it should fails on its measure.
+proc holdcheck::run {sessionName setting plan} {
+    upvar 1 $sessionName session
+    variable step
+    set vdd [dict get $setting vdd]
+    set half [expr {$vdd / 2}]
+    set kept [holdcheck::kept_value $setting]
+    set raced [expr {1 - $kept}]
+    set capture [dict get $plan capture]
+    set stop [dict get $plan stop]
+    set before [expr {$capture - [char::ramp [dict get $setting capture_clock slew]] / 2}]
+
+    set commands {}
+    dict for {pin wave} [dict get $plan waves] {
+        lappend commands [char::pwl_command $pin [char::waveform {*}$wave $vdd]]
+    }
+    char::exchange session $commands {}
+
+    set requests [list \
+        kept_at "when v(d_capture)=$half [char::direction $kept]=1 td=[char::spice_number [dict get $plan kept_from]]" \
+        q_at "when v(q_capture)=$half [char::direction $kept]=1 td=[char::spice_number $before]" \
+        qn_at "when v(qn_capture)=$half [char::direction $raced]=1 td=[char::spice_number $before]" \
+        q_before [char::level_request q_capture $before] \
+        q_end [char::level_request q_capture [expr {$stop - $step}]] \
+        qn_end [char::level_request qn_capture [expr {$stop - $step}]]]
+    if {[dict get $plan race_from] ne ""} {
+        set from [char::spice_number [dict get $plan race_from]]
+        lappend requests \
+            race_at "when v(d_capture)=$half [char::direction $raced]=1 td=$from" \
+            race_slew [char::slew_request d_capture $raced $vdd $from]
+    }
+    set analysis "tran [char::spice_number $step] [char::spice_number $stop]"
+    set result [char::measure session $analysis $requests {q_at qn_at}]
+    return [holdcheck::judge $result $kept $capture $vdd [dict get $session deck]]
+}
+
+proc holdcheck::judge {result kept capture vdd deck} {
     set raced [expr {1 - $kept}]
     if {![char::settled [dict get $result q_before] $raced $vdd]} {
-        error "$deck: the capture does not hold the opposite value before the raced edge"
+        error "$deck: the capture does not hold the opposite value before its edge"
     }
     set pass [expr {[char::settled [dict get $result q_end] $kept $vdd]
                     && [char::settled [dict get $result qn_end] $raced $vdd]}]
-    set clkq [dict get $result clkq]
-    if {$pass && ![string is double -strict $clkq]} {
-        error "$deck: the capture kept its value without a Q crossing"
+    set judged [dict create pass $pass clkq "" dq "" kept_at [dict get $result kept_at] capture $capture]
+    foreach key {race_at race_slew} {
+        if {[dict exists $result $key]} {
+            dict set judged $key [dict get $result $key]
+        }
     }
-    return [dict create pass $pass dq $clkq]
+    if {!$pass} {
+        return $judged
+    }
+    set later [char::worse [dict get $result q_at] [dict get $result qn_at]]
+    if {$later eq ""} {
+        error "$deck: the capture kept its value without a Q and QN crossing"
+    }
+    dict set judged clkq [expr {$later - $capture}]
+    dict set judged dq [expr {$later - [dict get $result kept_at]}]
+    return $judged
 }
 
-# SEARCH
-# A probe meets the hold criterion when the capture keeps its value with
-# Clk-Q within 1 ps of the race-free Clk-Q (char::search::within).
-# The simulated slack is the least added delay at which the criterion
-# fails. Clk-Q need not rise steadily with the delay: an opposite D edge
-# during the capture's output transition can push Q out by a picosecond
-# and then let it go, so the search is char's hold procedure on its fixed
-# grid of clock-to-data times. The raced transition reaches the capture D
-# at the same time (arrival) in every probe, so a clock-to-data time t is
-# an added delay of arrival - capture - t. The safe end follows from the
-# race-free Clk-Q (baseline), the corner's FO4 and the D slew; the kept
-# value is a whole period early.
-proc holdcheck::search {probe arrival capture baseline fo4 slew} {
-    variable period
+# PROBES
+# A search's probe: one run in its deck's session, kept by its kind and
+# time. The period run's criterion is on Clk-Q, whose kept value is a
+# period old; the others are on D-Q.
+proc holdcheck::probe {kind setting arguments time} {
+    variable runs
+    set deck [expr {$kind eq "period" ? "chain" : "capture"}]
+    upvar #0 holdcheck::${deck}_session session
+    set result [holdcheck::run session $setting [holdcheck::${kind}_run $setting {*}$arguments $time]]
+    dict set runs $kind $time $result
+    set measure [expr {$kind eq "period" ? "clkq" : "dq"}]
+    return [dict create pass [dict get $result pass] dq [dict get $result $measure]]
+}
+
+proc holdcheck::recorded {kind time} {
+    variable runs
+    if {![dict exists $runs $kind $time]} {
+        error "holdcheck: no $kind run at [char::search::ps $time] ps"
+    }
+    return [dict get $runs $kind $time]
+}
+
+# SEARCHES
+# The least-D-Q search is char's on the bracket that char/ sets for a
+# flip-flop, in data-to-clock times.
+proc holdcheck::least_search {probe fo4 dataSlew clockSlew} {
+    set clockRamp [char::ramp $clockSlew]
+    set reach [expr {3 * $fo4 + [char::ramp $dataSlew] + $clockRamp}]
+    return [char::search::setup $probe [expr {-($clockRamp / 2 + $fo4)}] $reach $fo4 1]
+}
+
+# The hold is char's procedure on its grid of clock-to-data times, with
+# the kept transition first before the edge and the captured output's
+# transition with early data (output) placing the safe end. The grid never
+# reaches past the kept transition.
+proc holdcheck::hold_search {probe least first output fo4 dataSlew clockSlew} {
+    set dataRamp [char::ramp $dataSlew]
+    set reach [expr {3 * $fo4 + $dataRamp + [char::ramp $clockSlew]}]
+    set step [char::search::grid_step $fo4 $dataSlew]
+    set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]
+    return [char::search::hold $probe $step $safe [expr {max(-$reach, -$first)}] $least]
+}
+
+# The period run's search, on the same grid. The raced transition reaches
+# the capture D at the same time (arrival) in every probe, so a
+# clock-to-data time t is an added delay of arrival - capture - t. Its
+# criterion is Clk-Q within 1 ps of the race-free Clk-Q (baseline), and the
+# slack is the added delay at the boundary.
+proc holdcheck::period_search {probe arrival capture baseline fo4 slew period} {
     set step [char::search::grid_step $fo4 $slew]
     set safe [char::search::safe_end $step [char::ramp $slew] $baseline $fo4 $period]
     set timed [list holdcheck::delay_probe $probe [expr {$arrival - $capture}]]
     set hold [char::search::hold $timed $step $safe [expr {-$period / 2}] $baseline]
-    return [expr {$arrival - $capture - [dict get $hold hold]}]
+    return [dict create slack [expr {$arrival - $capture - [dict get $hold hold]}] hold [dict get $hold hold]]
 }
 
 proc holdcheck::delay_probe {probe offset time} {
     return [{*}$probe [expr {$offset - $time}]]
 }
 
-# The added delay at which the capture takes the raced value: from the
-# simulated slack, by the level alone.
-proc holdcheck::wrong_capture {probe slack} {
-    variable window
-    set good $slack
-    set bad [expr {$slack + 2 * $window}]
-    lassign [char::search::call $probe $bad] pass clkq
-    if {$pass} {
-        error "holdcheck: the capture keeps its value at [char::search::ps $bad] ps of added delay"
-    }
-    lassign [char::search::bisect holdcheck $probe $good $bad Inf] wrong steps history
-    return $wrong
+# The hold at the Liberty's condition in the open capture session: the
+# least D-Q and its time, rounded to whole ps as char/ places the kept
+# transition, then the hold search, whose boundary run gives the raced
+# transition's crossing at the capture D less the capture edge.
+proc holdcheck::liberty_hold {setting fo4} {
+    set dataSlew [dict get $setting data_slew]
+    set clockSlew [dict get $setting capture_clock slew]
+    set setup [holdcheck::least_search [list holdcheck::probe least $setting {}] $fo4 $dataSlew $clockSlew]
+    set first [char::search::whole_ps [dict get $setup least_time]]
+    set hold [holdcheck::hold_search [list holdcheck::probe hold $setting [list $first]] \
+        [dict get $setup least] $first [dict get $setup early_output] $fo4 $dataSlew $clockSlew]
+    set boundary [holdcheck::recorded hold [dict get $hold hold]]
+    return [dict create least [dict get $setup least] first $first \
+        hold [expr {[dict get $boundary race_at] - [dict get $boundary capture]}]]
+}
+
+# SIGNS
+# The signs agree when both simulated slacks have the sign of OpenSTA's;
+# a slack of 0 is met.
+proc holdcheck::sign_agree {staSlack simSlack periodSlack} {
+    set met [expr {$staSlack >= 0}]
+    return [expr {($simSlack >= 0) == $met && ($periodSlack >= 0) == $met}]
 }
 
 # PATH
-# What the deck needs from the report: the launch net, the other load pins
-# on it, the capture's own output load, and the capture edge as OpenSTA's
-# required time places it (arrival plus uncertainty plus the reconvergence
-# credit).
-proc holdcheck::path_setting {path nets source} {
-    set driver [dict get $path q pin]
-    if {![dict exists $nets $driver]} {
-        error "$source: no net report for the driver $driver"
-    }
-    set net [dict get $nets $driver]
-    set capturePin [dict get $path d pin]
-    if {$capturePin ni [lmap load [dict get $net loads] {lindex $load 0}]} {
-        error "$source: the capture pin $capturePin is not a load of net [dict get $net name]"
-    }
-    set far 0.0
-    foreach load [dict get $net loads] {
-        lassign $load pin cell cap
-        if {$pin ne $capturePin} {
-            set far [expr {$far + $cap}]
-        }
-    }
-    set captureOutput [regsub {/D$} $capturePin /Q]
-    if {![dict exists $nets $captureOutput]} {
-        error "$source: no net report for the capture's output $captureOutput"
-    }
-    set capture [dict get $path capture_clock time]
-    foreach key {uncertainty reconvergence} {
-        if {[dict exists $path $key]} {
-            set capture [expr {$capture + [dict get $path $key]}]
-        }
-    }
-    return [dict create net [dict get $net name] driver $driver capture_pin $capturePin \
-        far $far output_load [dict get $nets $captureOutput total] capture_time $capture]
+# The worst chain path at a corner: OpenSTA's report, the path, what the
+# decks need from the report, and the wire from the SPEF.
+proc holdcheck::worst_path {corner folder} {
+    variable root
+    variable results
+    set report [holdcheck::run_sta $folder $corner]
+    set timing [sta_report::load $report]
+    set path [sta_report::worst [dict get $timing paths]]
+    set found [sta_report::path_setting $path [dict get $timing nets] $report]
+    set wire [spef::net [file join $root $results 6_final.spef] [dict get $found net] \
+        [dict get $found driver] [dict get $found capture_pin]]
+    return [dict create period [dict get $timing period] path $path found $found wire $wire]
 }
 
-# The signs agree when both slacks are negative or neither is.
-proc holdcheck::sign_agree {staSlack simSlack} {
-    return [expr {($staSlack < 0) == ($simSlack < 0)}]
+# The decks' times and slews in seconds, and the race's direction.
+proc holdcheck::setting {worst vdd} {
+    set path [dict get $worst path]
+    return [dict create vdd $vdd rising [expr {[dict get $path d edge] eq "rise"}] \
+        period [expr {[dict get $worst period] * 1e-9}] \
+        data_slew [expr {[dict get $path d slew] * 1e-9}] \
+        launch_clock [dict create \
+            time [expr {[dict get $path launch_clock time] * 1e-9}] \
+            slew [expr {[dict get $path launch_clock slew] * 1e-9}]] \
+        capture_clock [dict create \
+            time [expr {[dict get $worst found capture_time] * 1e-9}] \
+            slew [expr {[dict get $path capture_clock slew] * 1e-9}]]]
+}
+
+# Each deck's loads in farads. The chain has the block's, and the capture
+# deck the bench load of the characterisation summary on the bench output
+# and char/'s 5 fF on the other.
+proc holdcheck::deck_loads {worst summary corner} {
+    variable flop
+    variable other_load
+    set found [dict get $worst found]
+    set far [expr {[dict get $found far] * 1e-12}]
+    set bench [dict get [char::summary::corner $summary $corner] load]
+    set benchOutput [char::summary::output $summary $flop]
+    if {$benchOutput ni {Q QN}} {
+        error "the bench output of $flop is $benchOutput, neither Q nor QN"
+    }
+    return [dict create \
+        chain [dict create far $far q [expr {[dict get $found output_load] * 1e-12}] qn ""] \
+        capture [dict create far $far \
+            q [expr {$benchOutput eq "Q" ? $bench : $other_load}] \
+            qn [expr {$benchOutput eq "QN" ? $bench : $other_load}]]]
 }
 
 # MAIN
 proc holdcheck::figure {name value} {
-    puts "$name = [format %.2f $value]"
+    puts "$name = [format %.2f [expr {$value * 1e12}]]"
 }
 
 proc holdcheck::main {} {
     variable root
-    variable results
-    variable arrivals
+    variable runs
+    variable chain_session
+    variable capture_session
     global env
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -770,75 +467,72 @@ proc holdcheck::main {} {
     set folder [char::folder [file join $env(SIGNOFF_DIR) holdcheck]]
 
     # STA
-    set report [holdcheck::run_sta $folder $corner]
-    lassign [holdcheck::read_report $report] paths nets
-    set path [holdcheck::worst $paths]
-    set found [holdcheck::path_setting $path $nets $report]
-    set wire [holdcheck::spef_net [file join $root $results 6_final.spef] [dict get $found net] \
-        [dict get $found driver] [dict get $found capture_pin]]
+    set worst [holdcheck::worst_path $corner $folder]
+    set path [dict get $worst path]
+    set wire [dict get $worst wire]
     puts "holdcheck: $corner: worst path [dict get $path start] to [dict get $path end],\
-        net [dict get $found net], [format %.2f [expr {[dict get $wire capacitance] * 1e15}]] fF of wire,\
+        net [dict get $worst found net], [format %.2f [expr {[dict get $wire capacitance] * 1e15}]] fF of wire,\
         [format %.1f [dict get $wire path]] ohm to the capture,\
-        [format %.2f [expr {[dict get $found far] * 1e3}]] fF of other pins"
+        [format %.2f [expr {[dict get $worst found far] * 1e3}]] fF of other pins,\
+        clock period [dict get $worst period] ns"
 
-    # DECK
-    set loads [dict create far [expr {[dict get $found far] * 1e-12}] q [expr {[dict get $found output_load] * 1e-12}]]
-    set deck [holdcheck::write_deck [file join $folder holdcheck.sp] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        $wire $loads]
-    set setting [dict create vdd $env(SIGNOFF_VDD) rising [expr {[dict get $path d edge] eq "rise"}] \
-        launch_clock [dict create \
-            time [expr {[dict get $path launch_clock time] * 1e-9}] \
-            slew [expr {[dict get $path launch_clock slew] * 1e-9}]] \
-        capture_clock [dict create \
-            time [expr {[dict get $found capture_time] * 1e-9}] \
-            slew [expr {[dict get $path capture_clock slew] * 1e-9}]]]
-
-    # SIMULATION
+    # DECKS
+    set setting [holdcheck::setting $worst $env(SIGNOFF_VDD)]
+    set captureTime [dict get $setting capture_clock time]
+    set dataSlew [dict get $setting data_slew]
+    set clockSlew [dict get $setting capture_clock slew]
     set summary [char::summary::read [file join $root reports char summary.md]]
     set fo4 [dict get [char::summary::corner $summary $corner] delay]
-    variable session [char::open_session $deck]
-    set baseline [dict get [holdcheck::probe session $setting 0 0] dq]
-    if {![string is double -strict $baseline]} {
-        error "$deck: the race-free capture gives no Clk-Q"
+    set loads [holdcheck::deck_loads $worst $summary $corner]
+    set runs [dict create]
+    foreach driver {launch ramp} name {chain capture} {
+        set deck [holdcheck::write_deck [file join $folder $name.sp] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+            $wire [dict get $loads $name] $driver]
+        set ${name}_session [char::open_session $deck]
     }
-    set staSlack [expr {[dict get $path slack] * 1e-9}]
-    set probe [list holdcheck::session_probe $setting]
-    set arrivals [dict create]
 
-    # The raced data's arrival, the same at every added delay
-    holdcheck::session_probe $setting 0
-    set simSlack [holdcheck::search $probe [dict get $arrivals 0] [dict get $setting capture_clock time] \
-        $baseline $fo4 [expr {[dict get $path d slew] * 1e-9}]]
-    set arrival [dict get $arrivals $simSlack]
-    set wrong [holdcheck::wrong_capture $probe $simSlack]
-    char::close_session session
+    # ARRIVAL
+    # The chain as OpenSTA times it: the raced edge at OpenSTA's clock
+    # arrivals, with the launch data early.
+    set baseline [dict get [holdcheck::run chain_session $setting [holdcheck::period_run $setting 0 0]] clkq]
+    if {![string is double -strict $baseline]} {
+        error "[dict get $chain_session deck]: the race-free capture gives no Clk-Q"
+    }
+    set chain [holdcheck::period_run $setting 1 0]
+    set raced [holdcheck::run chain_session $setting $chain]
+    set arrival [expr {[dict get $raced race_at] - [dict get $chain base]}]
+
+    # PERIOD SLACK
+    set period [holdcheck::period_search [list holdcheck::probe period $setting {1}] $arrival $captureTime \
+        $baseline $fo4 $dataSlew [dict get $setting period]]
+    char::close_session chain_session
+
+    # HOLD AT THE LIBERTY'S CONDITION
+    set liberty [holdcheck::liberty_hold $setting $fo4]
+    set simulatedHold [dict get $liberty hold]
+    char::close_session capture_session
 
     # FIGURES
-    holdcheck::figure sta_slack_ps [expr {$staSlack * 1e12}]
-    holdcheck::figure sim_slack_ps [expr {$simSlack * 1e12}]
-    holdcheck::figure slack_error_ps [expr {($simSlack - $staSlack) * 1e12}]
-    puts "sign_agree = [holdcheck::sign_agree $staSlack $simSlack]"
-    holdcheck::figure wrong_capture_ps [expr {$wrong * 1e12}]
+    set staSlack [expr {[dict get $path slack] * 1e-9}]
+    set simSlack [expr {$arrival - $captureTime - $simulatedHold}]
+    set periodSlack [dict get $period slack]
+    holdcheck::figure sta_slack_ps $staSlack
+    holdcheck::figure sim_slack_ps $simSlack
+    holdcheck::figure period_slack_ps $periodSlack
+    holdcheck::figure slack_error_ps [expr {$simSlack - $staSlack}]
+    holdcheck::figure arrival_error_ps [expr {$arrival - [dict get $path arrival] * 1e-9}]
+    puts "sign_agree = [holdcheck::sign_agree $staSlack $simSlack $periodSlack]"
+    holdcheck::figure hold_liberty_ps [expr {[dict get $path hold] * 1e-9}]
+    holdcheck::figure hold_simulated_ps $simulatedHold
+    holdcheck::figure hold_period_ps [dict get $period hold]
 
     # STUDY
-    # The raced data reaches the capture D at the same time in every probe.
-    # The simulated hold is its distance from the capture edge at the
-    # simulated slack.
-    set captureTime [dict get $setting capture_clock time]
-    holdcheck::figure arrival_error_ps [expr {($arrival - [dict get $path d time] * 1e-9) * 1e12}]
-    holdcheck::figure hold_liberty_ps [expr {[dict get $path hold] * 1e3}]
-    holdcheck::figure hold_simulated_ps [expr {($arrival - $captureTime - $simSlack) * 1e12}]
-    holdcheck::figure capture_clkq_ps [expr {$baseline * 1e12}]
-}
-
-# The probe of a search: the raced capture in the open session. The data
-# arrival of each probe is kept by its delay.
-proc holdcheck::session_probe {setting delay} {
-    variable session
-    variable arrivals
-    set result [holdcheck::probe session $setting $delay 1]
-    dict set arrivals $delay [dict get $result arrival]
-    return $result
+    holdcheck::figure least_dq_ps [dict get $liberty least]
+    holdcheck::figure least_dq_time_ps [dict get $liberty first]
+    holdcheck::figure capture_clkq_ps $baseline
+    holdcheck::figure data_slew_ps $dataSlew
+    holdcheck::figure data_slew_error_ps [expr {[dict get $raced race_slew] - $dataSlew}]
+    holdcheck::figure clock_slew_ps $clockSlew
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

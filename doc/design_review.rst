@@ -131,15 +131,15 @@ Findings of the design review of the plan
      - holdcheck also simulates the added capture-clock delay at which the
        capture meets the Liberty hold criterion, and that slack must lie within
        15 ps of OpenSTA's.
-     - open. block/holdcheck.tcl prints the simulated slack and the
-       wrong_corner_liberty [[fault]] plants the typical Liberty at the fast
-       corner, but neither holds. The simulated slack misses OpenSTA's by
-       more than 15 ps at two corners because the Liberty hold is taken with
-       the data at its least D-Q point, and the fault moves the difference by
-       6 ps only, because the typical Liberty's later Clk-Q is offset by its
-       longer hold. dasizer:spec:chain_hold_slack_error and
-       dasizer:faults:wrong_corner_liberty on signoff/pending give the
-       figures, and the review of the proof block below has the details.
+     - the spec rows chain_hold_slack_error and chain_hold_arrival_error, and
+       the wrong_corner_liberty [[fault]], which now fails the arrival row
+       (arrival error -74.40 ps at the fast corner). holdcheck takes
+       OpenSTA's two parts apart: the arrival from the real launch with early
+       data, the hold at the Liberty's condition. The slack meets its 15 ps at
+       the typical and fast corners. At the slow corner it misses by the
+       Liberty's interpolation between its 18.6 and 516.4 ps index points,
+       and dasizer:spec:chain_hold_slack_error on signoff/pending gives the
+       figures. The review of the chain hold check below has the details.
    * - 10
      - Release-1 CI on 2 cores ran far past 60 minutes. Liberty searches as
        separate ngspice processes alone took 36 to 65 core-minutes, and the
@@ -1066,3 +1066,97 @@ Findings
      - Say so, or add a check that can fail for a flip-flop.
      - fixed in the comment and in doc/characterisation.md, which say that
        it guards latches.
+
+Review of the chain hold check at the Liberty's condition
+---------------------------------------------------------
+
+holdcheck now simulates OpenSTA's two parts of the chain's hold slack. The
+arrival comes from the real launch with early data, the period slack from
+the chain at its own 10 ns clock, and the hold from a capture deck in
+which a ramp of OpenSTA's D slew drives the wire in place of the launch,
+because the launch cannot send its two values the least-D-Q time plus the
+hold apart. The OpenSTA report reader and the SPEF reader moved into files
+of their own, and char/ now writes each hold into the table of the data
+edge after the clock. A reviewer who had no part in the change read it on
+the working tree before its commit.
+
+Points that hold up
+~~~~~~~~~~~~~~~~~~~
+
+* The edge fix. A search with a rising captured value drops D after the
+  clock, so its hold belongs to the falling table, and at the slow table
+  point the capture deck gives 278.6 ps against the new table's 274.8 ps
+  and the old one's 242.9 ps. tests/kit_search.test now also reads the
+  kit's own tables, which pair the rising table with D rising after the
+  clock.
+* No check passes silently. The kept and raced crossings are required
+  measures, a pass without both output crossings stops the run, and the
+  report reader refuses any line or path that it does not understand.
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer read the specification's and the architecture's sections on
+the proof block, the change to block/, char/char.tcl and tests/, and the
+kit's Liberty. It ran ``tclsh tests/all.tcl holdcheck sta_report spef
+char`` (165 passed, the two listed misses failing as listed) and six
+slow-corner capture-deck hold searches through holdcheck's own procedures.
+It did not run OpenROAD, signoff, the chain deck, tests/second.test or
+tests/holdcheck_second.test.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 7 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - 1
+     - The constraint index is too coarse for the block's slews. At the slow
+       corner the capture deck gives 278.6 ps at 18.6 ps D and clock slews
+       and 423.5 ps at 516.4 ps D slew, both within 4 ps of the table, but
+       266.8 ps at 50.9 ps D slew where the table's straight line reads
+       284.4 ps, and 263.9 ps at 150 ps where it reads about 324 ps. The
+       table is pessimistic by up to about 100 ps between 50 and 400 ps,
+       and chain_hold_slack_error misses at slow by +26.35 ps.
+     - medium
+     - Add constraint index points where the block's nets sit, or keep the
+       slow miss on signoff/pending with this cause.
+     - open. dasizer:spec:chain_hold_slack_error states the cause. An
+       index point changes the characterisation grid that the architecture
+       sets, and the Liberty's run time with it.
+   * - 2
+     - The ramp deck cannot see the real launch. Its D slew is OpenSTA's,
+       which comes from our own Liberty's Q slew table, so a wrong slew
+       table would show on both sides. The hold sits on a flat tail of D-Q
+       (0.015 ps of D-Q per ps at slow), so 0.1 ps of D-Q moves it 7 ps.
+     - medium
+     - Measure the capture D's slew in the arrival run and print its error,
+       and record the stand-in where the design is described.
+     - fixed in part. holdcheck prints data_slew_error_ps, the raced
+       transition's 20% to 80% time at the capture D in the arrival run
+       less OpenSTA's D slew. The stand-in is written in doc/block.md, and
+       plan:spec:chain_hold_launch puts the question to the specification.
+   * - 3
+     - Stale records: the pending rows of chain_hold_slack_error,
+       wrong_corner_liberty and the arcs holds of both storage cells, and
+       the architecture's tool fact that quotes 135, 425 and 2070 ps as
+       rising-D holds, which the Liberty now files under falling D.
+     - medium
+     - Rewrite the rows and the paragraph.
+     - fixed in signoff/pending from the signoff run of this change. The
+       architecture's paragraph is not the project's to edit, and the
+       closing note of the issue names it.
+   * - 4
+     - tests/holdcheck_second.test said that its cases cannot tell a
+       swapped edge, while the slow table point can (274.8 against 242.9
+       ps), and the file adds three OpenROAD runs, an extraction and three
+       hold searches to tests over their budget.
+     - low
+     - Correct the comment and time the file.
+     - fixed in the comment. reports/ci_time.md gives the tests' time.

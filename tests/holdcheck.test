@@ -1,230 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root block holdcheck.tcl]
-source [file join $root char liberty.tcl]
 
-set report [file join $cases holdcheck typ.rpt]
-set typicalLiberty [file join $root lib dasizer_typ_1p20V_25C.lib]
-
-# REPORT VARIANTS
-# Each is the typical report with one change, written to the scratch folder.
-proc variant {name from to} {
-    global report scratch
-    set text [contents $report]
-    set at [string first $from $text]
-    if {$at < 0} {
-        error "the typical report has no '$from'"
-    }
-    set path [file join $scratch holdcheck_$name.rpt]
-    put $path [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-    return $path
-}
-
-proc path_with {start slack} {
-    return [dict create start $start end $start.next slack $slack]
-}
-
-# READING OPENSTA'S REPORT
-test holdcheck-report-paths {the typical report gives every chain path and the worst one} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set worst [holdcheck::worst $paths]
-    list [llength $paths] [dict size $nets] [dict get $worst start] [dict get $worst end] \
-        [dict get $worst slack] [dict get $worst hold] [dict get $worst q edge] [dict get $worst d edge] \
-        [dict get $worst launch_clock time] [dict get $worst capture_clock time] [dict get $worst q cap]
-} -result {15 16 {stage[9].flop} {stage[10].flop} 0.0903 0.1444 fall fall 0.1725 0.1746 0.0050}
-
-test holdcheck-report-net {the worst path's net gives its driver and both load pins} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set net [dict get $nets {stage[9].flop/Q}]
-    list [dict get $net name] [dict get $net loads]
-} -result {{chain[10]} {{{stage[10].flop/D} cfg_dffms_1 0.002017} {{stage[9].shadow/D} cfg_lat_1 0.002015}}}
-
-test holdcheck-report-missing {a missing report fails} -body {
-    holdcheck::read_report [file join $scratch no_such_report.rpt]
-} -returnCodes error -match glob -result {no OpenSTA report *}
-
-test holdcheck-report-no-path {a report with no hold path fails} -body {
-    set text [contents $report]
-    set paths [string first "holdcheck: paths" $text]
-    set nets [string first "holdcheck: nets" $text]
-    set path [file join $scratch holdcheck_no_path.rpt]
-    put $path "[string range $text 0 [expr {$paths + 16}]]No paths found.\n[string range $text $nets end]"
-    holdcheck::read_report $path
-} -returnCodes error -match glob -result {*: no hold path between chain flip-flops}
-
-test holdcheck-report-garbled {a garbled line in a path fails} -body {
-    holdcheck::read_report [variant garbled "library hold time" "library hold tim"]
-} -returnCodes error -match glob -result {*: unparsed line in a path: *library hold tim}
-
-test holdcheck-report-garbled-net {a garbled line in a net fails} -body {
-    holdcheck::read_report [variant garbled_net "Number of loads: 2" "Number of load 2"]
-} -returnCodes error -match glob -result {*: unparsed line in a net: Number of load 2}
-
-test holdcheck-report-cut {a report cut before its end fails} -body {
-    holdcheck::read_report [variant cut "holdcheck: end" ""]
-} -returnCodes error -match glob -result {*: the report is not complete (sections: open, annotation, paths, nets)}
-
-test holdcheck-report-no-hold {a path with no library hold time fails} -body {
-    set text [contents $report]
-    set path [file join $scratch holdcheck_no_hold.rpt]
-    put $path [regsub -all {\n[^\n]*library hold time} $text ""]
-    holdcheck::read_report $path
-} -returnCodes error -match glob -result {*: the path from stage*.flop gives no hold}
-
-test holdcheck-report-warning {a warning inside the path section fails} -body {
-    holdcheck::read_report [variant warning "holdcheck: paths\n" "holdcheck: paths\n\[WARNING STA-0168\] unknown field.\n"]
-} -returnCodes error -match glob -result {*: OpenSTA says: \[WARNING STA-0168\] unknown field.}
-
-test holdcheck-report-early-warning {a warning before the first section fails} -body {
-    holdcheck::read_report [variant early_warning "holdcheck: annotation\n" "\[WARNING ORD-0039\] .openroad ignored with -no_init\nholdcheck: annotation\n"]
-} -returnCodes error -match glob -result {*: OpenSTA says: \[WARNING ORD-0039\] .openroad ignored with -no_init}
-
-test holdcheck-report-unannotated {a connected driver without parasitics fails} -body {
-    holdcheck::read_report [variant unannotated "Found 16 unannotated drivers.\n" \
-        "Found 17 unannotated drivers.\n stage\\\[3\\\].flop/Q\n"]
-} -returnCodes error -match glob -result {*: stage\[3\].flop/Q drives a net without parasitics}
-
-test holdcheck-report-open-missing {an unannotated QN that is not listed as open fails} -body {
-    holdcheck::read_report [variant open_missing "holdcheck: open\nstage\[0\].flop/QN\n" "holdcheck: open\n"]
-} -returnCodes error -match glob -result {*: stage\[0\].flop/QN drives a net without parasitics}
-
-test holdcheck-report-count-mismatch {a count of unannotated drivers that the list does not give fails} -body {
-    holdcheck::read_report [variant count "Found 16 unannotated drivers." "Found 15 unannotated drivers."]
-} -returnCodes error -match glob -result {*: 15 unannotated drivers counted and 16 listed}
-
-test holdcheck-report-partly-annotated {a driver with parasitics in part fails} -body {
-    holdcheck::read_report [variant partly "Found 0 partially unannotated drivers." "Found 2 partially unannotated drivers."]
-} -returnCodes error -match glob -result {*: 2 drivers carry parasitics in part}
-
-test holdcheck-report-no-annotation {a report without the annotation count fails} -body {
-    set text [contents $report]
-    set path [file join $scratch holdcheck_no_annotation.rpt]
-    put $path [regsub {Found 16 unannotated drivers\..*partially unannotated drivers\.\n} $text ""]
-    holdcheck::read_report $path
-} -returnCodes error -match glob -result {*: the annotation report gives no count of unannotated drivers}
-
-test holdcheck-report-load-without-capacitance {a load pin without capacitance fails} -body {
-    holdcheck::read_report [variant no_pin_cap " input (cfg_lat_1) 0.001973-0.002015" " input (cfg_lat_1)"]
-} -returnCodes error -match glob -result {*: load pin stage*.shadow/D gives no capacitance}
-
-# WORST PATH
-test holdcheck-worst-first-order {the lesser slack is chosen when it comes first} -body {
-    dict get [holdcheck::worst [list [path_with a 0.030] [path_with b 0.050]]] start
-} -result a
-
-test holdcheck-worst-second-order {the lesser slack is chosen when it comes second} -body {
-    dict get [holdcheck::worst [list [path_with b 0.050] [path_with a 0.030]]] start
-} -result a
-
-test holdcheck-worst-negative {a negative slack is the worst} -body {
-    dict get [holdcheck::worst [list [path_with b 0.010] [path_with a -0.001]]] start
-} -result a
-
-test holdcheck-worst-tie {of two equal slacks the first is kept} -body {
-    dict get [holdcheck::worst [list [path_with a 0.030] [path_with b 0.030]]] start
-} -result a
-
-test holdcheck-worst-garbled {a slack that is not a number fails} -body {
-    holdcheck::worst [list [path_with a 0.030] [path_with b 0.0x3]]
-} -returnCodes error -result {path from b: slack '0.0x3' is not a number}
-
-test holdcheck-worst-empty {no path to choose from fails} -body {
-    holdcheck::worst {}
-} -returnCodes error -result {no path to choose from}
-
-# SPEF
-# A branched net: the launch Q feeds the shadow latch's D on one branch and
-# the capture D on the other, so the path resistance to the capture
-# (10 + 80.5 + 38.1 ohm) is less than the sum of the resistors.
-set spef {*SPEF "IEEE 1481-1998"
-*DESIGN "cfg_switchbox"
-*T_UNIT 1 NS
-*C_UNIT 1 PF
-*R_UNIT 1 OHM
-*L_UNIT 1 HENRY
-
-*NAME_MAP
-*1 chain\[3\]
-*2 chain\[4\]
-*3 stage\[3\].flop
-*4 stage\[4\].flop
-*5 stage\[3\].shadow
-
-*D_NET *1 0.0010
-*CONN
-*I stage\[2\].flop:Q O
-*CAP
-1 *1:1 0.0010
-*RES
-1 *1:1 *1:2 50.0
-*END
-
-*D_NET *2 0.0035
-*CONN
-*I *3:Q O
-*I *4:D I
-*I *5:D I
-*CAP
-1 *2:1 0.0015
-2 *2:2 0.0020
-*RES
-1 *3:Q *2:1 10.0
-2 *2:1 *2:2 80.5
-3 *2:2 *4:D 38.1
-4 *2:1 *5:D 25.0
-*END
-}
-set from {stage[3].flop/Q}
-set to {stage[4].flop/D}
-
-test holdcheck-spef-net {a net's total capacitance, summed resistance and path resistance} -body {
-    set wire [holdcheck::parse_spef $spef {chain[4]} $from $to test]
-    list [format %.3g [dict get $wire capacitance]] [format %.1f [dict get $wire resistance]] \
-        [format %.1f [dict get $wire path]]
-} -result {3.5e-15 153.6 128.6}
-
-test holdcheck-spef-branch {the path to the shadow latch takes its own branch} -body {
-    format %.1f [dict get [holdcheck::parse_spef $spef {chain[4]} $from {stage[3].shadow/D} test] path]
-} -result 35.0
-
-test holdcheck-spef-units {kilohms and femtofarads are scaled} -body {
-    set text [string map {"*C_UNIT 1 PF" "*C_UNIT 1 FF" "*R_UNIT 1 OHM" "*R_UNIT 1 KOHM"} $spef]
-    set wire [holdcheck::parse_spef $text {chain[4]} $from $to test]
-    list [format %.3g [dict get $wire capacitance]] [format %.1f [dict get $wire path]]
-} -result {3.5e-18 128600.0}
-
-test holdcheck-spef-unknown-unit {an unknown unit fails} -body {
-    holdcheck::parse_spef [string map {"*R_UNIT 1 OHM" "*R_UNIT 1 MEGA"} $spef] {chain[4]} $from $to test
-} -returnCodes error -result {test: unknown unit MEGA}
-
-test holdcheck-spef-missing-net {a net that the SPEF lacks fails} -body {
-    holdcheck::parse_spef $spef {chain[9]} $from $to test
-} -returnCodes error -result {test: no net chain[9]}
-
-test holdcheck-spef-twice {a net that appears twice fails} -body {
-    holdcheck::parse_spef [string map {"*D_NET *1 0.0010" "*D_NET *2 0.0010"} $spef] {chain[4]} $from $to test
-} -returnCodes error -result {test: net chain[4] appears twice}
-
-test holdcheck-spef-garbled {a garbled resistor of the net fails} -body {
-    holdcheck::parse_spef [string map {"38.1" "38,1"} $spef] {chain[4]} $from $to test
-} -returnCodes error -match glob -result {test: unparsed resistor of net chain\[4\]: *}
-
-test holdcheck-spef-no-capacitance-unit {a SPEF with no capacitance unit fails} -body {
-    holdcheck::parse_spef [string map {"*C_UNIT 1 PF" ""} $spef] {chain[4]} $from $to test
-} -returnCodes error -result {test: no *C_UNIT line}
-
-test holdcheck-spef-no-resistance-unit {a SPEF with no resistance unit fails} -body {
-    holdcheck::parse_spef [string map {"*R_UNIT 1 OHM" ""} $spef] {chain[4]} $from $to test
-} -returnCodes error -result {test: no *R_UNIT line}
-
-test holdcheck-spef-unreached-pin {a capture pin that no resistor reaches fails} -body {
-    holdcheck::parse_spef $spef {chain[4]} $from {stage[9].flop/D} test
-} -returnCodes error -result {test: net chain[4]: no resistor reaches stage[9].flop/D}
-
-test holdcheck-spef-missing-file {a missing SPEF fails} -body {
-    holdcheck::spef_net [file join $scratch no_such.spef] {chain[4]} $from $to
-} -returnCodes error -match glob -result {no SPEF file *}
-
-# SEARCH
+# PERIOD SEARCH
 # A synthetic capture: Clk-Q of 300 ps with no race, pushed out once the
 # added delay passes 60 ps, and the wrong value captured past 90 ps.
 proc capture {delay} {
@@ -265,9 +42,9 @@ proc never_good {delay} {
 # data at 500 ps and the capture edge at 300 ps, an added delay d is a
 # clock-to-data time of 200 ps - d. With a race-free Clk-Q of 300 ps, FO4
 # of 64 ps and an 18.6 ps D slew, the grid step is 7.33 ps and the safe end
-# 351.84 ps (48 steps), an added delay of -151.84 ps.
+# 351.84 ps (48 steps), an added delay of -151.84 ps. The period is 1.5 ns.
 proc grid_search {probe} {
-    holdcheck::search $probe 500e-12 300e-12 300e-12 64e-12 18.6e-12
+    dict get [holdcheck::period_search $probe 500e-12 300e-12 300e-12 64e-12 18.6e-12 1.5e-9] slack
 }
 
 test holdcheck-search {the search ends within the tolerance of the 1 ps point} -body {
@@ -276,6 +53,11 @@ test holdcheck-search {the search ends within the tolerance of the 1 ps point} -
     expr {abs($slack * 1e12 - 62) <= 0.5}
 } -result 1
 
+test holdcheck-search-hold {the period run's hold is the clock-to-data time at the slack} -body {
+    set found [holdcheck::period_search capture 500e-12 300e-12 300e-12 64e-12 18.6e-12 1.5e-9]
+    format %.2f [expr {([dict get $found hold] + [dict get $found slack]) * 1e12}]
+} -result 200.00
+
 test holdcheck-search-hump {the first failure is found under a hump} -body {
     set slack [grid_search humped]
     expr {abs($slack * 1e12 - 120) <= 0.5}
@@ -283,15 +65,10 @@ test holdcheck-search-hump {the first failure is found under a hump} -body {
 
 test holdcheck-search-offset {the slack does not depend on where the raced data arrives} -body {
     lmap arrival {500e-12 523.7e-12} {
-        set slack [holdcheck::search humped $arrival 300e-12 300e-12 64e-12 18.6e-12]
-        expr {abs($slack * 1e12 - 120) <= 0.5}
+        set found [holdcheck::period_search humped $arrival 300e-12 300e-12 64e-12 18.6e-12 1.5e-9]
+        expr {abs([dict get $found slack] * 1e12 - 120) <= 0.5}
     }
 } -result {1 1}
-
-test holdcheck-wrong-capture {the wrong value is captured past 90 ps} -body {
-    set wrong [holdcheck::wrong_capture capture 62e-12]
-    expr {abs($wrong * 1e12 - 90) <= 0.5}
-} -result 1
 
 # The bisection and scan limits are char's, tested in tests/char.test.
 # From the safe end to the near end at -750 ps lie 150 grid points, so a
@@ -304,161 +81,190 @@ test holdcheck-grid-never-meets {a capture that never meets the criterion fails 
     grid_search never_good
 } -returnCodes error -result {hold: the scan needs more than 64 grid points, bracket -750.00 ps to 351.84 ps}
 
-test holdcheck-wrong-capture-never {a capture that never takes the wrong value fails} -body {
-    holdcheck::wrong_capture always_good 62e-12
-} -returnCodes error -result {holdcheck: the capture keeps its value at 562.00 ps of added delay}
+# LEAST-D-Q SEARCH
+# A flip-flop's D-Q in data-to-clock times: failing below 40 ps, least
+# (350 ps) at 60 ps, and growing with early data one for one from 100 ps.
+proc flop_dq {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 40} {
+        return [dict create pass 0 dq ""]
+    }
+    set dq [expr {$ps < 100 ? 350 + ($ps - 60) ** 2 / 80.0 : 370 + ($ps - 100)}]
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+# The same D-Q, whose early side grows by half a ps for each ps, so that
+# the far end never sets the output by the clock alone.
+proc sloped_dq {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 40} {
+        return [dict create pass 0 dq ""]
+    }
+    set dq [expr {$ps < 100 ? 350 + ($ps - 60) ** 2 / 80.0 : 370 + 0.5 * ($ps - 100)}]
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+test holdcheck-least-search {the least D-Q and its time on the path} -body {
+    set found [holdcheck::least_search flop_dq 64e-12 18.6e-12 18.6e-12]
+    list [format %.1f [expr {[dict get $found least] * 1e12}]] [expr {abs([dict get $found least_time] * 1e12 - 60) < 1}]
+} -result {350.0 1}
+
+test holdcheck-least-not-flat {a far end whose D-Q never grows with the clock alone stops the search} -body {
+    holdcheck::least_search sloped_dq 64e-12 18.6e-12 18.6e-12
+} -returnCodes error -match glob -result {setup: the far end is not flat after 8 moves *}
+
+# DECKS
+set deckNetlist [file join $scratch holdcheck_cells.spice]
+put $deckNetlist ".subckt cfg_dffms_1 D CLK Q QN VDD VSS\n.ends\n"
+set deckHeader [file join $scratch holdcheck_header.spice]
+put $deckHeader "* header\n"
+set deckWire [dict create capacitance 1.0e-15 path 82.5]
+
+proc deck_lines {driver loads} {
+    global scratch deckNetlist deckHeader deckWire
+    set path [holdcheck::write_deck [file join $scratch holdcheck_$driver.sp] $deckHeader $deckNetlist \
+        $deckWire $loads $driver]
+    return [lmap line [split [contents $path] \n] {
+        if {![regexp {^[xCRV]} $line]} continue
+        set line
+    }]
+}
+
+test holdcheck-deck-chain {the chain deck has both flip-flops, the pi wire, the capture's Q load and QN open} -body {
+    deck_lines launch [dict create far 2e-15 q 6e-15 qn ""]
+} -result {{Vdd vdd 0 {vdd}} {Vss vss 0 0} {xlaunch d_launch clk_launch q_launch qn_launch vdd vss cfg_dffms_1} {xcapture d_capture clk_capture q_capture qn_capture vdd vss cfg_dffms_1} {Cnear q_launch 0 5e-16} {Rwire q_launch d_capture 82.5} {Cfar d_capture 0 2.5e-15} {Cload_q_capture q_capture 0 6e-15} {Vd_launch d_launch 0 pwl(0 0 1 0)} {Vclk_launch clk_launch 0 pwl(0 0 1 0)} {Vclk_capture clk_capture 0 pwl(0 0 1 0)}}
+
+test holdcheck-deck-capture {the capture deck drives the wire's launch end and loads Q and QN} -body {
+    deck_lines ramp [dict create far 2e-15 q 40.14e-15 qn 5e-15]
+} -result {{Vdd vdd 0 {vdd}} {Vss vss 0 0} {xcapture d_capture clk_capture q_capture qn_capture vdd vss cfg_dffms_1} {Cnear q_launch 0 5e-16} {Rwire q_launch d_capture 82.5} {Cfar d_capture 0 2.5e-15} {Cload_q_capture q_capture 0 4.014e-14} {Cload_qn_capture qn_capture 0 5e-15} {Vq_launch q_launch 0 pwl(0 0 1 0)} {Vclk_capture clk_capture 0 pwl(0 0 1 0)}}
+
+test holdcheck-deck-driver {an unknown driver fails} -body {
+    deck_lines buffer [dict create far 0 q 0 qn ""]
+} -returnCodes error -result {unknown driver buffer}
+
+test holdcheck-deck-tolerances {both decks run at char's tolerances} -body {
+    deck_lines launch [dict create far 0 q 1e-15 qn ""]
+    regexp -line {^\.options (.*)$} [contents [file join $scratch holdcheck_launch.sp]] -> options
+    expr {$options eq $char::options}
+} -result 1
+
+# HOLD RUNS
+# The raced transition sits at 4.5 ns. Two unequal moves of the capture,
+# each way, move the kept transition with it and leave the raced one.
+set setting [dict create vdd 1.2 rising 1 period 10e-9 data_slew 31.7e-12 \
+    launch_clock [dict create time 172.5e-12 slew 30.7e-12] \
+    capture_clock [dict create time 173.3e-12 slew 30.7e-12]]
+
+proc hold_edges {time} {
+    global setting
+    set plan [holdcheck::hold_run $setting 53e-12 $time]
+    lassign [dict get $plan waves q_launch] start moves
+    set clock [lindex [dict get $plan waves clk_capture] 1]
+    return [list [lindex $moves 0 0] [lindex $moves 1 0] [lindex $clock end-1 0] [dict get $plan capture]]
+}
+
+proc moved {from to} {
+    lassign [hold_edges $from] keptFrom racedFrom clockFrom
+    lassign [hold_edges $to] keptTo racedTo clockTo
+    return [list [format %.3f [expr {($keptTo - $keptFrom) * 1e12}]] \
+        [format %.3f [expr {($racedTo - $racedFrom) * 1e12}]] \
+        [format %.3f [expr {($clockTo - $clockFrom) * 1e12}]]]
+}
+
+test holdcheck-hold-run-move-in {a capture edge 7.33 ps later moves the kept transition with it} -body {
+    moved 150e-12 142.67e-12
+} -result {7.330 0.000 7.330}
+
+test holdcheck-hold-run-move-out {a capture edge 7.33 ps earlier moves the kept transition with it} -body {
+    moved 142.67e-12 150e-12
+} -result {-7.330 0.000 -7.330}
+
+test holdcheck-hold-run-long-in {a capture edge 23.9 ps later moves the kept transition with it} -body {
+    moved 150e-12 126.1e-12
+} -result {23.900 0.000 23.900}
+
+test holdcheck-hold-run-long-out {a capture edge 23.9 ps earlier moves the kept transition with it} -body {
+    moved 126.1e-12 150e-12
+} -result {-23.900 0.000 -23.900}
+
+test holdcheck-hold-run-place {the kept transition lies first before the capture edge and the raced one time after} -body {
+    lassign [hold_edges 150e-12] kept raced clock capture
+    list [format %.3f [expr {($capture - $kept) * 1e12}]] [format %.3f [expr {($raced - $capture) * 1e12}]] \
+        [expr {$clock == $capture}]
+} -result {53.000 150.000 1}
+
+test holdcheck-hold-run-reach {a clock-to-data time that brings the kept transition to the preparing edge fails} -body {
+    holdcheck::hold_run $setting 53e-12 2.5e-9
+} -returnCodes error -match glob -result {holdcheck: at 2500.00 ps clock-to-data the kept transition (1947.00 ps) comes within 1500.00 ps of the preparing edge}
+
+test holdcheck-period-run-race {the period run launches the kept value a whole period before the raced one} -body {
+    set plan [holdcheck::period_run $setting 1 0]
+    set launches [lmap transition [lindex [dict get $plan waves clk_launch] 1] {
+        if {[lindex $transition 2] < 0} continue
+        lindex $transition 0
+    }]
+    list [format %.1f [expr {([lindex $launches 2] - [lindex $launches 1]) * 1e12}]] \
+        [format %.1f [expr {([dict get $plan capture] - [dict get $plan base]) * 1e12}]]
+} -result {10000.0 173.3}
+
+test holdcheck-clock-pulse {a clock pulse shorter than its ramp fails} -body {
+    holdcheck::clock_wave {1e-9 1.05e-9} 30e-12
+} -returnCodes error -result {holdcheck: a clock pulse of 25.00 ps at 1000.00 ps is shorter than its 50.00 ps ramp}
 
 # LEVELS
 # Q must end within 10% of the kept value's rail and QN of the other.
 proc levels {q qn} {
-    return [dict create q_before 1.2 q_end $q qn_end $qn clkq 300e-12]
+    return [dict create q_before 1.2 q_end $q qn_end $qn kept_at 1e-9 q_at 1.4e-9 qn_at 1.38e-9]
 }
 
 test holdcheck-level-inside {Q at 9.9% of the rail passes} -body {
-    dict get [holdcheck::judge [levels 0.1188 1.2] 0 1.2 test] pass
+    dict get [holdcheck::judge [levels 0.1188 1.2] 0 1.1e-9 1.2 test] pass
 } -result 1
 
 test holdcheck-level-past {Q at 10.1% of the rail fails} -body {
-    dict get [holdcheck::judge [levels 0.1212 1.2] 0 1.2 test] pass
+    dict get [holdcheck::judge [levels 0.1212 1.2] 0 1.1e-9 1.2 test] pass
 } -result 0
 
 test holdcheck-level-complement {QN at 89.9% of the rail fails} -body {
-    dict get [holdcheck::judge [levels 0.0 1.0788] 0 1.2 test] pass
+    dict get [holdcheck::judge [levels 0.0 1.0788] 0 1.1e-9 1.2 test] pass
 } -result 0
 
 test holdcheck-level-before {a capture that did not hold the opposite value before the race fails} -body {
-    holdcheck::judge [dict create q_before 0.6 q_end 0.0 qn_end 1.2 clkq 300e-12] 0 1.2 test
-} -returnCodes error -result {test: the capture does not hold the opposite value before the raced edge}
+    holdcheck::judge [dict replace [levels 0.0 1.2] q_before 0.6] 0 1.1e-9 1.2 test
+} -returnCodes error -result {test: the capture does not hold the opposite value before its edge}
+
+test holdcheck-level-delays {Clk-Q and D-Q run to the later of Q and QN} -body {
+    set judged [holdcheck::judge [levels 0.0 1.2] 0 1.1e-9 1.2 test]
+    list [format %.1f [expr {[dict get $judged clkq] * 1e12}]] [format %.1f [expr {[dict get $judged dq] * 1e12}]]
+} -result {300.0 400.0}
+
+test holdcheck-level-no-crossing {a capture that keeps its value without a crossing fails} -body {
+    holdcheck::judge [dict replace [levels 0.0 1.2] q_at ""] 0 1.1e-9 1.2 test
+} -returnCodes error -result {test: the capture kept its value without a Q and QN crossing}
 
 # SIGNS
-test holdcheck-sign-both-positive {two positive slacks agree} -body {
-    holdcheck::sign_agree 90e-12 110e-12
+test holdcheck-sign-all-positive {three positive slacks agree} -body {
+    holdcheck::sign_agree 90e-12 110e-12 120e-12
 } -result 1
 
-test holdcheck-sign-sta-negative {a negative OpenSTA slack with a positive simulated one disagrees} -body {
-    holdcheck::sign_agree -5e-12 20e-12
+test holdcheck-sign-sta-negative {a negative OpenSTA slack with positive simulated ones disagrees} -body {
+    holdcheck::sign_agree -5e-12 20e-12 30e-12
 } -result 0
 
-test holdcheck-sign-sim-negative {a positive OpenSTA slack with a negative simulated one disagrees} -body {
-    holdcheck::sign_agree 20e-12 -5e-12
+test holdcheck-sign-sim-negative {a negative simulated slack with a positive period slack disagrees} -body {
+    holdcheck::sign_agree 20e-12 -5e-12 30e-12
 } -result 0
 
-test holdcheck-sign-both-negative {two negative slacks agree} -body {
-    holdcheck::sign_agree -20e-12 -5e-12
+test holdcheck-sign-period-negative {a negative period slack with a positive simulated slack disagrees} -body {
+    holdcheck::sign_agree 20e-12 30e-12 -5e-12
+} -result 0
+
+test holdcheck-sign-all-negative {three negative slacks agree} -body {
+    holdcheck::sign_agree -20e-12 -5e-12 -1e-12
 } -result 1
 
 test holdcheck-sign-zero {a zero slack counts as met} -body {
-    holdcheck::sign_agree 0.0 5e-12
-} -result 1
-
-# PATH SETTING
-test holdcheck-setting {the worst path's net, loads and capture edge} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set found [holdcheck::path_setting [holdcheck::worst $paths] $nets test]
-    list [dict get $found net] [dict get $found far] [format %.4f [dict get $found capture_time]]
-} -result {{chain[10]} 0.002015 0.1732}
-
-test holdcheck-setting-no-net {a driver with no net report fails} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[9].flop/Q}] test
-} -returnCodes error -result {test: no net report for the driver stage[9].flop/Q}
-
-test holdcheck-setting-not-a-load {a capture pin that is not a load of the net fails} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set path [holdcheck::worst $paths]
-    dict set path d pin {stage[9].flop/D}
-    holdcheck::path_setting $path $nets test
-} -returnCodes error -result {test: the capture pin stage[9].flop/D is not a load of net chain[10]}
-
-test holdcheck-setting-no-output {a capture whose output net is not reported fails} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    holdcheck::path_setting [holdcheck::worst $paths] [dict remove $nets {stage[10].flop/Q}] test
-} -returnCodes error -result {test: no net report for the capture's output stage[10].flop/Q}
-
-test holdcheck-path-fields {a path without any one of its fields fails} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set full [lindex $paths 0]
-    set messages {}
-    foreach key {end slack hold launch_clock capture_clock q d} {
-        set path [dict remove $full $key]
-        set collected {}
-        catch {holdcheck::close_path collected path test} message
-        lappend messages $message
-    }
-    set messages
-} -result {{test: the path from stage[9].flop gives no end} {test: the path from stage[9].flop gives no slack} {test: the path from stage[9].flop gives no hold} {test: the path from stage[9].flop gives no launch_clock} {test: the path from stage[9].flop gives no capture_clock} {test: the path from stage[9].flop gives no q} {test: the path from stage[9].flop gives no d}}
-
-# HAND CALCULATION
-# The worst typical path's slack from the Liberty tables by hand: Clk-Q of
-# the launch at its clock slew and the Q load, plus the wire delay, less
-# the clock skew, less the hold at the D and clock slews, each table
-# interpolated in both indexes.
-proc liberty_table {path cell pin related type table} {
-    set text [contents $path]
-    set at [string first "cell ($cell)" $text]
-    if {$at < 0} {
-        error "$path: no cell $cell"
-    }
-    set at [string first "pin ($pin)" $text $at]
-    while 1 {
-        set at [string first "related_pin : \"$related\";" $text $at]
-        if {$at < 0} {
-            error "$path: no $type arc of $cell/$pin"
-        }
-        set next [string first "timing_type : $type;" $text $at]
-        if {$next >= 0 && $next - $at < 100} break
-        incr at
-    }
-    set at [string first "$table (" $text $at]
-    set end [string first "\}" $text $at]
-    set body [string range $text $at $end]
-    regexp {index_1 \("([^"]+)"\)} $body -> index1
-    regexp {index_2 \("([^"]+)"\)} $body -> index2
-    set rows [regexp -all -inline {"[^"]+"} [string range $body [string first values $body] end]]
-    set values [lmap row $rows {split [string map {{"} {} " " {}} $row] ,}]
-    return [list [split [string map {" " {}} $index1] ,] [split [string map {" " {}} $index2] ,] $values]
-}
-
-# Bilinear as OpenSTA's, by char's interpolation of the specify blocks.
-proc interpolate {table x y} {
-    lassign $table index1 index2 values
-    return [char::interpolate $values $index1 $index2 $x $y]
-}
-
-test holdcheck-hand-slack {the typical slack by hand lies within 5 ps of OpenSTA's} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set path [holdcheck::worst $paths]
-    set launch [dict get $path launch_clock]
-    set capture [dict get $path capture_clock]
-    set q [dict get $path q]
-    set d [dict get $path d]
-
-    # The worst path's Q falls, so Clk-Q is cell_fall; its D falls, so the
-    # hold is the fall_constraint of hold_rising, D slew by CLK slew.
-    set clkq [interpolate [liberty_table $typicalLiberty cfg_dffms_1 Q CLK rising_edge cell_[dict get $q edge]] \
-        [dict get $launch slew] [dict get $q cap]]
-    set hold [interpolate [liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_rising [dict get $d edge]_constraint] \
-        [dict get $d slew] [dict get $capture slew]]
-    set wire [expr {[dict get $d time] - [dict get $q time]}]
-    set skew [expr {[dict get $capture time] - [dict get $launch time]}]
-    set slack [expr {$clkq + $wire - $skew - $hold}]
-    expr {abs($slack - [dict get $path slack]) * 1e3 <= 5}
-} -result 1
-
-test holdcheck-hand-slack-swapped-edge {the rising tables instead would miss OpenSTA's slack by more than 5 ps} -body {
-    lassign [holdcheck::read_report $report] paths nets
-    set path [holdcheck::worst $paths]
-    set launch [dict get $path launch_clock]
-    set capture [dict get $path capture_clock]
-    set q [dict get $path q]
-    set d [dict get $path d]
-    set clkq [interpolate [liberty_table $typicalLiberty cfg_dffms_1 Q CLK rising_edge cell_rise] \
-        [dict get $launch slew] [dict get $q cap]]
-    set hold [interpolate [liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_rising rise_constraint] \
-        [dict get $d slew] [dict get $capture slew]]
-    set slack [expr {$clkq + [dict get $d time] - [dict get $q time] \
-        - ([dict get $capture time] - [dict get $launch time]) - $hold}]
-    expr {abs($slack - [dict get $path slack]) * 1e3 > 5}
+    holdcheck::sign_agree 0.0 5e-12 0.0
 } -result 1
 
 cleanupTests

@@ -41,7 +41,7 @@ folder that holds ihp-sg13g2:
 | signoff | the project's sign-off |
 | ngspice (with the kit's PSP OSDI models) | characterisation (char/), block/holdcheck.tcl, and the setup and hold sweep of tests/second.test |
 | OpenSTA (`sta`), Yosys | the tests read a Liberty file that char/liberty.tcl writes |
-| OpenROAD-flow-scripts in `$FLOW_HOME`, with `openroad`, Yosys and KLayout | the proof block, and OpenSTA in block/holdcheck.tcl |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with `openroad`, Yosys and KLayout | the proof block, and OpenSTA in block/holdcheck.tcl (its script is in block/sta_report.tcl) |
 | Icarus Verilog (`iverilog`) | the tests read the models with their written specify blocks |
 
 `signoff run signoff/dasizer.toml` is the project's sign-off. Only a run

@@ -57,86 +57,95 @@ signoff/dasizer.toml --only routed,spec` on this commit's sources.
 A configuration chain has no logic between its stages, so its hold margin
 is the Clk-Q of one flip-flop against the hold of the next, less the clock
 skew. block/holdcheck.tcl is the [[bench]] holdcheck, which signoff runs at
-every corner on the extracted cfg_dffms_1.
+every corner on the extracted cfg_dffms_1. OpenSTA's slack is the data
+arrival at the capture D less the capture clock's arrival and the Liberty
+hold, and the check simulates those two parts on the worst path, each
+under the Liberty's own assumption.
+
+| file | job |
+|---|---|
+| block/sta_report.tcl | OpenSTA script and the reader of its report: the clock's period, the hold paths, the Q nets |
+| block/spef.tcl | a net's capacitance and the resistance from one pin to another, from the flow's SPEF |
+| block/holdcheck.tcl | the decks, runs and searches, and the figures |
 
 1. OpenSTA (in openroad) reads the routed database, the flow's SPEF and the
-   corner's Liberty, and reports the hold paths from every chain flip-flop
-   to the next, one for each endpoint, and the Q net of each flip-flop. The
-   report is read line by line, and any line that is not understood, any
-   OpenSTA warning and any connected driver without parasitics stops the
-   check. The worst path is the one of least slack.
-2. An ngspice deck holds the launch and capture cfg_dffms_1, the Q-to-D net
-   as a pi model (the net's SPEF capacitance, split in halves, and the
-   resistance from Q to the capture D through the SPEF tree), the shadow
-   latch's D capacitance at the far end and the capture's own output load.
-   Both clock pins get ramps at the arrival times and slews of the report.
-   The capture edge sits where OpenSTA's required time puts it, that is
-   with the reconvergence credit.
-3. Three clock edges are simulated. The first two set the launch flip-flop
-   to the value that the capture must keep and the capture to its opposite;
-   the capture's second edge comes 0.5 ns early, clear of any race. At the
-   third edge the launch Q makes the raced transition while the capture
-   edge is delayed by an added amount.
-4. A probe meets the hold criterion when the capture keeps its value, with
-   Q and QN within 10% of their rails, and its Clk-Q is within 1 ps of the
-   race-free Clk-Q. The captured value reaches D a cycle earlier, as in the
-   chain, so its D-Q is that Clk-Q plus a constant. The simulated slack is
-   the least added delay at which the criterion fails. Clk-Q does not rise
-   steadily with the added delay (an opposite D edge during the capture's
-   output transition pushes Q out by about a picosecond and then lets it
-   go), so the search is char's hold procedure on its fixed grid. The raced
-   data reaches the capture D at the same time in every probe, so each
-   added delay is a clock-to-data time, and the grid's step (FO4/10 plus
-   the D slew/20) and safe end (the race-free Clk-Q plus one FO4) follow
-   from the corner's FO4 in reports/char/summary.md and OpenSTA's D slew.
-   The scan moves in from the safe end to the first failing grid point,
-   and bisection narrows the last step to 0.5 ps.
+   corner's Liberty, and reports the clock, the hold paths from every chain
+   flip-flop to the next, one for each endpoint, and the Q net of each
+   flip-flop. Any line that is not understood, any OpenSTA warning and any
+   connected driver without parasitics stops the check. The worst path is
+   the one of least slack.
+2. The wire is a pi model: the net's SPEF capacitance in halves, the
+   resistance from Q to the capture D through the SPEF tree, and the shadow
+   latch's D capacitance at the far end.
+3. Arrival. The chain deck holds the launch and capture cfg_dffms_1 with the
+   wire and the capture's own output load. The launch gets its data early
+   and its clock edge at OpenSTA's launch clock arrival, and the capture edge
+   sits where OpenSTA's required time puts it (with the reconvergence
+   credit). The simulated arrival is the capture D's 50% crossing.
+4. Period slack. In the same deck the chain runs at the block's own clock
+   (10 ns), with the kept value launched a whole period before the raced
+   one. The capture edge is moved on char/'s hold grid until the capture's
+   Clk-Q leaves 1 ps of its race-free value, and the added delay there is
+   period_slack_ps.
+5. Hold at the Liberty's condition. The capture deck drives the wire's
+   launch end with ramps of OpenSTA's D slew in place of the launch, and
+   loads the capture as char/ does (the bench load on Q, 5 fF on QN), at
+   char/'s tolerances. char/'s least-D-Q search on this deck finds where
+   the kept value must reach the capture D, and char/'s hold procedure moves
+   the capture edge and the kept transition together in the grid's steps
+   while the raced transition stays put. The simulated hold is the raced
+   transition's D crossing less the capture edge at the boundary.
 
-OpenSTA reads the committed Liberty of lib/, which signoff's rebuilt check
-holds to the files that the flow read from build/lib.
+The launch flip-flop cannot serve step 5. Its two edges would have to come
+the capture's least-D-Q time plus the hold apart, about 200 ps at the
+typical corner, against a Clk-Q of 235 ps. In a run at 300 ps clock-to-data
+the launch's kept transition already arrived 6 ps late, which moved D-Q by
+more than the criterion's 1 ps, and at 250 ps (clock pulses of 155 ps) the
+launch lost the kept value even without a raced transition. These runs were
+made at ngspice's default tolerance on the working tree of this change
+before the ramp replaced the launch. signoff/pending holds the question
+(plan:spec:chain_hold_launch).
 
-The bench prints sta_slack_ps, sim_slack_ps, slack_error_ps (simulated less
-OpenSTA's) and sign_agree, which the specification's rows judge, and for the
-study the added delay at which the wrong value is captured, the data
-arrival error, both holds and the race-free Clk-Q.
+sim_slack_ps is the simulated arrival less OpenSTA's capture clock arrival
+and the simulated hold, and slack_error_ps and arrival_error_ps are each
+simulated figure less OpenSTA's. sign_agree is 1 when sim_slack_ps and
+period_slack_ps both have the sign of OpenSTA's slack.
 
-| corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | wrong value from (ps) |
-|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 89.70 | 107.18 | +17.48 | +5.08 | 145.00 | 132.70 | 243.90 |
-| slow_1p08V_125C | 117.70 | 118.48 | +0.78 | +7.11 | 269.00 | 275.23 | 399.24 |
-| fast_1p32V_m40C | 98.70 | 137.00 | +38.30 | +3.77 | 56.20 | 21.67 | 161.90 |
+| corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | period slack (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | period run's hold (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 86.80 | 90.34 | +3.54 | 112.64 | +4.60 | 147.90 | 149.06 | 126.76 |
+| slow_1p08V_125C | 91.30 | 117.65 | +26.35 | 116.80 | +6.90 | 295.30 | 275.85 | 276.70 |
+| fast_1p32V_m40C | 100.20 | 103.99 | +3.79 | 134.23 | +3.30 | 53.30 | 52.81 | 22.57 |
 
-These figures come from `signoff run signoff/dasizer.toml` on the Liberty
-that the hold grid built. The worst path is stage 9 to stage 10 at the
-typical and slow corners and stage 4 to stage 5 at the fast corner. The
-signs agree at every corner, and OpenSTA's slack meets its row. The
-difference meets its 15 ps only at the slow corner.
+These figures come from `signoff run signoff/dasizer.toml` on the tree of
+this change, with the hold tables on their corrected edges (Characterisation,
+section Setup and hold). The worst path is stage 9 to stage 10 at the
+typical and slow corners and stage 4 to stage 5 at the fast corner, and its
+D falls at every corner. The signs agree, the arrival lies within 7 ps of
+OpenSTA's, and the slack within 4 ps at the typical and fast corners. In
+the chain at its own clock the kept value is a period old, and the capture
+then holds with less than the Liberty's hold at the fast corner.
 
-OpenSTA's data arrival at the capture D agrees with the simulation within
-a few picoseconds at every corner, so the Clk-Q tables, the wire and the
-clock arrivals are right. The difference lies in the hold. The Liberty hold follows the
-specification's definition, in which the captured value's own D transition
-sits at its least D-Q point and every later opposite transition, out to the
-safe end, leaves D-Q within 1 ps. In the chain the captured value arrives a
-whole cycle earlier. At the fast corner the flip-flop then holds with well
-under half of the table's hold. At the typical corner the 1 ps criterion
-trips on the push-out bump described in step 4, which lies near the
-table's hold, and at the slow corner a bump of the same kind trips it a
-little past the table's hold. The row chain_hold_slack_error stands on
-signoff/pending until holdcheck measures the hold at the Liberty's own
-condition, as the specification now asks.
+The Liberty's hold of the path's D edge is read at the path's slews by
+linear interpolation between the table's 18.6 ps and 516.4 ps points. At
+18.6 ps D and clock slews the capture deck holds with 140.07 ps at the
+typical corner and 278.59 ps at the slow corner, against the Liberty's
+136.46 and 274.84 ps (tests/holdcheck_second.test), and its hold does not
+grow up to the path's D slew. At the slow corner the interpolation to the
+path's 50.9 ps adds 20 ps that the cell does not need, so
+chain_hold_slack_error stands on signoff/pending with that cause. The error
+is pessimistic, and a constraint index point near the block's slews would
+remove it.
 
 ## Wrong-corner Liberty
 
 The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
-the fast corner. The typical Clk-Q arrives later and the typical hold is
-88.8 ps longer (145.00 ps against 56.20 ps), so the slack hardly moves, and
-the difference goes from 38.30 ps to 44.34 ps. The fault would therefore
-not be caught by chain_hold_slack_error, while the arrival error separates
-the two clearly (+3.77 ps against -74.31 ps).
-signoff's faults check reports the fault as unable to catch anything while
-the row fails without it, and dasizer:faults:wrong_corner_liberty stands on
-signoff/pending.
+the fast corner. The typical Clk-Q arrives later than the simulation
+(arrival error -74.40 ps against +3.30 ps), so the arrival row fails, as
+its [[fault]] entry requires. The slack difference is +37.76
+ps under the fault, because the typical Liberty's hold of 147.90 ps stands
+against a simulated hold of 35.84 ps at the slews that the typical
+Liberty gives.
 
 ## Cell pin access
 
