@@ -1,26 +1,36 @@
 # CI time
 
 Measured on this machine (8 cores reported by `nproc`), on a fresh clone of
-commit b2cb273 with an empty HOME, under `taskset -c 0,1`. The architecture
-budgets release 1 at 26 minutes of .ci/run on 2 cores, with 15 core-minutes
-for the Liberty of the four cells at three corners, 12 for the proof block
-with holdcheck at three corners and 2 for the tests.
+commit 21f5181 with an empty HOME folder, under `taskset -c 0,1`. The
+architecture budgets release 1 at 26 minutes of .ci/run on 2 cores, with 15
+core-minutes for the Liberty of the four cells at three corners, 12 for the
+proof block with holdcheck at three corners, 2 for the tests and 20 for
+`signoff run`.
 
 | run | command | cores | wall time | core-minutes |
 |---|---|---|---|---|
-| whole CI | `HOME=<empty folder> /usr/bin/time -v taskset -c 0,1 bash .ci/run` | 2 | 39.8 min | 71.2 |
-| characterisation inside it (`make lib`) | `tclsh char/char.tcl -jobs 2` | 2 | 24.5 min | 48.2 |
-| proof block inside it (`make block`) | ORFS with `NUM_CORES=2` | 2 | 3.8 min | |
-| tests inside it | `tclsh tests/all.tcl` | 1 | about 4.6 min | about 4.6 |
-| `signoff run` inside it | `signoff run signoff/dasizer.toml` | 2 | about 6.8 min | |
+| whole CI | `HOME=<empty folder> /usr/bin/time -v taskset -c 0,1 bash .ci/run` | 2 | 45.9 min | 78.2 |
+| characterisation inside it (`make lib`) | `tclsh char/char.tcl -jobs 2` | 2 | 22.3 min | 43.8 |
+| proof block inside it (`make block`) | ORFS with `NUM_CORES=2` | 2 | 4.9 min | |
+| tests inside it | `tclsh tests/all.tcl` | 1 | about 6.2 min | about 6.2 |
+| `signoff run` inside it | `signoff run signoff/dasizer.toml` | 2 | about 12.4 min | |
 
 The whole CI's core-minutes are the user and system time that
 `/usr/bin/time` gave. The characterisation's are the CPU time of its jobs
-and their ngspice runs, read from /proc (reports/char/summary.md). The other
-runs are taken from the times at which build/schematic, build/char.log,
-build/block/flow.log, build/tests and signoff's report.json were last
-written. Of the tests, tests/second.test's sweep of 590 points took
-2.8 minutes on its own on a free core.
+and their ngspice runs, read from /proc (reports/char/summary.md of that
+run). The other runs are taken from the times at which build/schematic,
+build/char.log, build/block/flow.log, build/tests and signoff's report.json
+were last written.
+
+The chain hold check of commit 21f5181 made `signoff run` longer: its
+chain deck runs the chain at the block's own 10 ns clock, and both of its
+decks run at char/'s tolerances. Inside that run holdcheck took 168, 280
+and 191 s at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and the
+three runs of the wrong_corner_liberty fault 108, 205 and 218 s, sharing
+the two cores with signoff's other checks. On a free core of the 8-core CI
+of the same commit the three corners took 112, 100 and 156 s. Of the tests,
+tests/holdcheck_second.test took 2 min 26 s on a free core of this machine,
+and tests/second.test's sweep 2.8 minutes at commit b2cb273.
 
 ## Probes before and after the hold grid
 
@@ -37,6 +47,4 @@ the probes of the bisection it replaced (46 against 12 for cfg_dffms_1's
 rising D at typ_1p20V_25C), and the bench load lengthens every probe. The Liberty
 went from about 35 core-minutes (17.6 min on 2 cores at commit 42bfbb1) to
 48.2, and the whole CI from 28.8 to 39.8 minutes on 2 cores, 13.8 over the
-architecture's 26 and within its limit of 60. plan:budget:liberty,
-plan:budget:tests and plan:budget:ci on signoff/pending hold the three
-figures.
+architecture's 26 and within its limit of 60.
