@@ -341,8 +341,8 @@ proc holdcheck::recorded {kind time} {
 # flip-flop, in data-to-clock times.
 proc holdcheck::least_search {probe fo4 dataSlew clockSlew} {
     set clockRamp [char::ramp $clockSlew]
-    set reach [expr {3 * $fo4 + [char::ramp $dataSlew] + $clockRamp}]
-    return [char::search::setup $probe [expr {-($clockRamp / 2 + $fo4)}] $reach $fo4 1]
+    set reach [char::search::reach $fo4 [char::ramp $dataSlew] $clockRamp]
+    return [char::search::setup $probe [char::search::near_end $fo4 $clockRamp] $reach $fo4 1]
 }
 
 # The hold is char's procedure on its grid of clock-to-data times, with
@@ -351,7 +351,7 @@ proc holdcheck::least_search {probe fo4 dataSlew clockSlew} {
 # reaches past the kept transition.
 proc holdcheck::hold_search {probe least first output fo4 dataSlew clockSlew} {
     set dataRamp [char::ramp $dataSlew]
-    set reach [expr {3 * $fo4 + $dataRamp + [char::ramp $clockSlew]}]
+    set reach [char::search::reach $fo4 $dataRamp [char::ramp $clockSlew]]
     set step [char::search::grid_step $fo4 $dataSlew]
     set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]
     return [char::search::hold $probe $step $safe [expr {max(-$reach, -$first)}] $least]

@@ -792,7 +792,7 @@ proc char::search_job {job} {
     set dataSlew [dict get $job data_slew]
     set dataRamp [char::ramp $dataSlew]
     set clockRamp [char::ramp [dict get $job clock_slew]]
-    set reach [expr {3 * $fo4 + $dataRamp + $clockRamp}]
+    set reach [char::search::reach $fo4 $dataRamp $clockRamp]
     set slope [expr {[dict get $job kind] eq "ff" ? 1 : 0}]
     set step [char::search::grid_step $fo4 $dataSlew]
 
@@ -801,7 +801,7 @@ proc char::search_job {job} {
     foreach edge [dict get $job edges] {
         set edgeJob [dict replace $job edge $edge]
         set probe [list char::search_probe ::char::search_session $edgeJob]
-        set setup [char::search::setup $probe [expr {-($clockRamp / 2 + $fo4)}] $reach $fo4 $slope $warm]
+        set setup [char::search::setup $probe [char::search::near_end $fo4 $clockRamp] $reach $fo4 $slope $warm]
         set least [dict get $setup least]
         set first [dict get $setup least_time]
         set output [dict get $setup early_output]

@@ -32,6 +32,18 @@ proc char::search::call {probe time} {
     return [list $pass $dq]
 }
 
+# BRACKET
+# The setup bracket reaches 3 FO4 and both full ramps before the clock edge,
+# and its near end has the data cross one FO4 after the clock ramp has
+# ended. The hold grid reaches no further before the edge than the far end.
+proc char::search::reach {fo4 dataRamp clockRamp} {
+    return [expr {3 * $fo4 + $dataRamp + $clockRamp}]
+}
+
+proc char::search::near_end {fo4 clockRamp} {
+    return [expr {-($clockRamp / 2 + $fo4)}]
+}
+
 # A probe is good when it captures with D-Q within the margin of the least.
 proc char::search::within {pass dq least} {
     variable margin

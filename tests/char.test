@@ -392,6 +392,14 @@ test char-worse-missing {a missing D-Q makes the pair missing} -body {
     list [char::worse "" 2e-10] [char::worse 2e-10 ""]
 } -result {{} {}}
 
+# BRACKET ENDS
+# At FO4 64 ps with 31 ps data and 51 ps clock ramps the far end lies
+# 192 + 31 + 51 ps before the edge and the near end 25.5 + 64 ps after it.
+test char-bracket-ends {the bracket's ends by hand} -body {
+    list [char::search::ps [char::search::reach 64e-12 31e-12 51e-12]] \
+        [char::search::ps [char::search::near_end 64e-12 51e-12]]
+} -result {274.00 -89.50}
+
 # CONSTRAINT TABLE EDGES
 # OpenSTA looks a hold up by the edge of the data transition after the
 # clock, the opposite of the captured value's.
