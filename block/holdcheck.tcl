@@ -390,6 +390,24 @@ proc holdcheck::liberty_hold {setting fo4} {
         hold [expr {[dict get $boundary race_at] - [dict get $boundary capture]}]]
 }
 
+# ARRIVAL
+# The chain as OpenSTA times it: the raced edge at OpenSTA's clock
+# arrivals, with the launch data early. The race-free run gives the
+# capture's Clk-Q (baseline), and the raced run the raced transition's
+# crossing at the capture D from the time that OpenSTA counts as 0
+# (arrival) and its slew.
+proc holdcheck::arrival {sessionName setting} {
+    upvar 1 $sessionName session
+    set baseline [dict get [holdcheck::run session $setting [holdcheck::period_run $setting 0 0]] clkq]
+    if {![string is double -strict $baseline]} {
+        error "[dict get $session deck]: the race-free capture gives no Clk-Q"
+    }
+    set chain [holdcheck::period_run $setting 1 0]
+    set raced [holdcheck::run session $setting $chain]
+    return [dict create baseline $baseline arrival [expr {[dict get $raced race_at] - [dict get $chain base]}] \
+        race_slew [dict get $raced race_slew]]
+}
+
 # SIGNS
 # The signs agree when both simulated slacks have the sign of OpenSTA's;
 # a slack of 0 is met.
@@ -492,15 +510,9 @@ proc holdcheck::main {} {
     }
 
     # ARRIVAL
-    # The chain as OpenSTA times it: the raced edge at OpenSTA's clock
-    # arrivals, with the launch data early.
-    set baseline [dict get [holdcheck::run chain_session $setting [holdcheck::period_run $setting 0 0]] clkq]
-    if {![string is double -strict $baseline]} {
-        error "[dict get $chain_session deck]: the race-free capture gives no Clk-Q"
-    }
-    set chain [holdcheck::period_run $setting 1 0]
-    set raced [holdcheck::run chain_session $setting $chain]
-    set arrival [expr {[dict get $raced race_at] - [dict get $chain base]}]
+    set chain [holdcheck::arrival chain_session $setting]
+    set baseline [dict get $chain baseline]
+    set arrival [dict get $chain arrival]
 
     # PERIOD SLACK
     set period [holdcheck::period_search [list holdcheck::probe period $setting {1}] $arrival $captureTime \
@@ -531,7 +543,7 @@ proc holdcheck::main {} {
     holdcheck::figure least_dq_time_ps [dict get $liberty first]
     holdcheck::figure capture_clkq_ps $baseline
     holdcheck::figure data_slew_ps $dataSlew
-    holdcheck::figure data_slew_error_ps [expr {[dict get $raced race_slew] - $dataSlew}]
+    holdcheck::figure data_slew_error_ps [expr {[dict get $chain race_slew] - $dataSlew}]
     holdcheck::figure clock_slew_ps $clockSlew
 }
 

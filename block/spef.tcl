@@ -68,7 +68,8 @@ proc spef::parse {text name from to source} {
                     || ![string is double -strict $value]} {
                 error "$source: unparsed resistor of net $name: $line"
             }
-            lappend resistors [spef::node $names $first] [spef::node $names $second] $value
+            lappend resistors [spef::node $names $first "$source: net $name"] \
+                [spef::node $names $second "$source: net $name"] $value
         }
     }
     if {!$found} {
@@ -101,13 +102,19 @@ proc spef::name {names key} {
     return $key
 }
 
-# A node is instance:pin or net:index; it becomes instance/pin.
-proc spef::node {names node} {
+# A node is instance:pin or net:index; it becomes instance/pin. A node
+# with an empty name on either side of its colon fails.
+proc spef::node {names node source} {
     set at [string last : $node]
     if {$at < 0} {
         return [spef::name $names $node]
     }
-    return "[spef::name $names [string range $node 0 [expr {$at - 1}]]]/[string range $node [expr {$at + 1}] end]"
+    set owner [string range $node 0 [expr {$at - 1}]]
+    set pin [string range $node [expr {$at + 1}] end]
+    if {$owner eq "" || $pin eq ""} {
+        error "$source: node '$node' has an empty name"
+    }
+    return "[spef::name $names $owner]/$pin"
 }
 
 # The resistance between two nodes of a resistor tree, by a walk from the

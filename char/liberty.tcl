@@ -691,12 +691,33 @@ proc char::delay {value} {
     return $text
 }
 
+# A function without its spaces and without the parentheses that enclose
+# all of it, however deep: ((IQ)) is IQ, and (A)&(B) stays as it is.
 proc char::bare {expression} {
     set text [string map {" " "" "\t" ""} $expression]
-    while {[regexp {^\((.*)\)$} $text -> inner] && [string first ( $inner] < 0} {
-        set text $inner
+    while {[string index $text 0] eq "(" && [char::closing $text] == [string length $text] - 1} {
+        set text [string range $text 1 end-1]
     }
     return $text
+}
+
+# The index of the parenthesis that closes the one at the start, or -1.
+proc char::closing {text} {
+    set depth 0
+    for {set index 0} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            ( {
+                incr depth
+            }
+            ) {
+                incr depth -1
+                if {$depth == 0} {
+                    return $index
+                }
+            }
+        }
+    }
+    return -1
 }
 
 # Returns the data pin, the state and its inverse of the ff or latch group.

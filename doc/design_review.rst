@@ -1160,3 +1160,94 @@ Findings
      - low
      - Correct the comment and time the file.
      - fixed in the comment. reports/ci_time.md gives the tests' time.
+
+Mutation draw of char/ and holdcheck
+------------------------------------
+
+A draw of 40 single-token mutants of char/search.tcl, char/liberty.tcl and
+block/holdcheck.tcl (seed 20261220, at f69e25f) was run against
+tests/char.test, tests/liberty.test and tests/holdcheck.test. The tests
+killed 20. Two of the 20 survivors cannot change behaviour, and the other 16
+were behaviours that no test pinned down. holdcheck has since been split
+into block/sta_report.tcl, block/spef.tcl and block/holdcheck.tcl, and every
+gap still has code to test.
+
+The draw's own patches did not come with it, so each gap was planted again
+as a single-token patch on a copy of the project (without .git and with
+build/extracted), and the test file was run on the copy. The copy without a
+patch passed every case of the five files apart from the two listed misses.
+Every patch below was killed. The patches are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Gap
+     - Planted patch
+     - Cases that kill it
+   * - the hold search's probe count
+     - ``$count + $steps`` to ``-``
+     - char-hold-probes (which came in after the draw), char-hold-bisection-met
+   * - a probe without a D-Q
+     - ``{pass dq}`` to ``{pass}``
+     - char-probe-no-dq
+   * - D-Q at exactly the least plus 1 ps
+     - ``<=`` to ``<`` in ``char::search::within``
+     - char-margin-exact, char-hold-scan-limit-met, char-hold-bisection-met
+   * - a tie of side states keeps the first
+     - ``>`` to ``>=`` in ``char::slowest``
+     - char-slowest-tie, char-slowest-tie-reversed
+   * - -0.0 written as 0
+     - ``"-0"`` to ``"0"``, and ``"-0.0000"`` to ``"0.0000"``
+     - liberty-negative-zero
+   * - interpolation at and past the last index point
+     - ``$i < $last`` to ``<=`` in ``char::locate``
+     - specify-interpolate-far-corner
+   * - a function in two pairs of parentheses
+     - ``while`` to ``if``, and the code at f69e25f
+     - specify-function-parentheses, specify-function-parentheses-specify
+   * - a missing routed database
+     - the odb dropped from the list of files to check
+     - holdcheck-no-routed-block
+   * - the capture clock's waveform
+     - the preparing edge ``-`` to ``+``, the added delay ``+`` to ``-``,
+       and a fall at a third of the way to the next rise
+     - holdcheck-stub-clock-chain, holdcheck-stub-clock-capture,
+       holdcheck-stub-windows, holdcheck-clock-pulse
+   * - the wire's pi model
+     - ``/ 2`` to ``/ 3``
+     - holdcheck-deck-chain, holdcheck-deck-capture
+   * - the arrival measure's window
+     - ``$raced - $launchRamp`` to ``+``
+     - holdcheck-stub-windows
+   * - the arrival's time
+     - ``race_at - base`` to ``+``
+     - holdcheck-stub-arrival
+   * - an empty SPEF node name
+     - ``||`` to ``&&`` in ``spef::node``
+     - spef-empty-instance, spef-empty-pin
+   * - the output load is the greater of OpenSTA's two values
+     - ``max`` to ``min`` for the total, and for a load pin
+     - sta-report-setting-output-load, sta-report-setting-output-load-reversed,
+       and for a load pin also sta-report-report-net and sta-report-setting
+   * - a missing kit Liberty
+     - ``![file exists]`` to ``[file exists]``
+     - holdcheck-no-kit-liberty
+   * - an empty SIGNOFF_CORNER
+     - ``||`` to ``&&``
+     - holdcheck-empty-corner
+
+The holdcheck-stub cases run ``holdcheck::run``, ``holdcheck::arrival`` and
+``holdcheck::probe`` against a session whose channel is held in the test
+(tests/stub_ngspice.tcl). It keeps every line that it is sent and answers
+each echo with fixed measures, so the PWL sources, the measures and their
+windows, and the figures drawn from the measures are checked without ngspice.
+To reach the arrival without ngspice, the arrival runs moved out of
+``holdcheck::main`` into ``holdcheck::arrival``.
+
+Two gaps were weaknesses rather than untested lines, and the product changed
+with their cases. ``char::bare`` now strips every pair of parentheses that
+encloses the whole function, so ``((IQ))`` is IQ, where before it came back
+unchanged and the cell's specify block failed. ``spef::node`` now fails on a
+node with an empty name on either side of its colon, where before ``:D``
+became ``/D``.

@@ -358,6 +358,26 @@ test char-plateau-end-none {a history with no probe within half a ps fails} -bod
 
 # HOLD CRITERION
 # A probe is good when it captures with D-Q within 1 ps of the least.
+# A flip-flop's D-Q that is least (200 ps) from 60 to 100 ps and sits at
+# exactly 1 ps above it from 40 to 60 ps, where it is as good as the least.
+# Its setup is the stretch's end nearest the clock.
+proc margin_stretch {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 40} {
+        return [dict create pass 0 dq ""]
+    }
+    if {$ps < 60} {
+        return [dict create pass 1 dq [expr {200e-12 + $char::search::margin}]]
+    }
+    return [dict create pass 1 dq [expr {$ps > 100 ? ($ps + 100) * 1e-12 : 200e-12}]]
+}
+
+test char-margin-exact {a D-Q of exactly the least plus 1 ps counts as within the margin} -body {
+    set result [char::search::setup margin_stretch -100e-12 254e-12 64e-12 1]
+    list [format %.2f [expr {[dict get $result least] * 1e12}]] \
+        [expr {abs([dict get $result setup] * 1e12 - 40) <= 0.5}]
+} -result {200.00 1}
+
 test char-margin-inside {D-Q 0.99 ps above the least meets the criterion} -body {
     char::search::within 1 300.99e-12 300e-12
 } -result 1
@@ -374,6 +394,10 @@ test char-margin-no-capture {a failed capture fails the criterion} -body {
 test char-capture-without-dq {a probe that captures without a D-Q is a bench fault} -body {
     char::search::call {apply {{time} {dict create pass 1 dq ""}}} 1e-12
 } -returnCodes error -result {probe at 1.00 ps captured but gave no D-Q}
+
+test char-probe-no-dq {a probe that gives only its pass flag fails at its time} -body {
+    char::search::call {apply {{time} {dict create pass 1}}} 1e-12
+} -returnCodes error -result {probe at 1.00 ps gave no dq}
 
 test char-probe-garbled {a probe whose pass flag is neither 0 nor 1 fails} -body {
     char::search::call {apply {{time} {dict create pass maybe dq 1e-10}}} 1e-12
@@ -434,6 +458,14 @@ test char-slowest-fall {a slower fall outweighs a faster rise} -body {
 test char-slowest-fall-reversed {the same with the states in the other order} -body {
     char::slowest {{{A 1} 2.4e-10 1.6e-10} {{A 0} 2.0e-10 2.6e-10}}
 } -result {A 0}
+
+test char-slowest-tie {of two states with equal slower edges the first is kept} -body {
+    char::slowest {{{A 0} 2.0e-10 1.5e-10} {{A 1} 1.8e-10 2.0e-10}}
+} -result {A 0}
+
+test char-slowest-tie-reversed {the same with the states in the other order} -body {
+    char::slowest {{{A 1} 1.8e-10 2.0e-10} {{A 0} 2.0e-10 1.5e-10}}
+} -result {A 1}
 
 test char-slowest-garbled {a side state without a number fails} -body {
     char::slowest {{{A 0} 2.0e-10 n/a}}

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root block holdcheck.tcl]
+source [file join $root tests stub_ngspice.tcl]
 
 # PERIOD SEARCH
 # A synthetic capture: Clk-Q of 300 ps with no race, pushed out once the
@@ -241,6 +242,139 @@ test holdcheck-level-delays {Clk-Q and D-Q run to the later of Q and QN} -body {
 test holdcheck-level-no-crossing {a capture that keeps its value without a crossing fails} -body {
     holdcheck::judge [dict replace [levels 0.0 1.2] q_at ""] 0 1.1e-9 1.2 test
 } -returnCodes error -result {test: the capture kept its value without a Q and QN crossing}
+
+# STUB SESSION
+# The launch clock rises at 100 ps of OpenSTA's time and the capture clock
+# at 200 ps, both with 30 ps slews (50 ps ramps). The chain's raced launch
+# edge sits at 12.0 ns, so OpenSTA's 0 is at 11.9 ns and the raced capture
+# edge at 12.1 ns plus the added delay. The capture keeps 0 against a
+# rising race.
+set stubSetting [dict create vdd 1.2 rising 1 period 10e-9 data_slew 30e-12 \
+    launch_clock [dict create time 100e-12 slew 30e-12] \
+    capture_clock [dict create time 200e-12 slew 30e-12]]
+set stubMeasures [dict create q_before 1.2 q_end 0.0 qn_end 1.2 kept_at 2.02e-9 \
+    q_at 12.35e-9 qn_at 12.33e-9 race_at 12.18e-9 race_slew 31e-12]
+
+# The points of a source's PWL as ps and volts.
+proc stub_points {pin} {
+    set command [lindex [stub_ngspice::sent_with "alter @v$pin"] 0]
+    if {![regexp {\[ (.*) \]$} $command -> points]} {
+        error "no PWL sent for $pin"
+    }
+    return [lmap {time level} $points {list [format %.2f [expr {$time * 1e12}]] [format %.3f $level]}]
+}
+
+# Each measure sent, with its times in ps.
+proc stub_windows {} {
+    lmap line [stub_ngspice::sent_with "meas tran"] {
+        foreach {match name value} [regexp -all -inline {(td|at)=(\S+)} $line] {
+            set line [string map [list $match "$name=[format %.2f [expr {$value * 1e12}]]ps"] $line]
+        }
+        string range $line 10 end
+    }
+}
+
+proc stub_run {plan} {
+    global stubSetting stubMeasures
+    set session [stub_ngspice::session $stubMeasures]
+    set result [holdcheck::run session $stubSetting $plan]
+    close [dict get $session channel]
+    return $result
+}
+
+# The capture clock rises at the preparing edge (2.0 ns less 0.5 ns) and at
+# 12.12 ns, falls halfway between them and 0.5 ns after the last, and each
+# ramp takes 50 ps about its time.
+test holdcheck-stub-clock-chain {the chain's capture clock at 20 ps of added delay} -body {
+    stub_run [holdcheck::period_run $stubSetting 1 20e-12]
+    stub_points clk_capture
+} -result {{0.00 0.000} {1475.00 0.000} {1525.00 1.200} {6785.00 1.200} {6835.00 0.000} {12095.00 0.000} {12145.00 1.200} {12595.00 1.200} {12645.00 0.000}}
+
+# The least run at 100 ps puts the kept transition at 2.0 ns and the capture
+# edge at 2.1 ns, after the preparing edge at 0.5 ns.
+test holdcheck-stub-clock-capture {the capture deck's clock at 100 ps data-to-clock} -body {
+    stub_run [holdcheck::least_run $stubSetting 100e-12]
+    stub_points clk_capture
+} -result {{0.00 0.000} {475.00 0.000} {525.00 1.200} {1275.00 1.200} {1325.00 0.000} {2075.00 0.000} {2125.00 1.200} {2575.00 1.200} {2625.00 0.000}}
+
+# The kept transition's measure opens as the kept launch edge's ramp starts
+# (2.0 ns less 50 ps), the raced one's as the raced launch edge's ramp
+# starts (12.0 ns less 50 ps), and Q's half a clock ramp before the capture
+# edge. The end levels are read one step before the stop, 1 ns after the
+# capture edge.
+test holdcheck-stub-windows {the chain's measures and their windows} -body {
+    stub_run [holdcheck::period_run $stubSetting 1 20e-12]
+    stub_windows
+} -result {{kept_at when v(d_capture)=0.6 fall=1 td=1950.00ps} {q_at when v(q_capture)=0.6 fall=1 td=12095.00ps} {qn_at when v(qn_capture)=0.6 rise=1 td=12095.00ps} {q_before find v(q_capture) at=12095.00ps} {q_end find v(q_capture) at=13110.00ps} {qn_end find v(qn_capture) at=13110.00ps} {race_at when v(d_capture)=0.6 rise=1 td=11950.00ps} {race_slew trig v(d_capture) val=0.24 rise=1 td=11950.00ps targ v(d_capture) val=0.96 rise=1 td=11950.00ps}}
+
+# The race-free Clk-Q is 12.35 ns less the capture edge at 12.1 ns, and the
+# arrival 12.18 ns less OpenSTA's 0 at 11.9 ns.
+test holdcheck-stub-arrival {the arrival counts from OpenSTA's 0 and the baseline from the capture edge} -body {
+    global stubSetting stubMeasures
+    set session [stub_ngspice::session $stubMeasures]
+    set chain [holdcheck::arrival session $stubSetting]
+    close [dict get $session channel]
+    lmap key {baseline arrival race_slew} {format %.2f [expr {[dict get $chain $key] * 1e12}]}
+} -result {250.00 280.00 31.00}
+
+# A least probe's measure is D-Q: 2.35 ns less the kept crossing at 2.02 ns.
+# A period probe's is Clk-Q: 12.35 ns less the capture edge at 12.1 ns.
+test holdcheck-stub-probes {a least probe gives D-Q and a period probe Clk-Q} -body {
+    global stubSetting stubMeasures
+    set holdcheck::capture_session [stub_ngspice::session [dict replace $stubMeasures q_at 2.35e-9 qn_at 2.33e-9]]
+    set least [holdcheck::probe least $stubSetting {} 100e-12]
+    close [dict get $holdcheck::capture_session channel]
+    set holdcheck::chain_session [stub_ngspice::session $stubMeasures]
+    set period [holdcheck::probe period $stubSetting {1} 0]
+    close [dict get $holdcheck::chain_session channel]
+    list [dict get $least pass] [format %.2f [expr {[dict get $least dq] * 1e12}]] \
+        [dict get $period pass] [format %.2f [expr {[dict get $period dq] * 1e12}]]
+} -result {1 330.00 1 250.00}
+
+test holdcheck-stub-failed-measure {a measure that the stub leaves empty fails the run} -body {
+    global stubSetting stubMeasures
+    set session [stub_ngspice::session [dict remove $stubMeasures kept_at]]
+    set status [catch {holdcheck::run session $stubSetting [holdcheck::least_run $stubSetting 100e-12]} message]
+    list $status $message
+} -result {1 {stub.sp: measure kept_at has no value}}
+
+# INPUTS OF THE CHECK
+test holdcheck-no-routed-block {an empty results folder stops the check with the database's path} -body {
+    set saved $holdcheck::results
+    set holdcheck::results [file join $scratch holdcheck_empty_results]
+    file mkdir $holdcheck::results
+    set status [catch {holdcheck::run_sta $scratch typ_1p20V_25C} message]
+    set holdcheck::results $saved
+    list $status $message
+} -result [list 1 "no routed block file [file join $scratch holdcheck_empty_results 6_final.odb] (make block)"]
+
+test holdcheck-no-kit-liberty {a kit without its Liberty is named in the error} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch holdcheck_empty_pdk]
+    file mkdir $env(PDK_ROOT)
+    set status [catch {holdcheck::liberty typ_1p20V_25C} message]
+    set env(PDK_ROOT) $saved
+    list $status $message
+} -result [list 1 "no Liberty file [file join $scratch holdcheck_empty_pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]"]
+
+test holdcheck-empty-corner {an empty SIGNOFF_CORNER stops the check with its name} -body {
+    set names {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
+    set saved [lmap name $names {expr {[info exists env($name)] ? [list $name $env($name)] : [list $name]}}]
+    foreach name $names {
+        set env($name) [file join $scratch $name]
+    }
+    set env(SIGNOFF_CORNER) ""
+    set status [catch {holdcheck::main} message]
+    foreach entry $saved {
+        lassign $entry name value
+        if {[llength $entry] == 2} {
+            set env($name) $value
+        } else {
+            unset env($name)
+        }
+    }
+    list $status $message
+} -result {1 {SIGNOFF_CORNER is not set}}
 
 # SIGNS
 test holdcheck-sign-all-positive {three positive slacks agree} -body {

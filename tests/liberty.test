@@ -170,6 +170,10 @@ test liberty-digits {numbers are written with 6 significant digits} -body {
     list [absent_lines $text {"area : 25.4016;"}] [pin_attribute $text cfg_lat_1 D rise_capacitance]
 } -result {{} 0.00123457}
 
+test liberty-negative-zero {a value of -0.0 is written as 0} -body {
+    list [char::number -0.0] [char::number -1e-12] [char::delay -0.00001]
+} -result {0 -1e-12 0.0000}
+
 # Every table repeats the index of its template on the lines just below its
 # own. The three cases hold 86 tables.
 test liberty-table-index {every table repeats its index} -body {
@@ -298,6 +302,16 @@ test specify-between {between points the delays are interpolated bilinearly} -bo
     lindex [specify_body [specify_text $flop $model 0.04 0.04]] 0
 } -result {(posedge CLK => (Q +: D)) = (0.1301, 0.1405);}
 
+# A 2 by 2 table read at its far corner gives that entry. One step past it
+# (t = u = 2) the table is extended along its last intervals, as OpenSTA
+# does: 0.1 - 2 * 0.2 - 2 * 0.3 + 4 * 0.5 = 1.1.
+test specify-interpolate-far-corner {a 2 by 2 table at its far corner and one step past} -body {
+    set table {{0.10 0.20} {0.30 0.50}}
+    lmap point {{0.3 0.03} {0.5 0.05}} {
+        format %.4f [char::interpolate $table {0.1 0.3} {0.01 0.03} {*}$point]
+    }
+} -result {0.5000 1.1000}
+
 # At slew 0.02 ns the constraints are the first entries, and the greater of
 # rise and fall is taken: 0.0914 over 0.0716 for setup and -0.0194 over
 # -0.0298 for hold.
@@ -329,6 +343,17 @@ test specify-lone-setup {a setup arc without its hold arc fails} -body {
 test specify-no-storage {an edge arc in a cell without a ff or latch group fails} -body {
     char::specify [dict replace $flop sequential {}] $model [file join $work no_storage.v] 0.1 0.02
 } -returnCodes error -result {cell cfg_dffms_1: sequential: an edge arc needs a ff or latch group}
+
+# FUNCTIONS
+test specify-function-parentheses {a function in two pairs of parentheses is its bare name} -body {
+    list [char::bare ((IQ))] [char::bare "( (IQN) )"] [char::bare (A)&(B)] [char::bare ((A)&(B))] [char::bare ((IQ)]
+} -result {IQ IQN (A)&(B) (A)&(B) ((IQ)}
+
+test specify-function-parentheses-specify {a Q of function ((IQ)) has the delays of IQ} -body {
+    set cell $flop
+    dict set cell pins Q function ((IQ))
+    expr {[specify_body [specify_text $cell $model 0.1 0.06]] eq [specify_body [specify_text $flop $model 0.1 0.06]]}
+} -result 1
 
 # SPECIFY LIMITS
 test specify-slew-above {a bench slew above the index fails and writes nothing} -body {

@@ -89,6 +89,18 @@ test spef-unreached-pin {a capture pin that no resistor reaches fails} -body {
     spef::parse $spef {chain[4]} $from {stage[9].flop/D} test
 } -returnCodes error -result {test: net chain[4]: no resistor reaches stage[9].flop/D}
 
+test spef-empty-instance {a node with an empty instance name fails} -body {
+    spef::parse [string map {"3 *2:2 *4:D 38.1" "3 *2:2 :D 38.1"} $spef] {chain[4]} $from $to test
+} -returnCodes error -result {test: net chain[4]: node ':D' has an empty name}
+
+test spef-empty-pin {a node with an empty pin name fails} -body {
+    spef::parse [string map {"3 *2:2 *4:D 38.1" "3 *2: *4:D 38.1"} $spef] {chain[4]} $from $to test
+} -returnCodes error -result {test: net chain[4]: node '*2:' has an empty name}
+
+test spef-node-names {an instance pin and a net's inner node are mapped} -body {
+    list [spef::node {*3 stage[3].flop *2 chain[4]} *3:Q test] [spef::node {*3 stage[3].flop *2 chain[4]} *2:7 test]
+} -result {{stage[3].flop/Q} {chain[4]/7}}
+
 test spef-missing-file {a missing SPEF fails} -body {
     spef::net [file join $scratch no_such.spef] {chain[4]} $from $to
 } -returnCodes error -match glob -result {no SPEF file *}

@@ -169,6 +169,24 @@ test sta-report-setting {the worst path's net, loads and capture edge} -body {
     list [dict get $found net] [dict get $found far] [format %.4f [dict get $found capture_time]]
 } -result {{chain[10]} 0.002015 0.1732}
 
+# OpenSTA gives a capacitance as its least and greatest value. The capture's
+# output load and the other load pins take the greater, in either order.
+test sta-report-setting-output-load {the capture's output load is the greater of its two values} -body {
+    lassign [paths_and_nets [sta_report::load $report]] paths nets
+    set found [sta_report::path_setting [sta_report::worst $paths] $nets test]
+    list [dict get $found output_load] [dict get $found far]
+} -result {0.006359 0.002015}
+
+test sta-report-setting-output-load-reversed {the same with each pair in the other order} -body {
+    set path [variant load_reversed "Total capacitance: 0.006277-0.006359" "Total capacitance: 0.006359-0.006277"]
+    put $path [string map {"stage[9].shadow/D input (cfg_lat_1) 0.001973-0.002015 (80, 59)"
+        "stage[9].shadow/D input (cfg_lat_1) 0.002015-0.001973 (80, 59)"} [contents $path]]
+    set reversed [regexp -all {0\.006359-0\.006277|0\.002015-0\.001973 \(80, 59\)} [contents $path]]
+    lassign [paths_and_nets [sta_report::load $path]] paths nets
+    set found [sta_report::path_setting [sta_report::worst $paths] $nets test]
+    list $reversed [dict get $found output_load] [dict get $found far]
+} -result {2 0.006359 0.002015}
+
 test sta-report-setting-no-net {a driver with no net report fails} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
     sta_report::path_setting [sta_report::worst $paths] [dict remove $nets {stage[9].flop/Q}] test
