@@ -278,7 +278,7 @@ proc stub_run {plan} {
     global stubSetting stubMeasures
     set session [stub_ngspice::session $stubMeasures]
     set result [holdcheck::run session $stubSetting $plan]
-    close [dict get $session channel]
+    char::close_session session
     return $result
 }
 
@@ -313,7 +313,7 @@ test holdcheck-stub-arrival {the arrival counts from OpenSTA's 0 and the baselin
     global stubSetting stubMeasures
     set session [stub_ngspice::session $stubMeasures]
     set chain [holdcheck::arrival session $stubSetting]
-    close [dict get $session channel]
+    char::close_session session
     lmap key {baseline arrival race_slew} {format %.2f [expr {[dict get $chain $key] * 1e12}]}
 } -result {250.00 280.00 31.00}
 
@@ -323,10 +323,10 @@ test holdcheck-stub-probes {a least probe gives D-Q and a period probe Clk-Q} -b
     global stubSetting stubMeasures
     set holdcheck::capture_session [stub_ngspice::session [dict replace $stubMeasures q_at 2.35e-9 qn_at 2.33e-9]]
     set least [holdcheck::probe least $stubSetting {} 100e-12]
-    close [dict get $holdcheck::capture_session channel]
+    char::close_session holdcheck::capture_session
     set holdcheck::chain_session [stub_ngspice::session $stubMeasures]
     set period [holdcheck::probe period $stubSetting {1} 0]
-    close [dict get $holdcheck::chain_session channel]
+    char::close_session holdcheck::chain_session
     list [dict get $least pass] [format %.2f [expr {[dict get $least dq] * 1e12}]] \
         [dict get $period pass] [format %.2f [expr {[dict get $period dq] * 1e12}]]
 } -result {1 330.00 1 250.00}
@@ -335,8 +335,8 @@ test holdcheck-stub-failed-measure {a measure that the stub leaves empty fails t
     global stubSetting stubMeasures
     set session [stub_ngspice::session [dict remove $stubMeasures kept_at]]
     set status [catch {holdcheck::run session $stubSetting [holdcheck::least_run $stubSetting 100e-12]} message]
-    list $status $message
-} -result {1 {stub.sp: measure kept_at has no value}}
+    list $status $message [lsearch -exact [chan names] [dict get $session channel]]
+} -result {1 {stub.sp: measure kept_at has no value} -1}
 
 # INPUTS OF THE CHECK
 test holdcheck-no-routed-block {an empty results folder stops the check with the database's path} -body {
