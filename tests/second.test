@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tests sweep.tcl]
+source [file join $root tests liberty_tables.tcl]
 
 set liberty [file join $root lib dasizer_typ_1p20V_25C.lib]
 set tolerance 2.0   ;# ps
@@ -42,69 +43,13 @@ test second-exit {an ngspice that ends before the marker fails with its exit cod
 } -returnCodes error -result {bench.sp: ngspice ended (exit 3) before the marker of point 1}
 
 # LIBERTY
-# The groups of a group body, as name, arguments and body
-proc liberty_groups {text} {
-    set groups {}
-    set start 0
-    while {[regexp -start $start -indices {([A-Za-z_]\w*)\s*\(([^()]*)\)\s*\{} $text match name arguments]} {
-        set depth 0
-        for {set index [lindex $match 1]} {$index < [string length $text]} {incr index} {
-            set character [string index $text $index]
-            if {$character eq "\{"} {
-                incr depth
-            } elseif {$character eq "\}" && [incr depth -1] == 0} {
-                break
-            }
-        }
-        if {$depth != 0} {
-            error "unbalanced group [string range $text {*}$name]"
-        }
-        lappend groups [string range $text {*}$name] \
-            [string trim [string range $text {*}$arguments] " \t\""] \
-            [string range $text [lindex $match 1]+1 $index-1]
-        set start [expr {$index + 1}]
-    }
-    return $groups
-}
-
-proc liberty_group {text kind argument where} {
-    set found {}
-    foreach {name arguments body} [liberty_groups $text] {
-        if {$name eq $kind && $arguments eq $argument} {
-            lappend found $body
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[llength $found] groups $kind ($argument) in $where"
-    }
-    return [lindex $found 0]
-}
-
-# Attributes of a group body, its inner groups left out
-proc liberty_attribute {text name} {
-    while {[regsub -all {\{[^{}]*\}} $text {} text]} {}
-    if {[regexp "(?:^|\[\\s;\])$name\\s*:\\s*\"?(\[^\";\]*?)\"?\\s*;" $text -> value]} {
-        return [string trim $value]
-    }
-    if {[regexp "(?:^|\[\\s;\])$name\\s*\\((\[^()\]*)\\)" $text -> value]} {
-        return [string trim $value]
-    }
-    return ""
-}
-
 proc first_number {list} {
     return [lindex [regexp -all -inline {[-+0-9.eE]+} $list] 0]
 }
 
 # Entry at row 0, column 0, in ns
 proc liberty_constraint {path type table} {
-    if {![file exists $path]} {
-        error "no Liberty $path"
-    }
-    set text [contents $path]
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all {\\\n} $text { } text
-    set library [lindex [liberty_groups $text] 2]
+    set library [liberty_library $path]
     set cell [liberty_group $library cell cfg_dffms_1 $path]
     set pin [liberty_group $cell pin D "cell cfg_dffms_1"]
 

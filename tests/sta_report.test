@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root block sta_report.tcl]
 source [file join $root tests liberty_tables.tcl]
+source [file join $root char char.tcl]
 
 set report [file join $cases holdcheck typ.rpt]
 set typicalLiberty [file join $root lib dasizer_typ_1p20V_25C.lib]
@@ -216,6 +217,25 @@ test sta-report-path-fields {a path without any one of its fields fails} -body {
     }
     set messages
 } -result {{test: the path from stage[9].flop gives no end} {test: the path from stage[9].flop gives no slack} {test: the path from stage[9].flop gives no arrival} {test: the path from stage[9].flop gives no hold} {test: the path from stage[9].flop gives no launch_clock} {test: the path from stage[9].flop gives no capture_clock} {test: the path from stage[9].flop gives no q} {test: the path from stage[9].flop gives no d}}
+
+# LIBERTY TABLES
+# The hand calculation's reader against char's own reader of the committed
+# tables, which shares no code with it.
+test sta-report-liberty-table {a hold table reads as char's reader of the committed Liberty gives it} -body {
+    lassign [liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_rising rise_constraint] index1 index2 rows
+    set committed [dict get [char::committed_constraints $typicalLiberty] cfg_dffms_1 hold rise]
+    list $index1 [expr {$index1 eq $index2}] [expr {$rows eq $committed}] [lindex $rows 0 0]
+} -result {{0.0186 0.51636 2.5074} 1 1 0.132794}
+
+test sta-report-liberty-table-missing {an arc that the cell lacks fails} -body {
+    liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_falling rise_constraint
+} -returnCodes error -match glob -result {*: 0 tables rise_constraint in the hold_falling timing of cfg_dffms_1/D from CLK}
+
+test sta-report-liberty-table-garbled {a value that is not a number fails} -body {
+    set path [file join $scratch liberty_table_garbled.lib]
+    put $path [string map {"0.132794, 0.299015" "0.132794, 0.29901S"} [contents $typicalLiberty]]
+    liberty_table $path cfg_dffms_1 D CLK hold_rising rise_constraint
+} -returnCodes error -result {cfg_dffms_1/D hold_rising rise_constraint values: '0.29901S' is not a number}
 
 # HAND CALCULATION
 # The worst typical path's slack from the Liberty tables by hand: Clk-Q of
