@@ -180,11 +180,14 @@ proc char::tables {pointCommand slews loads keys} {
     return $tables
 }
 
-proc char::open_cell_session {job title} {
+proc char::open_cell_session {job title {name ""} {extra {}}} {
     set folder [char::folder [dict get $job folder]]
-    set deck [file join $folder [dict get $job name].sp]
+    if {$name eq ""} {
+        set name [dict get $job name]
+    }
+    set deck [file join $folder $name.sp]
     char::write_deck $deck $title [dict get $job cell] [dict get $job netlist] \
-        [dict get $job corner] [dict get $job inputs] [dict get $job outputs]
+        [dict get $job corner] [dict get $job inputs] [dict get $job outputs] $extra
     return [char::open_session $deck]
 }
 
@@ -773,6 +776,14 @@ proc char::search_probe {sessionName job before {after ""}} {
     return [dict create pass $pass dq $dq]
 }
 
+# The session of one data edge's probes.
+proc char::probe_session {job} {
+    set session [char::open_cell_session $job "[dict get $job cell] setup and hold" \
+        "[dict get $job name]_[expr {[dict get $job edge] ? "rise" : "fall"}]"]
+    dict set session prepare_traniter 0
+    return $session
+}
+
 # SETUP AND HOLD
 # The setup bracket reaches 3 FO4 and both full ramps from the clock edge,
 # and its near end has the data cross one FO4 after the clock ramp has
@@ -787,7 +798,6 @@ proc char::search_probe {sessionName job before {after ""}} {
 # reaches past the first transition.
 proc char::search_job {job} {
     variable search_session
-    set search_session [char::open_cell_session $job "[dict get $job cell] setup and hold"]
     set fo4 [dict get $job fo4 delay]
     set dataSlew [dict get $job data_slew]
     set dataRamp [char::ramp $dataSlew]
@@ -800,6 +810,7 @@ proc char::search_job {job} {
     set warm ""
     foreach edge [dict get $job edges] {
         set edgeJob [dict replace $job edge $edge]
+        set search_session [char::probe_session $edgeJob]
         set probe [list char::search_probe ::char::search_session $edgeJob]
         set setup [char::search::setup $probe [char::search::near_end $fo4 $clockRamp] $reach $fo4 $slope $warm]
         set least [dict get $setup least]
@@ -815,10 +826,11 @@ proc char::search_job {job} {
         set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]
         set probe [list char::search_probe ::char::search_session $edgeJob $first]
         set hold [char::search::hold $probe $step $safe [expr {max(-$reach, -$first)}] $least]
+        set iterations [expr {[dict get $search_session prepare_traniter] + [dict get $search_session traniter]}]
+        char::close_session search_session
         dict set results [expr {$edge ? "rise" : "fall"}] [dict merge [dict remove $setup history] \
-            [dict remove $hold history] [dict create first $first output $output]]
+            [dict remove $hold history] [dict create first $first output $output iterations $iterations]]
     }
-    char::close_session search_session
     return $results
 }
 

@@ -140,7 +140,7 @@ proc char::ports {netlist cell} {
 # unless the caller lists it as one that may fail.
 proc char::open_session {deck} {
     set folder [file dirname $deck]
-    set log [file join $folder ngspice.log]
+    set log [file rootname $deck].log
     set here [pwd]
     cd $folder
     set status [catch {open "|[char::command [file tail $deck]] 2>@1" r+} channel]
@@ -149,7 +149,7 @@ proc char::open_session {deck} {
         error "$deck: ngspice does not start: $channel"
     }
     fconfigure $channel -buffering line -translation lf
-    set session [dict create channel $channel deck $deck log [open $log w] count 0]
+    set session [dict create channel $channel deck $deck log [open $log w] count 0 traniter 0]
     char::send session {set num_threads=1} "set rndseed=$char::seed"
     return $session
 }
@@ -196,6 +196,11 @@ proc char::exchange {sessionName commands mayFail} {
                 error "$deck: unparsed output line: $line"
             }
             dict set results $key $value
+            continue
+        }
+        if {[regexp {^Transient iterations = (\d+)$} $line -> iterations]} {
+            dict set session traniter $iterations
+            dict set results @traniter $iterations
             continue
         }
         if {[regexp -nocase {error|failed|too small|singular|abort} $line]} {
@@ -262,10 +267,13 @@ proc char::abandon {sessionName} {
 
 # MEASURE COMMANDS
 # A request is a list of {key command} pairs. Each command is a meas line
-# whose result is echoed under its key.
+# whose result is echoed under its key. ngspice counts the transient
+# iterations of a session from its start, and every analysis reads the
+# count again into the session's traniter, so that a run's cost is the
+# difference.
 proc char::measure {sessionName analysis requests {mayFail {}}} {
     upvar 1 $sessionName session
-    set commands [list $analysis]
+    set commands [list $analysis "rusage traniter"]
     foreach {key command} $requests {
         lappend commands "meas tran $key $command"
     }
@@ -274,6 +282,11 @@ proc char::measure {sessionName analysis requests {mayFail {}}} {
     }
     lappend commands "destroy all"
     set results [char::exchange session $commands $mayFail]
+    if {![dict exists $results @traniter]} {
+        char::abandon session
+        error "[dict get $session deck]: no count of transient iterations after $analysis"
+    }
+    dict unset results @traniter
     foreach {key command} $requests {
         if {![dict exists $results $key]} {
             char::abandon session

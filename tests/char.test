@@ -720,6 +720,10 @@ test char-garbled-line {a garbled output line fails and names the deck} -body {
     stub_session garbled
 } -match glob -result {1 {*stub_garbled/stub.sp: unparsed output line: @@ delay 1.2.3}}
 
+test char-uncounted {an analysis without its count of transient iterations fails} -body {
+    stub_session uncounted
+} -match glob -result {1 {*stub_uncounted/stub.sp: no count of transient iterations after tran 10p 1n}}
+
 # NGSPICE WITH THE KIT
 # The parent's PDK names a kit that does not exist; char's own start must
 # still find the models.
@@ -750,6 +754,6 @@ test char-misnamed-probe {a probe on a misnamed node fails} -body {
         probe {Q x1/n QN QN} functions {Q IQ QN IQN} kind ff clock CLK data D \
         edges 1 loads {Q 40e-15 QN 5e-15} data_slew 18.6e-12 clock_slew 18.6e-12]
     char::search_job $job
-} -returnCodes error -match glob -result {*misnamed.sp: ngspice: Error: no such vector as v(x1/n).}
+} -returnCodes error -match glob -result {*misnamed_rise.sp: ngspice: Error: no such vector as v(x1/n).}
 
 cleanupTests

@@ -84,7 +84,7 @@ proc kit_hold_probe {captured table} {
     set hold [interpolate [liberty_table $path sg13g2_dfrbp_1 D CLK hold_rising $table] 0.0186 0.51636]
     set job [dict replace [dfrbp_job hold_$captured$table {Q Q_N} {Q 5e-15 Q_N 5e-15}] \
         edge $captured data_slew 18.6e-12 clock_slew 516.36e-12]
-    set session [char::open_cell_session $job "sg13g2_dfrbp_1 hold edge"]
+    set session [char::probe_session $job]
     set result [char::search_probe session $job 300e-12 [expr {$hold * 1e-9}]]
     char::close_session session
     return [list [format %.1f [expr {$hold * 1e3}]] [dict get $result pass]]

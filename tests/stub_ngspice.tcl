@@ -2,12 +2,14 @@
 # A session whose channel is held in this process. It keeps every line that
 # it is sent and answers each echo as ngspice in pipe mode would, with
 # $&key replaced by the fixed measure of that key. A key without a measure
-# answers empty, as a failed measure does.
+# answers empty, as a failed measure does. Each count of transient
+# iterations is 100 more than the one before.
 namespace eval stub_ngspice {
     variable sent {}
     variable measures {}
     variable pending ""
     variable output ""
+    variable iterations 0
 }
 
 proc stub_ngspice::session {measures} {
@@ -18,6 +20,7 @@ proc stub_ngspice::session {measures} {
     set pending ""
     set output ""
     set stub_ngspice::measures $measures
+    set stub_ngspice::iterations 0
     set channel [chan create {read write} stub_ngspice::handler]
     fconfigure $channel -buffering line -translation lf
     return [dict create channel $channel deck stub.sp log [open /dev/null w] count 0]
@@ -55,7 +58,12 @@ proc stub_ngspice::line {line} {
     variable sent
     variable measures
     variable output
+    variable iterations
     lappend sent $line
+    if {$line eq "rusage traniter"} {
+        append output "Transient iterations = [incr iterations 100]\n"
+        return
+    }
     if {![regexp {^echo "(.*)"$} $line -> text]} return
     while {[regexp {\$&([A-Za-z][\w.]*)} $text match key]} {
         set value [expr {[dict exists $measures $key] ? [dict get $measures $key] : ""}]

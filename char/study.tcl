@@ -1,0 +1,438 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here char.tcl]
+source [file join $here summary.tcl]
+
+namespace eval char::study {
+    variable reference {1e-4 1e-12}                  ;# reltol, largest step
+    variable settings {
+        {1e-3 10e-12} {1e-3 7e-12} {1e-3 5e-12} {1e-3 2e-12}
+        {1e-4 10e-12} {1e-4 7e-12} {1e-4 5e-12} {1e-4 2e-12}
+    }
+    variable least_span 10     ;# ps each side of the least-D-Q time
+    variable hold_span 30      ;# ps each side of the hold
+    variable scatter_bound 0.01  ;# ps rms about a cubic
+    variable hold_bound 2.0      ;# ps from the reference's hold
+    variable fewest 8            ;# captured points of a fit
+    variable base build/study
+}
+
+# CASES
+# cfg_dffms_1 for both data edges at every corner and cfg_lat_1 at the
+# typical corner, each with data and clock at 18.6 ps and at 96.6 ps. A
+# case is {cell corner edge slew}, the slew in ps.
+proc char::study::cases {corners} {
+    set cases {}
+    foreach corner $corners {
+        foreach cell {cfg_dffms_1 cfg_lat_1} {
+            if {$cell eq "cfg_lat_1" && $corner ne $char::typical} continue
+            foreach slew {18.6 96.6} {
+                foreach edge {1 0} {
+                    lappend cases [list $cell $corner $edge $slew]
+                }
+            }
+        }
+    }
+    return $cases
+}
+
+proc char::study::setting_name {setting} {
+    lassign $setting reltol step
+    return "reltol [format %g $reltol], [format %g [expr {$step * 1e12}]] ps"
+}
+
+proc char::study::case_name {case} {
+    lassign $case cell corner edge slew
+    return "$cell $corner [expr {$edge ? "rising" : "falling"}] D, $slew ps"
+}
+
+proc char::study::folder {case setting} {
+    variable base
+    lassign $case cell corner edge slew
+    lassign $setting reltol step
+    return [file normalize [file join $base $cell $corner [expr {$edge ? "rise" : "fall"}]_$slew \
+        [format %g $reltol]_[format %g [expr {$step * 1e12}]]ps]]
+}
+
+# JOB
+# One search at the setting, then the 1 ps sweeps around the centres: the
+# reference's least-D-Q time, the time of the hold probes' first
+# transition, and its hold. The reference's own job has no centres and
+# sweeps around its own figures. Each probe's line in sweep.txt holds its
+# region, time (ps), pass, D-Q (ps) and transient iterations.
+proc char::study::job {path} {
+    variable least_span
+    variable hold_span
+    set handle [open $path]
+    set job [read $handle]
+    close $handle
+    lassign [dict get $job setting] reltol step
+    set char::options "reltol=$reltol trtol=1"
+    set char::search_step $step
+    dasizer::load [dict get $job cell]
+
+    set edgeName [expr {[dict get $job edge] ? "rise" : "fall"}]
+    set search [dict get [char::search_job [dict replace $job edges [dict get $job edge]]] $edgeName]
+    set centres [dict get $job centres]
+    if {$centres eq ""} {
+        set centres [dict create least_time [dict get $search least_time] first [dict get $search first] \
+            hold [dict get $search hold]]
+    }
+
+    set session [char::probe_session [dict replace $job name sweep]]
+    set lines {"# region time_ps pass dq_ps iterations"}
+    set leastCentre [expr {round([dict get $centres least_time] * 1e12)}]
+    set holdCentre [expr {round([dict get $centres hold] * 1e12)}]
+    foreach {region centre span} [list least $leastCentre $least_span hold $holdCentre $hold_span] {
+        for {set time [expr {$centre - $span}]} {$time <= $centre + $span} {incr time} {
+            set before [dict get $session traniter]
+            if {$region eq "least"} {
+                set result [char::search_probe session $job [expr {$time * 1e-12}]]
+            } else {
+                set result [char::search_probe session $job [dict get $centres first] [expr {$time * 1e-12}]]
+            }
+            set dq [expr {[dict get $result pass] ? [format %.4f [expr {[dict get $result dq] * 1e12}]] : "-"}]
+            lappend lines "$region $time [dict get $result pass] $dq [expr {[dict get $session traniter] - $before}]"
+        }
+    }
+    char::close_session session
+    char::write_lines [file join [file dirname $path] sweep.txt] $lines
+
+    set result [dict create search [dict remove $search history] centres $centres]
+    set handle [open [file join [file dirname $path] result.tcl] w]
+    puts $handle $result
+    close $handle
+}
+
+# SWEEP FILE
+# region to a list of {time pass dq iterations}, each region a whole run of
+# 1 ps points. A garbled line, an unknown region, a repeated or missing
+# point, or a region of other than count points fails.
+proc char::study::read_sweep {path counts} {
+    if {![file exists $path]} {
+        error "no sweep $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set regions [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields region time pass dq iterations
+        if {[llength $fields] != 5 || ![dict exists $counts $region] || ![string is entier -strict $time]
+                || $pass ni {0 1} || ![string is entier -strict $iterations] || $iterations <= 0
+                || ($pass && ![string is double -strict $dq]) || (!$pass && $dq ne "-")} {
+            error "$path: garbled line: $line"
+        }
+        if {[dict exists $regions $region $time]} {
+            error "$path: $region point at $time ps appears twice"
+        }
+        dict set regions $region $time [list $time $pass $dq $iterations]
+    }
+    set sweeps [dict create]
+    dict for {region count} $counts {
+        if {![dict exists $regions $region]} {
+            error "$path: no $region points"
+        }
+        set times [lsort -integer [dict keys [dict get $regions $region]]]
+        for {set time [lindex $times 0]} {$time <= [lindex $times end]} {incr time} {
+            if {![dict exists $regions $region $time]} {
+                error "$path: $region point at $time ps is missing"
+            }
+        }
+        if {[llength $times] != $count} {
+            error "$path: [llength $times] $region points, not $count"
+        }
+        dict set sweeps $region [lmap time $times {dict get $regions $region $time}]
+    }
+    return $sweeps
+}
+
+# SCATTER
+# The rms and greatest residual of the captured points' D-Q about their
+# least-squares cubic, in ps, and the count of points without a capture.
+proc char::study::scatter {points} {
+    variable fewest
+    set xs {}
+    set ys {}
+    set lost 0
+    foreach point $points {
+        lassign $point time pass dq
+        if {!$pass} {
+            incr lost
+            continue
+        }
+        lappend xs $time
+        lappend ys $dq
+    }
+    if {[llength $xs] < $fewest} {
+        error "[llength $xs] captured points, fewer than the $fewest that a cubic fit needs"
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set middle [expr {($low + $high) / 2.0}]
+    set half [expr {max(($high - $low) / 2.0, 1.0)}]
+    set us [lmap x $xs {expr {($x - $middle) / $half}}]
+
+    # NORMAL EQUATIONS
+    set matrix {}
+    for {set row 0} {$row < 4} {incr row} {
+        set line {}
+        for {set column 0} {$column < 4} {incr column} {
+            set sum 0.0
+            foreach u $us {
+                set sum [expr {$sum + $u ** ($row + $column)}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach u $us y $ys {
+            set sum [expr {$sum + $y * $u ** $row}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+    set coefficients [char::study::solve $matrix]
+
+    set squares 0.0
+    set greatest 0.0
+    foreach u $us y $ys {
+        set fit 0.0
+        foreach coefficient $coefficients power {0 1 2 3} {
+            set fit [expr {$fit + $coefficient * $u ** $power}]
+        }
+        set residual [expr {$y - $fit}]
+        set squares [expr {$squares + $residual ** 2}]
+        set greatest [expr {max($greatest, abs($residual))}]
+    }
+    return [dict create rms [expr {sqrt($squares / [llength $us])}] greatest $greatest lost $lost]
+}
+
+# Gaussian elimination with partial pivoting on an augmented matrix.
+proc char::study::solve {matrix} {
+    set size [llength $matrix]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            error "singular fit"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            set line {}
+            foreach value [lindex $matrix $row] top [lindex $matrix $column] {
+                lappend line [expr {$value - $factor * $top}]
+            }
+            lset matrix $row $line
+        }
+    }
+    set solution {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend solution [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# CHOICE
+# Each row is {setting cost rms hold}: the transient iterations of the
+# sweeps, and over every case the worst rms scatter and the worst hold
+# difference from the reference, in ps. The cheapest setting within both
+# bounds is chosen, a tie going to the first.
+proc char::study::choose {rows} {
+    variable scatter_bound
+    variable hold_bound
+    set chosen ""
+    foreach row $rows {
+        lassign $row setting cost rms hold
+        foreach value [list $cost $rms $hold] {
+            if {![string is double -strict $value]} {
+                error "setting {$setting}: '$value' is not a number"
+            }
+        }
+        if {$rms > $scatter_bound || abs($hold) > $hold_bound} continue
+        if {$chosen eq "" || $cost < $chosenCost} {
+            set chosen $setting
+            set chosenCost $cost
+        }
+    }
+    if {$chosen eq ""} {
+        error "no setting keeps the scatter within $scatter_bound ps rms and the hold within $hold_bound ps of the reference"
+    }
+    return $chosen
+}
+
+# ANALYSIS
+# Reads every job's sweep and result and writes reports/char/study.md.
+proc char::study::analyse {cases} {
+    variable reference
+    variable settings
+    variable least_span
+    variable hold_span
+    variable scatter_bound
+    variable hold_bound
+    set counts [dict create least [expr {2 * $least_span + 1}] hold [expr {2 * $hold_span + 1}]]
+
+    set lines [list "<!-- Written by char/study.tcl (tclsh char/study.tcl) from the runs in build/study; do not edit. -->" \
+        "# Simulator settings study" "" \
+        "Each case is one search of char/ at the setting and two 1 ps sweeps of the search bench, around the reference's least-D-Q time (plus and minus $least_span ps) and around its hold (plus and minus $hold_span ps). Scatter is the rms and greatest residual of D-Q about a least-squares cubic over each sweep's captured points. The hold is the search's at the setting less the reference's ([char::study::setting_name $reference]). Iterations are ngspice's transient iterations per sweep probe." "" \
+        "| case | setting | least-D-Q scatter, rms / greatest (ps) | hold-tail scatter, rms / greatest (ps) | not captured | hold (ps) | hold less the reference's (ps) | iterations per probe |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set worst [dict create]
+    foreach case $cases {
+        set referenceResult [char::study::result $case $reference]
+        set referenceHold [expr {[dict get $referenceResult search hold] * 1e12}]
+        foreach setting [concat [list $reference] $settings] {
+            set result [char::study::result $case $setting]
+            set path [file join [char::study::folder $case $setting] sweep.txt]
+            set sweeps [char::study::read_sweep $path $counts]
+            set cells {}
+            set lost 0
+            set iterations 0
+            set probes 0
+            set rmsWorst 0.0
+            foreach region {least hold} {
+                if {[catch {char::study::scatter [dict get $sweeps $region]} fit]} {
+                    error "$path, $region: $fit"
+                }
+                lappend cells "[format %.4f [dict get $fit rms]] / [format %.4f [dict get $fit greatest]]"
+                incr lost [dict get $fit lost]
+                set rmsWorst [expr {max($rmsWorst, [dict get $fit rms])}]
+                foreach point [dict get $sweeps $region] {
+                    incr iterations [lindex $point 3]
+                    incr probes
+                }
+            }
+            set hold [expr {[dict get $result search hold] * 1e12}]
+            set change [expr {$hold - $referenceHold}]
+            lappend lines "| [char::study::case_name $case] | [char::study::setting_name $setting] | [join $cells { | }] |\
+                $lost | [format %.1f $hold] | [format %+.1f $change] | [expr {$iterations / $probes}] |"
+            if {$setting eq $reference} continue
+            set name [char::study::setting_name $setting]
+            if {![dict exists $worst $name]} {
+                dict set worst $name [list $setting 0 0.0 0.0]
+            }
+            lassign [dict get $worst $name] -> cost rms largest
+            if {abs($change) > abs($largest)} {
+                set largest $change
+            }
+            dict set worst $name [list $setting [expr {$cost + $iterations}] [expr {max($rms, $rmsWorst)}] $largest]
+        }
+    }
+
+    # CHOICE
+    set rows {}
+    lappend lines "" "## Choice" "" \
+        "Over every case: the worst rms scatter of either sweep, the hold difference of largest size, and the transient iterations of all sweeps. The bounds are $scatter_bound ps rms and $hold_bound ps." "" \
+        "| setting | worst rms scatter (ps) | worst hold difference (ps) | sweep iterations | within both bounds |" \
+        "|---|---|---|---|---|"
+    dict for {name row} $worst {
+        lassign $row setting cost rms largest
+        lappend rows $row
+        set within [expr {$rms <= $scatter_bound && abs($largest) <= $hold_bound ? "yes" : "no"}]
+        lappend lines "| $name | [format %.4f $rms] | [format %+.1f $largest] | $cost | $within |"
+    }
+    set status [catch {char::study::choose $rows} chosen]
+    if {$status} {
+        lappend lines "" "No setting is chosen: $chosen."
+    } else {
+        lappend lines "" "Chosen: [char::study::setting_name $chosen]."
+    }
+    file mkdir reports/char
+    char::write_lines reports/char/study.md $lines
+    puts "study: wrote reports/char/study.md"
+    return [expr {$status ? "" : $chosen}]
+}
+
+proc char::study::result {case setting} {
+    set path [file join [char::study::folder $case $setting] result.tcl]
+    if {![file exists $path]} {
+        error "no study result $path"
+    }
+    set handle [open $path]
+    set result [read $handle]
+    close $handle
+    return $result
+}
+
+# RUN
+# The reference jobs first, whose figures centre every setting's sweeps.
+proc char::study::main {arguments} {
+    variable reference
+    variable settings
+    set size [char::pool::cores]
+    set run 1
+    foreach {option value} $arguments {
+        switch -- $option {
+            -jobs { set size $value }
+            -write { set run [expr {!$value}] }
+            -job { char::study::job $value; return }
+            default { error "unknown option $option" }
+        }
+    }
+    set summary [char::summary::read reports/char/summary.md]
+    set corners [char::corners signoff/dasizer.limits.toml]
+    set cases [char::study::cases [lmap corner $corners {dict get $corner name}]]
+    if {$run} {
+        exec signoff extract signoff/dasizer.toml cfg_dffms_1 cfg_lat_1 >@ stdout 2>@ stderr
+        foreach phase [list [list $reference] $settings] {
+            set jobs {}
+            foreach case $cases {
+                foreach setting $phase {
+                    set centres ""
+                    if {$setting ne $reference} {
+                        set centres [dict get [char::study::result $case $reference] centres]
+                    }
+                    lappend jobs [char::study::write_job $case $setting $centres $summary $corners]
+                }
+            }
+            puts "study: [llength $jobs] jobs on $size workers"
+            char::pool::run $jobs $size
+        }
+    }
+    set chosen [char::study::analyse $cases]
+    if {$chosen eq ""} {
+        error "no setting meets both bounds (reports/char/study.md)"
+    }
+    puts "study: chosen [char::study::setting_name $chosen]"
+}
+
+proc char::study::write_job {case setting centres summary corners} {
+    variable reference
+    lassign $case cell cornerName edge slew
+    set corner [char::corner $corners $cornerName]
+    set fo4 [char::summary::corner $summary $cornerName]
+    dasizer::load $cell
+    set folder [char::study::folder $case $setting]
+    set job [char::job_base $cell $corner $fo4 [char::kit_index $corner] $folder search study]
+    dict set job loads [char::search_loads [char::outputs $cell] [char::summary::output $summary $cell] \
+        [dict get $fo4 load]]
+    dict set job data_slew [expr {$slew * 1e-12}]
+    dict set job clock_slew [expr {$slew * 1e-12}]
+    dict set job edge $edge
+    dict set job setting $setting
+    dict set job centres $centres
+    file mkdir $folder
+    file delete -force [file join $folder result.tcl] [file join $folder sweep.txt]
+    set path [file join $folder job.tcl]
+    set handle [open $path w]
+    puts $handle $job
+    close $handle
+    return [list "[char::study::case_name $case], [char::study::setting_name $setting]" \
+        [list [info nameofexecutable] [file join $::here study.tcl] -job $path] [file join $folder job.log]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::study::main $argv} message]} {
+        puts stderr "study: $message"
+        exit 1
+    }
+}
