@@ -2,6 +2,7 @@ namespace eval char {
     variable step 20e-12          ;# largest time step of tables and input benches
     variable search_step 10e-12   ;# of setup and hold probes, whose hold moves several ps at 20 ps
     variable probe_load 5e-15     ;# on the outputs that do not carry the bench load in a search
+    variable lead 50e-12          ;# from a probe's settled start to its first edge
 }
 
 # A transient that runs 50 ps past the last measured time, so that a
@@ -703,10 +704,12 @@ proc char::search_loads {outputs chosen benchLoad} {
 # edge. A probe passes when every output ends within 10% of its captured
 # rail; D-Q is the later of the outputs' crossings less the data's first
 # crossing. Only the D-Q measures may fail: a missing level stops the run.
+# The session is one of char::probe_session, whose deck starts the cell
+# settled, so the window opens the lead time before the first edge.
 proc char::search_probe {sessionName job before {after ""}} {
     upvar 1 $sessionName session
     variable search_step
-    variable sharp
+    variable lead
     set vdd [dict get $job corner vdd]
     set fo4 [dict get $job fo4 delay]
     set clock [dict get $job clock]
@@ -715,14 +718,9 @@ proc char::search_probe {sessionName job before {after ""}} {
     set dataRamp [char::ramp [dict get $job data_slew]]
     set clockRamp [char::ramp [dict get $job clock_slew]]
 
-    # A flip-flop stores the opposite value through a clock pulse at
-    # 0.1 ns, and its outputs settle under their loads before the data
-    # moves; the window of every probe starts this fixed time before the
-    # first data edge.
     set loads [dict get $job loads]
     set heaviest [tcl::mathfunc::max {*}[dict values $loads]]
-    set begin [expr {0.2e-9 + [char::probe_settle $heaviest $fo4]}]
-    set edge [expr {$begin + max($dataRamp / 2 + $before, $clockRamp / 2)}]
+    set edge [expr {$lead + max($dataRamp / 2 + $before, $clockRamp / 2)}]
     set last [expr {$edge + $clockRamp / 2}]
     set step1 [expr {$value ? 1 : -1}]
     set moves [list [list [expr {$edge - $before}] [dict get $job data_slew] $step1]]
@@ -732,18 +730,14 @@ proc char::search_probe {sessionName job before {after ""}} {
     }
     set stop [expr {$last + [char::probe_settle $heaviest $fo4]}]
 
-    if {[dict get $job kind] eq "ff"} {
-        set clockWave [list 0 [list [list 0.1e-9 $sharp 1] [list 0.5e-9 $sharp -1] \
-            [list $edge [dict get $job clock_slew] 1]]]
-    } else {
-        set clockWave [list 1 [list [list $edge [dict get $job clock_slew] -1]]]
-    }
+    set clockWave [list [char::clock_start $job] [list [list $edge [dict get $job clock_slew] \
+        [expr {[dict get $job kind] eq "ff" ? 1 : -1}]]]]
     set waves [char::tie $job [dict create $clock $clockWave $data [list [expr {!$value}] $moves]]]
     char::set_inputs session $waves $loads $vdd
 
     set requests {}
     set mayFail {}
-    set start [expr {$begin - 0.1e-9}]
+    set start [expr {$lead / 2}]
     foreach {pin function} [dict get $job functions] {
         set node [string tolower $pin]
         set rises [expr {[char::inverted $function] ? !$value : $value}]
@@ -776,12 +770,113 @@ proc char::search_probe {sessionName job before {after ""}} {
     return [dict create pass $pass dq $dq]
 }
 
-# The session of one data edge's probes.
+# The clock's level between probes: low for a flip-flop, an open enable
+# for a latch.
+proc char::clock_start {job} {
+    return [expr {[dict get $job kind] eq "ff" ? 0 : 1}]
+}
+
+# SETTLED START
+# A flip-flop stores the opposite of the captured value through a clock
+# pulse at 0.1 ns, a latch while its enable is open, and the outputs then
+# settle under their loads. One run of that preparation for each data edge
+# reads the level of every node at the lead time before the settled
+# instant, and the probes' deck starts from those levels as initial
+# conditions. The levels must be taken from the run, not from an operating
+# point: a node that no device drives (a feedback stack between two off
+# transistors) keeps what the preparation left it, and at typ_1p20V_25C
+# cfg_dffms_1's D-Q moved by 0.1 ps where the operating point set them.
 proc char::probe_session {job} {
-    set session [char::open_cell_session $job "[dict get $job cell] setup and hold" \
-        "[dict get $job name]_[expr {[dict get $job edge] ? "rise" : "fall"}]"]
-    dict set session prepare_traniter 0
+    variable search_step
+    variable sharp
+    variable lead
+    set vdd [dict get $job corner vdd]
+    set fo4 [dict get $job fo4 delay]
+    set loads [dict get $job loads]
+    set heaviest [tcl::mathfunc::max {*}[dict values $loads]]
+    set settled [expr {0.2e-9 + [char::probe_settle $heaviest $fo4]}]
+    set ready [expr {$settled - $lead}]
+    set edge [dict get $job edge]
+    set name "[dict get $job name]_[expr {$edge ? "rise" : "fall"}]"
+
+    # PREPARATION
+    set session [char::open_cell_session $job "[dict get $job cell] preparation" ${name}_prepare]
+    set clockWave [list [char::clock_start $job] {}]
+    if {[dict get $job kind] eq "ff"} {
+        set clockWave [list 0 [list [list 0.1e-9 $sharp 1] [list 0.5e-9 $sharp -1]]]
+    }
+    set waves [char::tie $job [dict create [dict get $job clock] $clockWave \
+        [dict get $job data] [list [expr {!$edge}] {}]]]
+    char::set_inputs session $waves $loads $vdd
+    set nodes {}
+    foreach node [char::internal_nodes [dict get $job netlist] [dict get $job cell]] {
+        lappend nodes x1.$node
+    }
+    foreach pin [dict get $job outputs] {
+        lappend nodes [string tolower $pin]
+    }
+    set requests {}
+    foreach node $nodes {
+        lappend requests level_[string map {. _} $node] "find v($node) at=$ready"
+    }
+    set values [char::measure session [char::transient $search_step $ready] $requests]
+    set iterations [dict get $session traniter]
+    char::close_session session
+
+    # PROBE DECK
+    set conditions {}
+    foreach node $nodes {
+        lappend conditions ".ic v($node)=[dict get $values level_[string map {. _} $node]]"
+    }
+    set session [char::open_cell_session $job "[dict get $job cell] setup and hold" $name $conditions]
+    dict set session prepare_traniter $iterations
     return $session
+}
+
+# The nodes of a subcircuit that are not its ports, from its device and
+# capacitor lines.
+proc char::internal_nodes {netlist cell} {
+    set handle [open $netlist]
+    set lines [split [read $handle] \n]
+    close $handle
+    set ports [char::ports $netlist $cell]
+    set nodes {}
+    set inside 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index $line 0] eq "*"} continue
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $cell}]
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} break
+        switch -glob -- $first {
+            x* {
+                set terminals {}
+                foreach field [lrange $fields 1 end] {
+                    if {[string first = $field] >= 0} break
+                    lappend terminals $field
+                }
+                set terminals [lrange $terminals 0 end-1]
+            }
+            c* - r* { set terminals [lrange $fields 1 2] }
+            default { error "$netlist: unknown element in $cell: $line" }
+        }
+        foreach node $terminals {
+            if {![regexp {^\w+$} $node]} {
+                error "$netlist: node name '$node' in $cell"
+            }
+            if {$node ni $ports && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "$netlist: no inner node in $cell"
+    }
+    return $nodes
 }
 
 # SETUP AND HOLD
