@@ -14,7 +14,6 @@ namespace eval holdcheck {
     variable early 0.5e-9        ;# launch data moves this long after a launch edge
     variable pulse 0.5e-9        ;# high time of a last clock pulse
     variable tail 1e-9           ;# simulated time after the last capture edge
-    variable step 10e-12         ;# transient step
     variable other_load 5e-15    ;# on the output without the bench load, as char/ has it
     variable runs {}
     variable chain_session {}
@@ -84,7 +83,7 @@ proc holdcheck::write_deck {path header netlist wire loads driver} {
     set lines [list "* holdcheck: chain hold path, $driver driven" \
         ".include [file normalize $header]" \
         ".include [file normalize $netlist]" \
-        ".options $char::options" \
+        ".options $char::search_options" \
         "Vdd vdd 0 {vdd}" \
         "Vss vss 0 0"]
     set instances {xcapture {D d_capture CLK clk_capture Q q_capture QN qn_capture}}
@@ -256,7 +255,7 @@ proc holdcheck::capture_plan {setting moves capture} {
 # transition that it should fails on its measure.
 proc holdcheck::run {sessionName setting plan} {
     upvar 1 $sessionName session
-    variable step
+    set step $char::search_step
     set vdd [dict get $setting vdd]
     set half [expr {$vdd / 2}]
     set kept [holdcheck::kept_value $setting]

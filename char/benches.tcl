@@ -60,8 +60,8 @@ proc char::pwl_command {pin pairs} {
 # DECK
 # The cell is instantiated as x1 with its pins on nodes of the same names;
 # every input has a PWL source and every output a load capacitor.
-proc char::write_deck {path title cell netlist corner inputs outputs {extra {}}} {
-    set lines [char::header $title [list $netlist] $corner]
+proc char::write_deck {path title cell netlist corner inputs outputs {extra {}} {settings ""}} {
+    set lines [char::header $title [list $netlist] $corner $settings]
     set ports [char::ports $netlist $cell]
     lappend lines "x1 [string tolower $ports] $cell"
     foreach pin $inputs {

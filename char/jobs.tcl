@@ -1,6 +1,5 @@
 namespace eval char {
     variable step 20e-12          ;# largest time step of tables and input benches
-    variable search_step 10e-12   ;# of setup and hold probes, whose hold moves several ps at 20 ps
     variable probe_load 5e-15     ;# on the outputs that do not carry the bench load in a search
     variable lead 50e-12          ;# from a probe's settled start to its first edge
 }
@@ -181,14 +180,14 @@ proc char::tables {pointCommand slews loads keys} {
     return $tables
 }
 
-proc char::open_cell_session {job title {name ""} {extra {}}} {
+proc char::open_cell_session {job title {name ""} {extra {}} {settings ""}} {
     set folder [char::folder [dict get $job folder]]
     if {$name eq ""} {
         set name [dict get $job name]
     }
     set deck [file join $folder $name.sp]
     char::write_deck $deck $title [dict get $job cell] [dict get $job netlist] \
-        [dict get $job corner] [dict get $job inputs] [dict get $job outputs] $extra
+        [dict get $job corner] [dict get $job inputs] [dict get $job outputs] $extra $settings
     return [char::open_session $deck]
 }
 
@@ -788,6 +787,7 @@ proc char::clock_start {job} {
 # cfg_dffms_1's D-Q moved by 0.1 ps where the operating point set them.
 proc char::probe_session {job} {
     variable search_step
+    variable search_options
     variable sharp
     variable lead
     set vdd [dict get $job corner vdd]
@@ -800,7 +800,7 @@ proc char::probe_session {job} {
     set name "[dict get $job name]_[expr {$edge ? "rise" : "fall"}]"
 
     # PREPARATION
-    set session [char::open_cell_session $job "[dict get $job cell] preparation" ${name}_prepare]
+    set session [char::open_cell_session $job "[dict get $job cell] preparation" ${name}_prepare {} $search_options]
     set clockWave [list [char::clock_start $job] {}]
     if {[dict get $job kind] eq "ff"} {
         set clockWave [list 0 [list [list 0.1e-9 $sharp 1] [list 0.5e-9 $sharp -1]]]
@@ -828,7 +828,7 @@ proc char::probe_session {job} {
     foreach node $nodes {
         lappend conditions ".ic v($node)=[dict get $values level_[string map {. _} $node]]"
     }
-    set session [char::open_cell_session $job "[dict get $job cell] setup and hold" $name $conditions]
+    set session [char::open_cell_session $job "[dict get $job cell] setup and hold" $name $conditions $search_options]
     dict set session prepare_traniter $iterations
     return $session
 }

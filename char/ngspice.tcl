@@ -3,6 +3,11 @@ namespace eval char {
     variable ngspice ngspice
     variable seed 1
     variable options {reltol=1e-4 trtol=1}
+
+    # Setup and hold probes, here and in block/holdcheck.tcl, from the
+    # settings study of char/study.tcl (doc/characterisation.md).
+    variable search_options {reltol=1e-3 trtol=1}
+    variable search_step 2e-12
     variable sections {tt mos_tt ss mos_ss ff mos_ff}
 }
 
@@ -102,8 +107,11 @@ proc char::command {deck} {
 }
 
 # DECK HEADER
-proc char::header {title netlists corner} {
+proc char::header {title netlists corner {settings ""}} {
     variable options
+    if {$settings eq ""} {
+        set settings $options
+    }
     set lines [list "* $title"]
     foreach netlist $netlists {
         if {![file exists $netlist]} {
@@ -113,7 +121,7 @@ proc char::header {title netlists corner} {
     }
     lappend lines ".lib cornerMOSlv.lib [dict get $corner section]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".options $options"
+    lappend lines ".options $settings"
     lappend lines ".param vdd=[dict get $corner vdd]"
     lappend lines "Vdd vdd 0 {vdd}"
     lappend lines "Vss vss 0 0"

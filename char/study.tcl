@@ -12,6 +12,7 @@ namespace eval char::study {
     variable hold_span 30      ;# ps each side of the hold
     variable scatter_bound 0.01  ;# ps rms about a cubic
     variable hold_bound 2.0      ;# ps from the reference's hold
+    variable band 2.0            ;# ps of the reference's least D-Q, in which the error counts
     variable fewest 8            ;# captured points of a fit
     variable base build/study
 }
@@ -66,7 +67,7 @@ proc char::study::job {path} {
     set job [read $handle]
     close $handle
     lassign [dict get $job setting] reltol step
-    set char::options "reltol=$reltol trtol=1"
+    set char::search_options "reltol=$reltol trtol=1"
     set char::search_step $step
     dasizer::load [dict get $job cell]
 
@@ -242,6 +243,40 @@ proc char::study::solve {matrix} {
     return $solution
 }
 
+# DIFFERENCE FROM THE REFERENCE
+# The curves themselves are not cubic over a sweep: D-Q rises steeply
+# toward the setup failure inside the least-D-Q region, and a hold tail can
+# carry a push-out bump or lose its capture. Where D-Q rises by tens of ps
+# for each ps, a jitter of the crossing times of a few thousandths of a ps
+# reads as tenths of a ps of D-Q, and decides nothing, since those points
+# lie far outside the margin. The error of a setting is therefore the
+# scatter of its D-Q less the reference's at the same times, about a cubic
+# that takes up a smooth offset, over the points whose reference D-Q lies
+# within the band of the reference's least, where an error can move a
+# decision. Points captured by only one of the two are counted apart.
+proc char::study::difference {points reference least band} {
+    if {[llength $points] != [llength $reference]} {
+        error "[llength $points] points against the reference's [llength $reference]"
+    }
+    set result {}
+    set unlike 0
+    foreach point $points other $reference {
+        lassign $point time pass dq iterations
+        lassign $other otherTime otherPass otherDq
+        if {$time != $otherTime} {
+            error "a point at $time ps against the reference's at $otherTime ps"
+        }
+        if {$pass != $otherPass} {
+            incr unlike
+            continue
+        }
+        if {$pass && abs($otherDq - $least) <= $band} {
+            lappend result [list $time 1 [expr {$dq - $otherDq}] $iterations]
+        }
+    }
+    return [dict create points $result unlike $unlike]
+}
+
 # CHOICE
 # Each row is {setting cost rms hold}: the transient iterations of the
 # sweeps, and over every case the worst rms scatter and the worst hold
@@ -279,34 +314,48 @@ proc char::study::analyse {cases} {
     variable hold_span
     variable scatter_bound
     variable hold_bound
+    variable band
     set counts [dict create least [expr {2 * $least_span + 1}] hold [expr {2 * $hold_span + 1}]]
 
     set lines [list "<!-- Written by char/study.tcl (tclsh char/study.tcl) from the runs in build/study; do not edit. -->" \
         "# Simulator settings study" "" \
-        "Each case is one search of char/ at the setting and two 1 ps sweeps of the search bench, around the reference's least-D-Q time (plus and minus $least_span ps) and around its hold (plus and minus $hold_span ps). Scatter is the rms and greatest residual of D-Q about a least-squares cubic over each sweep's captured points. The hold is the search's at the setting less the reference's ([char::study::setting_name $reference]). Iterations are ngspice's transient iterations per sweep probe." "" \
-        "| case | setting | least-D-Q scatter, rms / greatest (ps) | hold-tail scatter, rms / greatest (ps) | not captured | hold (ps) | hold less the reference's (ps) | iterations per probe |" \
-        "|---|---|---|---|---|---|---|---|"]
+        "Each case is one search of char/ at the setting and two 1 ps sweeps of the search bench, around the reference's least-D-Q time (plus and minus $least_span ps) and around its hold (plus and minus $hold_span ps). The reference is [char::study::setting_name $reference]. For each sweep the table gives the rms and greatest residual about a least-squares cubic, in ps, of D-Q itself over its captured points, and of D-Q less the reference's at the same times over the points captured in both whose reference D-Q lies within $band ps of the reference's least. Unlike captures counts the points that the setting and the reference do not both capture or both lose. The hold is the search's at the setting. Iterations are ngspice's transient iterations per sweep probe." "" \
+        "| case | setting | least-D-Q region, about a cubic | less the reference's | hold tail, about a cubic | less the reference's | unlike captures | hold (ps) | less the reference's (ps) | iterations per probe |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     set worst [dict create]
     foreach case $cases {
         set referenceResult [char::study::result $case $reference]
         set referenceHold [expr {[dict get $referenceResult search hold] * 1e12}]
+        set referencePath [file join [char::study::folder $case $reference] sweep.txt]
+        set referenceSweeps [char::study::read_sweep $referencePath $counts]
         foreach setting [concat [list $reference] $settings] {
             set result [char::study::result $case $setting]
             set path [file join [char::study::folder $case $setting] sweep.txt]
             set sweeps [char::study::read_sweep $path $counts]
             set cells {}
-            set lost 0
+            set unlike 0
             set iterations 0
             set probes 0
             set rmsWorst 0.0
             foreach region {least hold} {
-                if {[catch {char::study::scatter [dict get $sweeps $region]} fit]} {
+                set points [dict get $sweeps $region]
+                if {[catch {char::study::scatter $points} fit]} {
                     error "$path, $region: $fit"
                 }
-                lappend cells "[format %.4f [dict get $fit rms]] / [format %.4f [dict get $fit greatest]]"
-                incr lost [dict get $fit lost]
-                set rmsWorst [expr {max($rmsWorst, [dict get $fit rms])}]
-                foreach point [dict get $sweeps $region] {
+                lappend cells [char::study::pair $fit]
+                if {$setting eq $reference} {
+                    lappend cells -
+                } else {
+                    set difference [char::study::difference $points [dict get $referenceSweeps $region] \
+                        [expr {[dict get $referenceResult search least] * 1e12}] $band]
+                    if {[catch {char::study::scatter [dict get $difference points]} fit]} {
+                        error "$path, $region less the reference: $fit"
+                    }
+                    lappend cells [char::study::pair $fit]
+                    incr unlike [dict get $difference unlike]
+                    set rmsWorst [expr {max($rmsWorst, [dict get $fit rms])}]
+                }
+                foreach point $points {
                     incr iterations [lindex $point 3]
                     incr probes
                 }
@@ -314,31 +363,32 @@ proc char::study::analyse {cases} {
             set hold [expr {[dict get $result search hold] * 1e12}]
             set change [expr {$hold - $referenceHold}]
             lappend lines "| [char::study::case_name $case] | [char::study::setting_name $setting] | [join $cells { | }] |\
-                $lost | [format %.1f $hold] | [format %+.1f $change] | [expr {$iterations / $probes}] |"
+                $unlike | [format %.1f $hold] | [format %+.1f $change] | [expr {$iterations / $probes}] |"
             if {$setting eq $reference} continue
             set name [char::study::setting_name $setting]
             if {![dict exists $worst $name]} {
-                dict set worst $name [list $setting 0 0.0 0.0]
+                dict set worst $name [list $setting 0 0.0 0.0 0]
             }
-            lassign [dict get $worst $name] -> cost rms largest
+            lassign [dict get $worst $name] -> cost rms largest lost
             if {abs($change) > abs($largest)} {
                 set largest $change
             }
-            dict set worst $name [list $setting [expr {$cost + $iterations}] [expr {max($rms, $rmsWorst)}] $largest]
+            dict set worst $name [list $setting [expr {$cost + $iterations}] [expr {max($rms, $rmsWorst)}] $largest \
+                [expr {$lost + $unlike}]]
         }
     }
 
     # CHOICE
     set rows {}
     lappend lines "" "## Choice" "" \
-        "Over every case: the worst rms scatter of either sweep, the hold difference of largest size, and the transient iterations of all sweeps. The bounds are $scatter_bound ps rms and $hold_bound ps." "" \
-        "| setting | worst rms scatter (ps) | worst hold difference (ps) | sweep iterations | within both bounds |" \
-        "|---|---|---|---|---|"
+        "Over every case: the worst rms scatter of either sweep's D-Q less the reference's, the hold difference of largest size, the unlike captures, and the transient iterations of all sweeps. The bounds are $scatter_bound ps rms and $hold_bound ps." "" \
+        "| setting | worst rms scatter (ps) | worst hold difference (ps) | unlike captures | sweep iterations | within both bounds |" \
+        "|---|---|---|---|---|---|"
     dict for {name row} $worst {
-        lassign $row setting cost rms largest
-        lappend rows $row
+        lassign $row setting cost rms largest lost
+        lappend rows [lrange $row 0 3]
         set within [expr {$rms <= $scatter_bound && abs($largest) <= $hold_bound ? "yes" : "no"}]
-        lappend lines "| $name | [format %.4f $rms] | [format %+.1f $largest] | $cost | $within |"
+        lappend lines "| $name | [format %.4f $rms] | [format %+.1f $largest] | $lost | $cost | $within |"
     }
     set status [catch {char::study::choose $rows} chosen]
     if {$status} {
@@ -350,6 +400,68 @@ proc char::study::analyse {cases} {
     char::write_lines reports/char/study.md $lines
     puts "study: wrote reports/char/study.md"
     return [expr {$status ? "" : $chosen}]
+}
+
+proc char::study::pair {fit} {
+    return "[format %.4f [dict get $fit rms]] / [format %.4f [dict get $fit greatest]]"
+}
+
+# BEFORE AND AFTER
+# A change of the probe is compared on the sweeps of one setting, run once
+# before the change under the folder before and once after it under the
+# base. Each case gives the probes whose capture differs, the largest
+# difference of D-Q, and the sweep iterations before and after, and the
+# search's least D-Q, setup and hold less the earlier ones.
+proc char::study::compare {cases setting before} {
+    variable base
+    variable least_span
+    variable hold_span
+    set counts [dict create least [expr {2 * $least_span + 1}] hold [expr {2 * $hold_span + 1}]]
+    set after $base
+    set lines [list "| case | unlike captures | largest D-Q difference (ps) | iterations before | after | least D-Q, setup, hold less the earlier (ps) |" \
+        "|---|---|---|---|---|---|"]
+    set largest 0.0
+    set totals {0 0}
+    foreach case $cases {
+        set sweeps {}
+        set searches {}
+        foreach folder [list $before $after] {
+            set base $folder
+            lappend sweeps [char::study::read_sweep [file join [char::study::folder $case $setting] sweep.txt] $counts]
+            lappend searches [dict get [char::study::result $case $setting] search]
+        }
+        set base $after
+        set unlike 0
+        set greatest 0.0
+        set iterations {0 0}
+        foreach region {least hold} {
+            foreach old [dict get [lindex $sweeps 0] $region] new [dict get [lindex $sweeps 1] $region] {
+                lassign $old time oldPass oldDq oldIterations
+                lassign $new newTime newPass newDq newIterations
+                if {$time != $newTime} {
+                    error "[char::study::case_name $case]: a point at $newTime ps against the earlier one at $time ps"
+                }
+                lset iterations 0 [expr {[lindex $iterations 0] + $oldIterations}]
+                lset iterations 1 [expr {[lindex $iterations 1] + $newIterations}]
+                if {$oldPass != $newPass} {
+                    incr unlike
+                } elseif {$oldPass} {
+                    set greatest [expr {max($greatest, abs($newDq - $oldDq))}]
+                }
+            }
+        }
+        set changes [lmap key {least setup hold} {
+            format %+.2f [expr {([dict get [lindex $searches 1] $key] - [dict get [lindex $searches 0] $key]) * 1e12}]
+        }]
+        set largest [expr {max($largest, $greatest)}]
+        lset totals 0 [expr {[lindex $totals 0] + [lindex $iterations 0]}]
+        lset totals 1 [expr {[lindex $totals 1] + [lindex $iterations 1]}]
+        lappend lines "| [char::study::case_name $case] | $unlike | [format %.4f $greatest] | [lindex $iterations 0] |\
+            [lindex $iterations 1] | [join $changes {, }] |"
+    }
+    lappend lines "" "Largest D-Q difference [format %.4f $largest] ps; sweep iterations [lindex $totals 0] before and\
+        [lindex $totals 1] after ([format %.2f [expr {double([lindex $totals 1]) / [lindex $totals 0]}]] times)."
+    return [join $lines \n]
 }
 
 proc char::study::result {case setting} {
@@ -375,6 +487,15 @@ proc char::study::main {arguments} {
             -jobs { set size $value }
             -write { set run [expr {!$value}] }
             -job { char::study::job $value; return }
+            -compare {
+                if {![regexp {reltol=(\S+)} $char::search_options -> reltol]} {
+                    error "no reltol in the search options '$char::search_options'"
+                }
+                set corners [char::corners signoff/dasizer.limits.toml]
+                puts [char::study::compare [char::study::cases [lmap corner $corners {dict get $corner name}]] \
+                    [list $reltol $char::search_step] $value]
+                return
+            }
             default { error "unknown option $option" }
         }
     }

@@ -143,10 +143,10 @@ test holdcheck-deck-driver {an unknown driver fails} -body {
     deck_lines buffer [dict create far 0 q 0 qn ""]
 } -returnCodes error -result {unknown driver buffer}
 
-test holdcheck-deck-tolerances {both decks run at char's tolerances} -body {
+test holdcheck-deck-tolerances {both decks run at the tolerances of char's setup and hold probes} -body {
     deck_lines launch [dict create far 0 q 1e-15 qn ""]
     regexp -line {^\.options (.*)$} [contents [file join $scratch holdcheck_launch.sp]] -> options
-    expr {$options eq $char::options}
+    expr {$options eq $char::search_options}
 } -result 1
 
 # HOLD RUNS

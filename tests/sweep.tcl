@@ -21,7 +21,10 @@ namespace eval sweep {
     # The hold rests on D-Q changes of a fraction of a ps, so the step is
     # 10 ps. At 20 ps the rising hold moved by 11 ps when the clock edge was
     # placed 50 ps later, and at 10 ps no figure moved by more than 1 ps.
+    # -step, -options and -directions set them for a run by hand.
     variable step 10p
+    variable options {reltol=1e-4 trtol=1}
+    variable directions {rise fall}
 
     # SWEEP
     variable coarse 10
@@ -68,7 +71,7 @@ proc sweep::deck_text {} {
         ".lib cornerMOSlv.lib mos_tt" \
         ".include $netlist" \
         ".temp 25" \
-        ".options reltol=1e-4 trtol=1" \
+        ".options $sweep::options" \
         ".param v0=0 v1=$vdd tdata1=[expr {$clock - 100}]p tdata2=[expr {$clock + 2 * $settle}]p" \
         "" \
         "VSUPPLY vdd 0 $vdd" \
@@ -389,7 +392,7 @@ proc sweep::main {} {
     fconfigure $channel -buffering line
 
     set figures {}
-    foreach direction {rise fall} {
+    foreach direction $sweep::directions {
         set setup [setup $direction]
         set hold [hold $direction [dict get $setup least] [dict get $setup leastTime]]
         lappend figures \
@@ -430,6 +433,17 @@ proc sweep::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach {option value} $argv {
+        switch -- $option {
+            -step { set sweep::step $value }
+            -options { set sweep::options $value }
+            -directions { set sweep::directions $value }
+            default {
+                puts stderr "sweep: unknown option $option"
+                exit 2
+            }
+        }
+    }
     if {[catch {sweep::main} message]} {
         puts stderr "sweep: $message"
         exit 1
