@@ -44,10 +44,12 @@ proc char::search::near_end {fo4 clockRamp} {
     return [expr {-($clockRamp / 2 + $fo4)}]
 }
 
-# A probe is good when it captures with D-Q within the margin of the least.
+# A probe is good when it captures with D-Q within the margin of the least
+# either way: a D-Q that an opposite transition shortens is the optimistic
+# side of the next stage's hold check.
 proc char::search::within {pass dq least} {
     variable margin
-    return [expr {$pass && $dq <= $least + $margin}]
+    return [expr {$pass && $dq <= $least + $margin && $dq >= $least - $margin}]
 }
 
 proc char::search::ps {time} {

@@ -357,7 +357,8 @@ test char-plateau-end-none {a history with no probe within half a ps fails} -bod
 } -returnCodes error -result {no probe within 0.50 ps of the least D-Q}
 
 # HOLD CRITERION
-# A probe is good when it captures with D-Q within 1 ps of the least.
+# A probe is good when it captures with D-Q within 1 ps of the least,
+# either way.
 # A flip-flop's D-Q that is least (200 ps) from 60 to 100 ps and sits at
 # exactly 1 ps above it from 40 to 60 ps, where it is as good as the least.
 # Its setup is the stretch's end nearest the clock.
@@ -385,6 +386,40 @@ test char-margin-inside {D-Q 0.99 ps above the least meets the criterion} -body 
 test char-margin-past {D-Q 1.01 ps above the least fails the criterion} -body {
     char::search::within 1 301.01e-12 300e-12
 } -result 0
+
+test char-margin-below-inside {D-Q 0.99 ps below the least meets the criterion} -body {
+    char::search::within 1 299.01e-12 300e-12
+} -result 1
+
+test char-margin-below-past {D-Q 1.01 ps below the least fails the criterion} -body {
+    char::search::within 1 298.99e-12 300e-12
+} -result 0
+
+test char-margin-below-exact {D-Q of exactly the least less 1 ps meets the criterion} -body {
+    char::search::within 1 [expr {300e-12 - $char::search::margin}] 300e-12
+} -result 1
+
+# A hold scan whose opposite transition shortens D-Q by 1.06 ps at 100 to
+# 116 ps, as sg13g2_dfrbp_1's did on an inverter-driven bench, holds from
+# beyond that dip, and a dip of 0.94 ps leaves the hold at the push-out.
+proc dip {depth time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 40} {
+        return [dict create pass 0 dq ""]
+    }
+    set dq [expr {$ps < 60 ? 203.0 : ($ps >= 100 && $ps <= 116 ? 200.0 - $depth : 200.0)}]
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+test char-hold-dip-past {a dip of 1.06 ps below the least fails the hold} -body {
+    set result [char::search::hold {dip 1.06} 4e-12 200e-12 -50e-12 200e-12]
+    expr {abs([dict get $result hold] * 1e12 - 116) <= 4}
+} -result 1
+
+test char-hold-dip-inside {a dip of 0.94 ps below the least does not} -body {
+    set result [char::search::hold {dip 0.94} 4e-12 200e-12 -50e-12 200e-12]
+    expr {abs([dict get $result hold] * 1e12 - 60) <= 4}
+} -result 1
 
 test char-margin-no-capture {a failed capture fails the criterion} -body {
     char::search::within 0 "" 300e-12
