@@ -7,13 +7,17 @@ foreach part {ngspice benches search cells jobs pool liberty} {
 namespace eval char {
     variable slew_points {0 1 3 5 6}       ;# of the kit's 7-point delay index
     variable load_points {0 1 3 5 6}
-    variable constraint_points {0 1 3}     ;# of the kit's 4-point constraint index
     variable typical typ_1p20V_25C
+
+    # The setup and hold index: 18.6 and 96.6 ps of the kit's delay index
+    # and 516.4 ps of its constraint index, each template's index_1.
+    variable constraint_points {
+        TIMING_DELAY_7x7ds1 0 TIMING_DELAY_7x7ds1 1 CONSTRAINT_4x4 1
+    }
 }
 
 # KIT INDEX
-# The tables span the kit's own index range of the corner, read from the
-# kit's Liberty of that corner.
+# The tables take their index points from the kit's Liberty of the corner.
 proc char::kit_index {corner} {
     variable slew_points
     variable load_points
@@ -23,21 +27,21 @@ proc char::kit_index {corner} {
     set text [read $handle]
     close $handle
 
-    set index [dict create]
-    foreach {template key1 points1 key2 points2} [list \
-        TIMING_DELAY_7x7ds1 slew $slew_points load $load_points \
-        CONSTRAINT_4x4 constraint $constraint_points {} {}] {
+    set axes [dict create]
+    foreach template {TIMING_DELAY_7x7ds1 CONSTRAINT_4x4} {
         set pattern [format {lu_table_template \(%s\) \{[^\}]*index_1 \("([^"]*)"\);[^\}]*index_2 \("([^"]*)"\);} $template]
         if {![regexp $pattern $text -> first second]} {
             error "$path: no template $template with two indices"
         }
-        set first [split [string map {" " ""} $first] ,]
-        set second [split [string map {" " ""} $second] ,]
-        dict set index $key1 [lmap point $points1 {char::pick $first $point $path}]
-        if {$key2 ne ""} {
-            dict set index $key2 [lmap point $points2 {char::pick $second $point $path}]
-        }
+        dict set axes $template [list [split [string map {" " ""} $first] ,] [split [string map {" " ""} $second] ,]]
     }
+    set delay [dict get $axes TIMING_DELAY_7x7ds1]
+    set index [dict create \
+        slew [lmap point $slew_points {char::pick [lindex $delay 0] $point $path}] \
+        load [lmap point $load_points {char::pick [lindex $delay 1] $point $path}]]
+    dict set index constraint [lmap {template point} $constraint_points {
+        char::pick [lindex [dict get $axes $template] 0] $point $path
+    }]
     return $index
 }
 
@@ -176,6 +180,16 @@ proc char::kit_flop {corner fo4 base name} {
         functions {Q IQ Q_N IQN} kind ff clock CLK data D ties {RESET_B 1}]
 }
 
+# A storage cell's clock and data pins are limited to the last point of the
+# setup and hold index, so that STA and the flow's repair keep their slews
+# where the constraint tables hold. Other pins take the writer's default.
+proc char::transition_limit {pin clock data index} {
+    if {$pin ni [list $clock $data]} {
+        return ""
+    }
+    return [lindex [dict get $index constraint] end]
+}
+
 # CELL DICT
 # Turns one corner's results into the Liberty writer's cell dict, in ns, pF,
 # pJ and pW.
@@ -201,6 +215,12 @@ proc char::assemble {cell corner index results} {
             fall_capacitance_range [lmap value [dict get $data fall_range] {expr {$value * 1e12}}]]
         if {$kind ne "combinational" && [dict get $results clock] eq $pin} {
             dict set entry clock 1
+        }
+        if {$kind ne "combinational"} {
+            set limit [char::transition_limit $pin [dict get $results clock] [dict get $results data] $index]
+            if {$limit ne ""} {
+                dict set entry max_transition $limit
+            }
         }
         dict set pins $pin $entry
     }
@@ -506,7 +526,8 @@ proc char::captured_edge {check direction} {
 }
 
 # The setup and hold tables of a Liberty file that char/liberty.tcl wrote:
-# cell, check, direction to rows of values in ns. A missing file gives none.
+# cell, check, direction to a dict of index_1, index_2 and rows of values,
+# in ns. A missing file gives none.
 proc char::committed_constraints {path} {
     set found [dict create]
     if {![file exists $path]} {
@@ -522,17 +543,30 @@ proc char::committed_constraints {path} {
     foreach {whole name} $cells {
         set cell [string range $text {*}$name]
         set body [string range $text [lindex $starts $index] [lindex $starts [incr index]]]
-        set pattern {timing_type : (setup|hold)_\w+;\s*rise_constraint \([^)]*\) \{[^\}]*values \(([^)]*)\);\s*\}\s*fall_constraint \([^)]*\) \{[^\}]*values \(([^)]*)\);}
-        foreach {all check rise fall} [regexp -all -inline $pattern $body] {
-            foreach direction {rise fall} values [list $rise $fall] {
+        set table {_constraint \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^)]*)\);\s*\}}
+        set pattern "timing_type : (setup|hold)_\\w+;\\s*rise$table\\s*fall$table"
+        foreach {all check rise1 rise2 rise fall1 fall2 fall} [regexp -all -inline $pattern $body] {
+            foreach direction {rise fall} first [list $rise1 $fall1] second [list $rise2 $fall2] values [list $rise $fall] {
                 set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
                     split [string map {{"} {} { } {}} $row] ,
                 }]
-                dict set found $cell $check $direction $rows
+                dict set found $cell $check $direction [dict create index_1 [split [string map {{ } {}} $first] ,] \
+                    index_2 [split [string map {{ } {}} $second] ,] rows $rows]
             }
         }
     }
     return $found
+}
+
+# The committed entry at a data and a clock slew, or empty where the
+# committed table has no such index point.
+proc char::committed_entry {table dataSlew clockSlew} {
+    set row [lsearch -real -exact [dict get $table index_1] $dataSlew]
+    set column [lsearch -real -exact [dict get $table index_2] $clockSlew]
+    if {$row < 0 || $column < 0} {
+        return ""
+    }
+    return [lindex [dict get $table rows] $row $column]
 }
 
 proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
@@ -558,10 +592,11 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
 
     # SEARCHES
     lappend lines "" "## Setup and hold searches" "" \
-        "D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
-        "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
+        "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set probes [dict create]
+    set iterations [dict create]
     foreach job $jobs {
         if {[dict get $job type] ne "search"} continue
         set result [char::read_result $job]
@@ -570,20 +605,22 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
             set start [expr {$start eq "" ? "full" : ($start eq "warm" ? "warm" : "full after warm")}]
             set count [expr {[dict get $search least_probes] + [dict get $search setup_probes] + [dict get $search hold_probes]}]
             dict incr probes [dict get $job corner name] $count
+            dict incr iterations [dict get $job corner name] [dict get $search iterations]
             lappend lines "| [dict get $job cell] | [dict get $job corner name] |\
                 [char::ps [dict get $job data_slew]] | [char::ps [dict get $job clock_slew]] |\
                 [expr {$direction eq "rise" ? "rising" : "falling"}] |\
                 [char::ps [dict get $search least]] | [char::ps [dict get $search least_time]] |\
                 [char::ps [dict get $search setup]] | [char::ps [dict get $search hold]] |\
                 [char::ps [dict get $search grid_step]] | [char::ps [dict get $search safe]] | $start |\
-                [dict get $search least_probes], [dict get $search setup_probes], [dict get $search hold_probes] |"
+                [dict get $search least_probes], [dict get $search setup_probes], [dict get $search hold_probes] |\
+                [dict get $search iterations] |"
         }
     }
 
     # RUN TIME
     lappend lines "" "## Run time" "" \
         "CPU time of each job and of the ngspice runs it closed, read from /proc, summed by corner and kind. The FO4, side-state and bench-output runs are counted once, in the total." "" \
-        "| corner | search probes | searches (s) | tables and inputs (s) |" "|---|---|---|---|"
+        "| corner | search probes | search iterations | iterations per probe | searches (s) | tables and inputs (s) |" "|---|---|---|---|---|---|"
     set total 0
     foreach job $benchJobs {
         incr total [char::job_time $job]
@@ -602,17 +639,20 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
             }
         }
         incr total [expr {$tables + $searches}]
-        lappend lines "| $name | [dict get $probes $name] | [expr {$searches / 1000}] | [expr {$tables / 1000}] |"
+        lappend lines "| $name | [dict get $probes $name] | [dict get $iterations $name] |\
+            [expr {[dict get $iterations $name] / [dict get $probes $name]}] | [expr {$searches / 1000}] | [expr {$tables / 1000}] |"
     }
     lappend lines "" "In all [format %.1f [expr {$total / 60000.0}]] core-minutes."
 
     # AGAINST THE COMMITTED TABLES
+    # Entries are matched by their index values, so an index point that only
+    # one of the two files has shows the built value alone.
     lappend lines "" "## Setup and hold tables against the committed Liberty" "" \
-        "Each entry is the committed value, the built one and the difference, in ps." ""
+        "Each entry is the committed value, the built one and the difference, in ps, where the committed file has the same index point, and the built value alone where it has not." ""
     set clockSlews [dict get [lindex [dict get $cellDicts [dict get [lindex $corners 0] name]] 0] index constraint]
     lappend lines "| cell | corner | check | D | data slew (ns) | [join [lmap slew $clockSlews {format "clock slew %s ns" $slew}] { | }] |" \
         "|---|---|---|---|---|[string repeat ---| [llength $clockSlews]]"
-    set largest ""
+    set largest [dict create setup "" hold ""]
     foreach corner $corners {
         set name [dict get $corner name]
         set committed [char::committed_constraints lib/dasizer_$name.lib]
@@ -624,24 +664,23 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
             foreach entry [dict get $cellDict timing] {
                 if {![regexp {^(setup|hold)_} [dict get $entry type] -> check]} continue
                 foreach direction {rise fall} {
-                    set built [dict get $entry ${direction}_constraint]
-                    set old [expr {[dict exists $committed $cell $check $direction] ? [dict get $committed $cell $check $direction] : {}}]
-                    set rowIndex -1
-                    foreach row $built slew [dict get $cellDict index constraint] {
-                        incr rowIndex
+                    set old [dict create index_1 {} index_2 {} rows {}]
+                    if {[dict exists $committed $cell $check $direction]} {
+                        set old [dict get $committed $cell $check $direction]
+                    }
+                    foreach row [dict get $entry ${direction}_constraint] slew $clockSlews {
                         set cells {}
-                        set column -1
-                        foreach value $row {
-                            incr column
-                            set before [lindex $old $rowIndex $column]
+                        foreach value $row clockSlew $clockSlews {
+                            set before [char::committed_entry $old $slew $clockSlew]
                             if {$before eq ""} {
                                 lappend cells "- / [format %.1f [expr {$value * 1e3}]]"
                                 continue
                             }
                             set change [expr {($value - $before) * 1e3}]
                             lappend cells [format "%.1f / %.1f / %+.1f" [expr {$before * 1e3}] [expr {$value * 1e3}] $change]
-                            if {$largest eq "" || abs($change) > abs([lindex $largest 0])} {
-                                set largest [list $change "$cell $name $check $direction, data slew $slew ns, clock slew [lindex [dict get $cellDict index constraint] $column] ns"]
+                            set top [dict get $largest $check]
+                            if {$top eq "" || abs($change) > abs([lindex $top 0])} {
+                                dict set largest $check [list $change "$cell $name $direction, data slew $slew ns, clock slew $clockSlew ns"]
                             }
                         }
                         lappend lines "| $cell | $name | $check | [expr {$direction eq "rise" ? "rising" : "falling"}] | $slew | [join $cells { | }] |"
@@ -650,8 +689,10 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
             }
         }
     }
-    if {$largest ne ""} {
-        lappend lines "" "The largest change is [format %+.1f [lindex $largest 0]] ps, at [lindex $largest 1]."
+    dict for {check top} $largest {
+        if {$top ne ""} {
+            lappend lines "" "The largest change of a $check entry is [format %+.1f [lindex $top 0]] ps, at [lindex $top 1]."
+        }
     }
 
     file mkdir reports/char

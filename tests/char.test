@@ -550,9 +550,34 @@ test char-committed-tables {the committed typical Liberty gives both storage cel
     set tables [char::committed_constraints [file join $root lib dasizer_typ_1p20V_25C.lib]]
     lmap cell {cfg_dffms_1 cfg_lat_1} {
         list $cell [lsort [dict keys [dict get $tables $cell]]] \
-            [llength [dict get $tables $cell hold fall]] [llength [lindex [dict get $tables $cell setup rise] 2]]
+            [llength [dict get $tables $cell hold fall rows]] [llength [lindex [dict get $tables $cell setup rise rows] 2]] \
+            [expr {[dict get $tables $cell hold fall index_1] eq [dict get $tables $cell setup rise index_2]}]
     }
-} -result {{cfg_dffms_1 {hold setup} 3 3} {cfg_lat_1 {hold setup} 3 3}}
+} -result {{cfg_dffms_1 {hold setup} 3 3 1} {cfg_lat_1 {hold setup} 3 3 1}}
+
+# A built entry is compared with the committed one at the same index values.
+set committedTable {index_1 {0.0186 0.51636 2.5074} index_2 {0.0186 0.51636 2.5074}
+    rows {{0.1 0.2 0.3} {0.4 0.5 0.6} {0.7 0.8 0.9}}}
+
+test char-committed-entry {the committed entry is found by its data and clock slews} -body {
+    list [char::committed_entry $committedTable 0.51636 0.0186] [char::committed_entry $committedTable 0.0186 0.51636]
+} -result {0.4 0.2}
+
+test char-committed-entry-absent {an index point that the committed table lacks gives no entry} -body {
+    list [char::committed_entry $committedTable 0.0966 0.0186] [char::committed_entry $committedTable 0.0186 0.0966]
+} -result {{} {}}
+
+# SETUP AND HOLD INDEX
+test char-kit-index {the setup and hold index is 18.6, 96.6 and 516.4 ps at every corner} -body {
+    lsort -unique [lmap corner [char::corners [file join $root signoff dasizer.limits.toml]] {
+        dict get [char::kit_index $corner] constraint
+    }]
+} -result {{0.0186 0.0966 0.51636}}
+
+test char-transition-limit {a storage cell's clock and data pins take the last setup and hold index point} -body {
+    set index {slew {0.0186 2.5074} constraint {0.0186 0.0966 0.51636}}
+    lmap pin {D CLK Q} {char::transition_limit $pin CLK D $index}
+} -result {0.51636 0.51636 {}}
 
 test char-committed-tables-missing {a missing committed Liberty gives no tables} -body {
     char::committed_constraints [file join $work none.lib]
