@@ -150,9 +150,16 @@ proc char::settle {load fo4} {
     return [expr {0.3e-9 + 6 * $fo4 + 12e-9 * $load / 1e-12 * $fo4 / 64e-12}]
 }
 
-# The same after a search probe's last edge. Only a capture near the least
-# D-Q must settle in it; a later one fails its level check and counts as
-# outside the margin, which it is in either case.
+# The time that a search probe's preparation leaves its outputs to settle.
 proc char::probe_settle {load fo4} {
     return [expr {0.2e-9 + 6 * $fo4 + 6e-9 * $load / 1e-12 * $fo4 / 64e-12}]
+}
+
+# The time after a search probe's last edge. It covers the output's
+# transition after the clock and a flip that an opposite transition after
+# the clock can still cause, which comes about one D-Q (7 FO4) after it.
+# Only a capture near the least D-Q must settle in it; a later one fails its
+# level check and counts as outside the margin, which it is in either case.
+proc char::probe_tail {load fo4} {
+    return [expr {0.1e-9 + 7 * $fo4 + 3e-9 * $load / 1e-12 * $fo4 / 64e-12}]
 }

@@ -727,7 +727,7 @@ proc char::search_probe {sessionName job before {after ""}} {
         lappend moves [list [expr {$edge + $after}] [dict get $job data_slew] [expr {-$step1}]]
         set last [expr {max($last, $edge + $after + $dataRamp / 2)}]
     }
-    set stop [expr {$last + [char::probe_settle $heaviest $fo4]}]
+    set stop [expr {$last + [char::probe_tail $heaviest $fo4]}]
 
     set clockWave [list [char::clock_start $job] [list [list $edge [dict get $job clock_slew] \
         [expr {[dict get $job kind] eq "ff" ? 1 : -1}]]]]

@@ -486,6 +486,7 @@ proc char::study::main {arguments} {
         switch -- $option {
             -jobs { set size $value }
             -write { set run [expr {!$value}] }
+            -base { set char::study::base $value }
             -job { char::study::job $value; return }
             -compare {
                 if {![regexp {reltol=(\S+)} $char::search_options -> reltol]} {
