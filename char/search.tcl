@@ -3,6 +3,7 @@ namespace eval char::search {
     variable bisection_limit 16
     variable scan_limit 64        ;# grid points of the hold scan
     variable moves 8              ;# one-FO4 moves of a far end that is not flat
+    variable restarts 8           ;# setup bisections again from a lower D-Q
     variable tolerance 0.5e-12    ;# least-D-Q and bisection resolution
     variable rounding 1e-9        ;# relative slack so that a width of exactly the tolerance ends a search
     variable margin 1e-12         ;# D-Q within this of its least value
@@ -105,6 +106,7 @@ proc char::search::setup {probe near far fo4 slope {warm ""}} {
 proc char::search::bracketed {probe near far fo4 slope} {
     variable margin
     variable moves
+    variable restarts
     upvar 1 count count history history
     set start [llength $history]
 
@@ -143,18 +145,49 @@ proc char::search::bracketed {probe near far fo4 slope} {
 
     # LATEST TIME WITHIN THE MARGIN
     # The bisection starts from the latest probe already made that lies
-    # outside the margin on the clock's side of the least D-Q.
-    set good $bestTime
-    set bad $near
-    foreach {time pass dq} [lrange $history $start end] {
-        if {$time < $good && $time > $bad && ![char::search::within $pass $dq $best]} {
-            set bad $time
+    # outside the margin on the clock's side of the least D-Q. A latch's D-Q
+    # can dip below its plateau just before the enable closes, where no
+    # golden-section probe need land (cfg_lat_1 at typ_1p20V_25C with 96.6 ps
+    # data and 18.6 ps enable slews: 292.0 ps against 294.0 ps on the
+    # plateau). A bisection probe more than a tenth of the margin below the
+    # least makes it the least, and the bisection runs again from there.
+    set probes {}
+    set steps 0
+    for {set round 0} {1} {incr round} {
+        set good $bestTime
+        set bad $near
+        foreach {time pass dq} [concat [lrange $history $start end] $probes] {
+            if {$time < $good && $time > $bad && ![char::search::within $pass $dq $best]} {
+                set bad $time
+            }
         }
+        lassign [char::search::bisect setup $probe $good $bad $best] good more found
+        incr steps $more
+        lappend probes {*}$found
+        lassign [char::search::lowest $found] lowest lowestTime
+        if {$lowest eq "" || $lowest >= $best - $margin / 10} break
+        if {$round == $restarts} {
+            error "setup: D-Q still falls below the least after $restarts new starts, [char::search::bracket $near $far]"
+        }
+        set best $lowest
+        set bestTime $lowestTime
     }
-    lassign [char::search::bisect setup $probe $good $bad $best] good steps probes
     return [dict create setup $good least $best least_time $bestTime \
         early_output [expr {$dqOut - $out}] far $far setup_probes $steps \
         history [concat [lrange $history $start end] $probes]]
+}
+
+# The least D-Q of the captures in a history and its time, or empty.
+proc char::search::lowest {history} {
+    set lowest ""
+    set lowestTime ""
+    foreach {time pass dq} $history {
+        if {$pass && ($lowest eq "" || $dq < $lowest)} {
+            set lowest $dq
+            set lowestTime $time
+        }
+    }
+    return [list $lowest $lowestTime]
 }
 
 # A probe of the bracket checks or the least-D-Q search, counted and kept.

@@ -110,6 +110,46 @@ test char-latch-setup {a latch's setup is the end of its flat plateau} -body {
         [expr {abs([dict get $result setup] * 1e12 - 58) < 0.5}]
 } -result {120.00 1}
 
+# A latch whose D-Q dips 2 ps below its 120 ps plateau from 58 to 64 ps,
+# just before it rises toward its failure below 30 ps. The golden-section
+# probes of this bracket land on the plateau, and the dip is found by the
+# setup bisection: the least is the dip's 118 ps, and the setup is the dip's
+# end at 58 ps, since D-Q jumps from 118 to 120 ps there.
+proc dipped {time} {
+    set ps [expr {$time * 1e12}]
+    if {$ps < 30} {
+        return [dict create pass 0 dq ""]
+    }
+    if {$ps >= 58 && $ps <= 64} {
+        return [dict create pass 1 dq 118e-12]
+    }
+    set dq [expr {$ps < 58 ? 120 + (58 - $ps) * 0.5 : 120}]
+    return [dict create pass 1 dq [expr {$dq * 1e-12}]]
+}
+
+test char-latch-dip {a dip below the plateau that only the setup bisection finds becomes the least} -body {
+    set result [char::search::setup dipped -100e-12 400e-12 64e-12 0]
+    list [format %.2f [expr {[dict get $result least] * 1e12}]] \
+        [expr {abs([dict get $result setup] * 1e12 - 58) < 0.5}] \
+        [expr {[dict get $result least_time] * 1e12 >= 58 && [dict get $result least_time] * 1e12 <= 64}]
+} -result {118.00 1 1}
+
+# The dip needs one new start: with none allowed the search stops, and with
+# one it finishes.
+test char-latch-dip-limit {a dip that needs one new start stops a search that allows none} -body {
+    set char::search::restarts 0
+    set status [catch {char::search::setup dipped -100e-12 400e-12 64e-12 0} message]
+    set char::search::restarts 8
+    list $status $message
+} -result {1 {setup: D-Q still falls below the least after 0 new starts, bracket -100.00 ps to 400.00 ps}}
+
+test char-latch-dip-limit-met {the same dip finishes a search that allows one} -body {
+    set char::search::restarts 1
+    set status [catch {char::search::setup dipped -100e-12 400e-12 64e-12 0} message]
+    set char::search::restarts 8
+    list $status [format %.2f [expr {[dict get $message least] * 1e12}]]
+} -result {0 118.00}
+
 # The clock-to-output time with early data is D-Q one FO4 past the far end
 # less that time: 254 + 64 + 200 + 200/279 - 318 = 200.72 ps.
 test char-early-output {the far end gives the output's time with early data} -body {
@@ -386,6 +426,18 @@ test char-margin-inside {D-Q 0.99 ps above the least meets the criterion} -body 
 test char-margin-past {D-Q 1.01 ps above the least fails the criterion} -body {
     char::search::within 1 301.01e-12 300e-12
 } -result 0
+
+test char-lowest {the least capture of a history, a failed probe left out} -body {
+    char::search::lowest {50e-12 1 120e-12 40e-12 0 {} 60e-12 1 119e-12 70e-12 1 119.5e-12}
+} -result {119e-12 60e-12}
+
+test char-lowest-reversed {the same in the other order} -body {
+    char::search::lowest {70e-12 1 119.5e-12 60e-12 1 119e-12 40e-12 0 {} 50e-12 1 120e-12}
+} -result {119e-12 60e-12}
+
+test char-lowest-none {a history without a capture gives no least} -body {
+    char::search::lowest {40e-12 0 {}}
+} -result {{} {}}
 
 test char-margin-below-inside {D-Q 0.99 ps below the least meets the criterion} -body {
     char::search::within 1 299.01e-12 300e-12
