@@ -17,6 +17,6 @@ module cfg_dffms_1 (D, CLK, Q, QN);
     specify
         (posedge CLK => (Q +: D)) = (0.3966, 0.3313);
         (posedge CLK => (QN -: D)) = (0.3438, 0.3681);
-        $setuphold(posedge CLK, D, 0.0529, 0.1790);
+        $setuphold(posedge CLK, D, 0.0547, 0.1435);
     endspecify
 endmodule

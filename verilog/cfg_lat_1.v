@@ -16,6 +16,6 @@ module cfg_lat_1 (D, GATE, Q);
     specify
         (posedge GATE => (Q +: D)) = (0.3041, 0.3179);
         (D => Q) = (0.2592, 0.2792);
-        $setuphold(negedge GATE, D, 0.2164, 0.1401);
+        $setuphold(negedge GATE, D, 0.2022, 0.1156);
     endspecify
 endmodule

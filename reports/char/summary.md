@@ -21,210 +21,212 @@ At typ_1p20V_25C each output in turn carries the bench load and the others 5 fF;
 
 ## Setup and hold searches
 
-D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. sg13g2_dfrbp_1 runs through the same searches with RESET_B high.
+D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. sg13g2_dfrbp_1 runs through the same searches with RESET_B high.
 
-| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 444.0 | 51.0 | 46.8 | 136.5 | 7.3 | 432.3 | full | 18, 5, 46 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 370.2 | 45.1 | 40.8 | 132.8 | 7.3 | 366.3 | warm | 16, 5, 37 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 521.1 | -27.4 | -31.8 | 299.9 | 7.3 | 593.5 | full | 21, 4, 46 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 389.3 | -101.3 | -105.2 | 299.0 | 7.3 | 527.5 | full after warm | 22, 4, 37 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 2507.4 | rising | 652.2 | -162.9 | -166.2 | 593.9 | 7.3 | 864.5 | full | 24, 4, 42 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 2507.4 | falling | 434.0 | -312.7 | -315.7 | 552.7 | 7.3 | 769.3 | full after warm | 25, 3, 35 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 592.4 | 194.7 | 189.6 | 424.6 | 32.2 | 676.5 | full | 21, 4, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 510.1 | 187.7 | 183.7 | 444.0 | 32.2 | 676.5 | warm | 16, 5, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 658.8 | 104.2 | 99.2 | 515.9 | 32.2 | 773.1 | full | 22, 5, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 523.7 | 32.2 | 28.3 | 598.5 | 32.2 | 837.6 | full after warm | 23, 4, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 2507.4 | rising | 782.6 | -35.2 | -38.1 | 668.2 | 32.2 | 902.0 | full | 24, 3, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 2507.4 | falling | 557.6 | -191.3 | -195.0 | 815.2 | 32.2 | 1063.1 | full after warm | 25, 4, 16 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 18.6 | rising | 819.2 | 403.3 | 397.1 | 2074.6 | 131.8 | 3821.2 | full | 23, 6, 24 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 18.6 | falling | 700.8 | 374.1 | 370.4 | 2093.1 | 131.8 | 3821.2 | warm | 16, 4, 24 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 516.4 | rising | 881.8 | 311.0 | 304.8 | 2193.4 | 131.8 | 3953.0 | full | 24, 6, 24 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 516.4 | falling | 720.7 | 232.1 | 227.5 | 2246.0 | 131.8 | 3953.0 | full after warm | 25, 4, 23 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 2507.4 | rising | 999.8 | 172.7 | 169.7 | 2376.2 | 131.8 | 4084.8 | full | 25, 4, 23 |
-| cfg_dffms_1 | typ_1p20V_25C | 2507.4 | 2507.4 | falling | 751.6 | 3.5 | -1.2 | 2481.9 | 131.8 | 4216.5 | full after warm | 26, 5, 24 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 239.3 | 92.1 | 75.2 | 130.0 | 7.3 | 212.5 | full | 18, 7, 17 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 260.5 | 210.6 | 198.8 | 24.7 | 7.3 | 109.9 | warm | 19, 6, 17 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 239.8 | 711.0 | 120.7 | 33.4 | 7.3 | 109.9 | full | 21, 11, 16 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 261.9 | 346.5 | 230.2 | 99.8 | 7.3 | 51.3 | full after warm | 22, 9, 12 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 2507.4 | rising | 239.5 | 716.5 | 242.1 | 11.4 | 7.3 | 51.3 | full | 24, 13, 11 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 2507.4 | falling | 262.0 | 1898.0 | 914.5 | 228.5 | 7.3 | 51.3 | full after warm | 25, 12, 30 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 405.0 | 639.3 | 368.2 | 327.2 | 32.2 | 483.2 | full | 21, 10, 13 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 414.4 | 367.3 | 353.2 | 362.4 | 32.2 | 515.4 | full after warm | 22, 6, 13 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 405.0 | 993.6 | 310.3 | 282.4 | 32.2 | 451.0 | full | 22, 12, 14 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 415.7 | 473.7 | 356.0 | 349.1 | 32.2 | 483.2 | full after warm | 23, 9, 13 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 2507.4 | rising | 405.0 | 2419.5 | 404.3 | 43.0 | 32.2 | 225.5 | full | 24, 14, 14 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 2507.4 | falling | 415.9 | 2223.9 | 821.6 | 92.4 | 32.2 | -193.3 | full after warm | 25, 12, 17 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 18.6 | rising | 722.5 | 1632.3 | 442.5 | 2112.1 | 131.8 | 3821.2 | full | 23, 12, 23 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 18.6 | falling | 686.3 | 1632.3 | 617.6 | 2056.8 | 131.8 | 3689.5 | full after warm | 24, 12, 23 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 516.4 | rising | 722.5 | 1692.8 | 660.7 | 1969.5 | 131.8 | 3557.7 | full | 24, 13, 23 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 516.4 | falling | 686.3 | 1692.8 | 576.6 | 2060.7 | 131.8 | 3689.5 | full after warm | 25, 13, 23 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 2507.4 | rising | 722.5 | 1599.5 | 851.9 | 1731.8 | 131.8 | 3294.2 | full | 25, 12, 22 |
-| cfg_lat_1 | typ_1p20V_25C | 2507.4 | 2507.4 | falling | 686.3 | 1585.6 | 914.9 | 1328.7 | 131.8 | 2898.9 | full after warm | 26, 12, 22 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 705.1 | 88.8 | 82.7 | 274.8 | 11.0 | 691.5 | full | 19, 5, 44 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 596.7 | 75.3 | 68.9 | 242.9 | 11.0 | 592.7 | warm | 17, 5, 38 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 796.4 | -12.7 | -19.8 | 468.6 | 11.0 | 889.1 | full | 21, 5, 45 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 616.3 | -112.7 | -118.6 | 450.4 | 11.0 | 801.3 | full after warm | 22, 5, 38 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 2507.4 | rising | 1000.1 | -206.5 | -213.3 | 892.2 | 11.0 | 1284.3 | full | 24, 4, 42 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 2507.4 | falling | 678.9 | -441.5 | -444.9 | 842.8 | 11.0 | 1163.5 | full after warm | 25, 5, 36 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 896.1 | 276.0 | 270.1 | 423.9 | 35.9 | 609.7 | full | 21, 5, 14 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 777.0 | 258.4 | 253.1 | 461.5 | 35.9 | 609.7 | warm | 17, 4, 13 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 977.5 | 162.3 | 155.9 | 542.5 | 35.9 | 717.3 | full | 22, 4, 13 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 790.7 | 60.2 | 55.1 | 656.5 | 35.9 | 824.9 | full after warm | 23, 5, 13 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 2507.4 | rising | 1173.5 | -37.1 | -44.3 | 820.7 | 35.9 | 932.5 | full | 24, 4, 12 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 2507.4 | falling | 843.3 | -278.6 | -282.8 | 990.2 | 35.9 | 1147.7 | full after warm | 25, 4, 13 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 18.6 | rising | 1249.5 | 605.7 | 597.3 | 2075.7 | 135.4 | 3656.2 | full | 23, 5, 22 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 18.6 | falling | 1078.4 | 557.9 | 553.0 | 2114.0 | 135.4 | 3656.2 | warm | 17, 4, 22 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 516.4 | rising | 1317.3 | 477.7 | 469.7 | 2224.3 | 135.4 | 3791.7 | full | 24, 5, 22 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 516.4 | falling | 1095.2 | 367.7 | 362.7 | 2310.8 | 135.4 | 3927.1 | full after warm | 25, 4, 22 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 2507.4 | rising | 1496.1 | 269.0 | 262.2 | 2466.9 | 135.4 | 3927.1 | full | 25, 6, 21 |
-| cfg_dffms_1 | slow_1p08V_125C | 2507.4 | 2507.4 | falling | 1138.6 | 15.8 | 9.8 | 2663.9 | 135.4 | 4197.9 | full after warm | 26, 6, 22 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 371.2 | 161.2 | 132.9 | 186.9 | 11.0 | 318.3 | full | 19, 8, 18 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 407.1 | 336.9 | 318.6 | 32.9 | 11.0 | 164.6 | warm | 20, 6, 19 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 371.5 | 379.1 | 233.8 | 58.0 | 11.0 | 175.6 | full | 21, 9, 17 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 408.8 | 379.3 | 306.8 | 128.6 | 11.0 | 164.6 | full after warm | 22, 8, 10 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 2507.4 | rising | 371.2 | 743.0 | 342.0 | 11.0 | 11.0 | 87.8 | full | 24, 13, 14 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 2507.4 | falling | 409.5 | 2068.9 | 1248.4 | 333.4 | 11.0 | 87.8 | full after warm | 25, 12, 29 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 569.7 | 366.8 | 335.4 | 444.4 | 35.9 | 538.0 | full | 21, 7, 11 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 591.9 | 520.7 | 503.4 | 346.3 | 35.9 | 358.6 | warm | 19, 6, 9 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 570.1 | 1047.3 | 193.9 | 601.0 | 35.9 | 681.4 | full | 22, 12, 11 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 594.5 | 1047.3 | 455.7 | 357.0 | 35.9 | 394.5 | full after warm | 23, 11, 10 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 2507.4 | rising | 570.0 | 1106.3 | 519.2 | 141.5 | 35.9 | 179.3 | full | 24, 13, 10 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 2507.4 | falling | 594.4 | 2280.7 | 1103.4 | 158.6 | 35.9 | -322.8 | full after warm | 25, 12, 22 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 18.6 | rising | 1027.5 | 1651.5 | 671.6 | 2136.0 | 135.4 | 3520.8 | full | 23, 12, 21 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 18.6 | falling | 985.9 | 1651.5 | 884.3 | 1997.4 | 135.4 | 3385.4 | full after warm | 24, 12, 21 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 516.4 | rising | 1027.5 | 1712.0 | 515.4 | 2308.2 | 135.4 | 3791.7 | full | 24, 13, 21 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 516.4 | falling | 985.9 | 1712.0 | 816.2 | 2067.2 | 135.4 | 3385.4 | full after warm | 25, 13, 20 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 2507.4 | rising | 1027.5 | 1954.1 | 1101.2 | 1620.8 | 135.4 | 2843.7 | full | 25, 12, 20 |
-| cfg_lat_1 | slow_1p08V_125C | 2507.4 | 2507.4 | falling | 985.7 | 1865.9 | 1214.9 | 1585.6 | 135.4 | 2843.7 | full after warm | 26, 12, 20 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 289.4 | 32.3 | 29.3 | 50.1 | 5.1 | 277.5 | full | 17, 4, 50 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 245.4 | 25.5 | 22.1 | 51.4 | 5.1 | 241.6 | warm | 15, 4, 43 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 347.5 | -24.1 | -29.7 | 178.0 | 5.1 | 400.9 | full | 21, 4, 49 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 262.2 | -81.8 | -83.6 | 201.1 | 5.1 | 359.8 | full after warm | 22, 3, 36 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 2507.4 | rising | 431.6 | -118.1 | -119.5 | 397.7 | 5.1 | 580.8 | full | 24, 3, 41 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 2507.4 | falling | 293.7 | -217.7 | -220.8 | 355.6 | 5.1 | 514.0 | full after warm | 25, 3, 36 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 396.2 | 134.3 | 129.8 | 426.5 | 30.0 | 750.7 | full | 20, 5, 18 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 344.3 | 125.7 | 122.3 | 437.3 | 30.0 | 750.7 | warm | 15, 4, 18 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 445.6 | 67.4 | 63.3 | 500.1 | 30.0 | 810.7 | full | 22, 5, 18 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 356.8 | 13.4 | 9.8 | 551.3 | 30.0 | 870.8 | full after warm | 23, 4, 18 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 2507.4 | rising | 527.1 | -24.9 | -26.2 | 616.5 | 30.0 | 900.8 | full | 24, 3, 17 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 2507.4 | falling | 378.6 | -134.6 | -137.7 | 697.7 | 30.0 | 1020.9 | full after warm | 25, 3, 18 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 18.6 | rising | 543.7 | 269.6 | 264.6 | 2076.3 | 129.6 | 4017.0 | full | 23, 4, 25 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 18.6 | falling | 458.2 | 234.9 | 231.2 | 2086.9 | 129.6 | 4017.0 | full after warm | 24, 5, 25 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 516.4 | rising | 596.8 | 206.8 | 202.8 | 2167.2 | 129.6 | 4017.0 | full | 24, 4, 25 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 516.4 | falling | 478.1 | 136.6 | 132.7 | 2194.8 | 129.6 | 4146.5 | full after warm | 25, 5, 26 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 2507.4 | rising | 684.4 | 124.9 | 123.2 | 2301.8 | 129.6 | 4146.5 | full | 25, 4, 25 |
-| cfg_dffms_1 | fast_1p32V_m40C | 2507.4 | 2507.4 | falling | 500.0 | -9.0 | -14.0 | 2348.6 | 129.6 | 4276.1 | full after warm | 26, 4, 25 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 163.9 | 65.3 | 48.5 | 76.8 | 5.1 | 133.6 | full | 17, 6, 17 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 173.2 | 138.8 | 127.7 | 18.3 | 5.1 | 72.0 | warm | 17, 6, 16 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 164.5 | 549.8 | 95.1 | -15.4 | 5.1 | 30.8 | full | 21, 11, 15 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 174.1 | 441.6 | 194.8 | 65.5 | 5.1 | 30.8 | full after warm | 22, 10, 12 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 2507.4 | rising | 164.4 | 1864.7 | 217.3 | -5.8 | 5.1 | 30.8 | full | 24, 13, 13 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 2507.4 | falling | 174.3 | 2809.4 | 739.1 | 139.7 | 5.1 | 30.8 | full after warm | 25, 13, 27 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 291.3 | 353.2 | 258.5 | 353.8 | 30.0 | 600.6 | full | 20, 10, 16 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 290.6 | 353.2 | 240.5 | 387.5 | 30.0 | 630.6 | full after warm | 21, 10, 16 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 291.3 | 486.6 | 236.7 | 356.6 | 30.0 | 600.6 | full | 22, 10, 16 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 290.5 | 457.6 | 272.8 | 322.3 | 30.0 | 570.5 | full after warm | 23, 10, 16 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 2507.4 | rising | 291.3 | 2379.8 | 371.1 | -21.6 | 30.0 | 210.2 | full | 24, 14, 15 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 2507.4 | falling | 290.5 | 2127.2 | 704.3 | 38.9 | 30.0 | 30.0 | full after warm | 25, 12, 8 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 18.6 | rising | 513.3 | 1620.7 | 297.7 | 2099.3 | 129.6 | 3887.4 | full | 23, 12, 24 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 18.6 | falling | 469.8 | 1620.7 | 419.8 | 2035.8 | 129.6 | 3757.8 | full after warm | 24, 12, 24 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 516.4 | rising | 513.3 | 1681.2 | 221.9 | 2189.2 | 129.6 | 4017.0 | full | 24, 13, 25 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 516.4 | falling | 469.8 | 1681.2 | 403.3 | 2065.4 | 129.6 | 3887.4 | full after warm | 25, 13, 25 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 2507.4 | rising | 513.3 | 1932.2 | 747.9 | 1372.7 | 129.6 | 3109.9 | full | 25, 12, 24 |
-| cfg_lat_1 | fast_1p32V_m40C | 2507.4 | 2507.4 | falling | 469.8 | 4429.4 | 760.1 | 1543.8 | 129.6 | 3239.5 | full after warm | 26, 14, 24 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 445.0 | 148.6 | 142.4 | 60.0 | 7.3 | 322.4 | full | 18, 5, 41 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 412.8 | 151.4 | 146.7 | 80.6 | 7.3 | 300.4 | warm | 16, 4, 36 |
+| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 444.5 | 50.8 | 47.1 | 134.2 | 7.3 | 432.3 | full | 18, 5, 46 | 93863 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 370.4 | 45.2 | 40.4 | 132.8 | 7.3 | 366.3 | warm | 16, 5, 37 | 74956 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 455.4 | 30.9 | 27.2 | 164.8 | 7.3 | 468.9 | full | 19, 5, 47 | 103098 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 372.3 | 12.1 | 8.4 | 166.7 | 7.3 | 403.0 | warm | 16, 5, 38 | 81668 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 521.9 | -26.2 | -31.0 | 294.0 | 7.3 | 593.5 | full | 21, 4, 46 | 154377 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 389.6 | -101.3 | -104.7 | 297.6 | 7.3 | 527.5 | full after warm | 22, 4, 37 | 134961 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 477.5 | 83.8 | 79.7 | 121.7 | 11.2 | 370.5 | full | 19, 4, 29 | 78065 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 402.3 | 77.5 | 73.1 | 116.1 | 11.2 | 303.1 | warm | 16, 5, 23 | 62685 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 487.9 | 63.2 | 59.3 | 111.6 | 11.2 | 404.2 | full | 19, 4, 33 | 86262 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 403.9 | 44.0 | 40.3 | 150.5 | 11.2 | 336.8 | warm | 16, 4, 23 | 62418 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 553.7 | 5.3 | 0.4 | 290.1 | 11.2 | 527.6 | full | 21, 4, 28 | 116347 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 420.1 | -71.0 | -74.5 | 275.1 | 11.2 | 460.3 | full after warm | 22, 4, 23 | 107044 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 592.4 | 194.2 | 188.8 | 425.8 | 32.2 | 676.5 | full | 21, 5, 16 | 99173 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 509.8 | 187.0 | 183.1 | 445.7 | 32.2 | 676.5 | warm | 16, 4, 16 | 85971 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 598.8 | 168.1 | 163.1 | 451.3 | 32.2 | 708.7 | full | 21, 5, 16 | 100791 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 510.5 | 152.1 | 148.2 | 479.9 | 32.2 | 708.7 | warm | 16, 4, 16 | 86023 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 658.7 | 104.4 | 99.3 | 516.7 | 32.2 | 773.1 | full | 22, 5, 16 | 108362 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 523.4 | 32.2 | 28.0 | 599.5 | 32.2 | 837.6 | full after warm | 23, 4, 16 | 107509 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 240.0 | 92.1 | 74.5 | 130.0 | 7.3 | 212.5 | full | 18, 7, 17 | 52610 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 261.1 | 211.9 | 198.7 | 23.4 | 7.3 | 109.9 | warm | 19, 6, 17 | 55116 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 239.5 | 56.1 | 39.8 | 164.4 | 7.3 | 249.1 | full | 19, 6, 17 | 55593 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 261.1 | 188.1 | 173.3 | 52.2 | 7.3 | 131.9 | warm | 19, 7, 16 | 56451 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 240.3 | 284.2 | 127.6 | 20.1 | 7.3 | 95.2 | full | 21, 9, 16 | 95484 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 262.5 | 455.2 | 232.0 | 99.4 | 7.3 | 51.3 | full after warm | 22, 10, 12 | 93199 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 272.6 | 260.9 | 237.7 | 10.5 | 11.2 | 11.2 | full | 19, 7, 7 | 49176 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 292.4 | 247.9 | 229.7 | 41.0 | 11.2 | 44.9 | full after warm | 20, 15, 7 | 62666 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 271.9 | 89.7 | 72.7 | 145.6 | 11.2 | 179.6 | full | 19, 6, 10 | 51260 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 292.4 | 219.9 | 204.4 | 61.7 | 11.2 | 67.4 | warm | 19, 7, 7 | 49431 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 272.6 | 341.1 | 162.7 | 56.1 | 11.2 | 56.1 | full | 21, 9, 7 | 78832 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 293.8 | 491.8 | 259.1 | 69.8 | 11.2 | -11.2 | full after warm | 22, 10, 14 | 100293 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 404.8 | 399.1 | 369.5 | 342.3 | 32.2 | 515.4 | full | 21, 16, 14 | 134180 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 414.2 | 365.6 | 352.8 | 361.2 | 32.2 | 515.4 | full after warm | 22, 6, 13 | 99165 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 404.0 | 222.7 | 199.8 | 473.4 | 32.2 | 676.5 | full | 21, 17, 15 | 141058 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 414.4 | 342.0 | 327.9 | 378.0 | 32.2 | 547.6 | warm | 19, 6, 14 | 95172 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 404.9 | 993.6 | 307.0 | 377.8 | 32.2 | 547.6 | full | 22, 12, 14 | 159041 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 415.7 | 488.6 | 356.7 | 338.5 | 32.2 | 483.2 | full after warm | 23, 9, 13 | 121862 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 705.7 | 88.1 | 82.7 | 274.8 | 11.0 | 691.5 | full | 19, 5, 44 | 129974 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 597.2 | 74.6 | 68.5 | 243.2 | 11.0 | 592.7 | warm | 17, 5, 38 | 110379 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 712.1 | 64.1 | 59.2 | 306.0 | 11.0 | 724.5 | full | 19, 4, 45 | 133998 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 596.4 | 37.5 | 32.3 | 280.2 | 11.0 | 625.7 | warm | 17, 5, 38 | 113844 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 797.1 | -13.0 | -19.0 | 467.9 | 11.0 | 889.1 | full | 21, 5, 45 | 190559 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 616.9 | -113.1 | -117.8 | 450.4 | 11.0 | 801.3 | full after warm | 22, 4, 38 | 168800 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 740.7 | 122.9 | 117.6 | 255.2 | 14.9 | 624.8 | full | 19, 4, 31 | 109745 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 631.4 | 109.0 | 102.9 | 213.9 | 14.9 | 535.6 | warm | 17, 5, 28 | 98954 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 746.9 | 98.8 | 93.7 | 285.4 | 14.9 | 669.4 | full | 20, 4, 32 | 116914 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 630.7 | 72.0 | 66.7 | 249.2 | 14.9 | 565.3 | warm | 17, 5, 28 | 99798 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 831.7 | 21.7 | 15.6 | 447.2 | 14.9 | 833.1 | full | 22, 5, 32 | 157668 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 650.5 | -79.6 | -84.3 | 420.7 | 14.9 | 729.0 | full after warm | 23, 5, 27 | 145775 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 896.0 | 275.7 | 269.3 | 424.8 | 35.9 | 609.7 | full | 21, 5, 14 | 111529 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 776.8 | 257.6 | 252.1 | 461.2 | 35.9 | 609.7 | warm | 17, 6, 13 | 96923 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 899.5 | 245.9 | 240.1 | 454.2 | 35.9 | 645.6 | full | 21, 4, 14 | 110241 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 776.3 | 219.9 | 214.6 | 498.2 | 35.9 | 645.6 | warm | 17, 5, 13 | 94122 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 977.4 | 162.3 | 155.5 | 542.7 | 35.9 | 717.3 | full | 22, 4, 13 | 114383 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 790.5 | 60.1 | 55.1 | 657.0 | 35.9 | 824.9 | full after warm | 23, 5, 13 | 117388 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 371.9 | 157.5 | 132.8 | 186.9 | 11.0 | 318.3 | full | 19, 8, 18 | 79885 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 407.7 | 334.3 | 318.5 | 34.3 | 11.0 | 175.6 | warm | 20, 6, 19 | 84621 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 372.2 | 357.4 | 301.4 | 31.2 | 11.0 | 131.7 | full | 19, 8, 16 | 84371 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 407.5 | 302.1 | 286.4 | 66.2 | 11.0 | 197.6 | full after warm | 20, 6, 18 | 83264 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 372.3 | 401.8 | 231.8 | 73.1 | 11.0 | 175.6 | full | 21, 10, 16 | 113499 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 409.6 | 415.8 | 305.1 | 127.6 | 11.0 | 153.7 | full after warm | 22, 9, 9 | 97341 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 406.4 | 192.7 | 167.5 | 176.2 | 14.9 | 267.8 | full | 19, 8, 13 | 77463 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 441.3 | 368.3 | 351.9 | 86.9 | 14.9 | 104.1 | warm | 20, 6, 8 | 69560 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 406.2 | 148.4 | 127.0 | 206.9 | 14.9 | 297.5 | full | 20, 6, 13 | 77022 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 441.1 | 335.8 | 320.0 | 114.8 | 14.9 | 148.8 | warm | 20, 6, 9 | 72299 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 406.7 | 432.7 | 269.6 | 27.9 | 14.9 | 89.3 | full | 22, 9, 11 | 107179 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 443.1 | 462.8 | 337.9 | 94.8 | 14.9 | 74.4 | full after warm | 23, 10, 8 | 104707 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 569.7 | 366.8 | 333.3 | 443.3 | 35.9 | 538.0 | full | 21, 7, 11 | 109285 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 591.8 | 518.8 | 502.5 | 346.9 | 35.9 | 358.6 | warm | 19, 6, 9 | 95874 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 569.8 | 341.9 | 297.2 | 489.8 | 35.9 | 573.8 | full | 21, 18, 11 | 156912 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 591.6 | 487.5 | 470.9 | 375.7 | 35.9 | 394.5 | warm | 19, 7, 9 | 99202 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 570.1 | 1047.3 | 193.2 | 601.0 | 35.9 | 681.4 | full | 22, 12, 11 | 165693 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 593.6 | 595.2 | 474.4 | 361.7 | 35.9 | 394.5 | full after warm | 23, 20, 9 | 187141 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 289.5 | 32.6 | 29.6 | 48.5 | 5.1 | 277.5 | full | 17, 4, 50 | 72439 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 245.6 | 25.4 | 22.2 | 52.7 | 5.1 | 241.6 | warm | 15, 4, 42 | 58483 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 302.5 | 17.0 | 13.8 | 78.4 | 5.1 | 308.4 | full | 19, 4, 50 | 82386 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 249.2 | -3.2 | -5.9 | 83.8 | 5.1 | 272.4 | warm | 15, 4, 42 | 65659 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 347.8 | -24.7 | -28.7 | 186.3 | 5.1 | 400.9 | full | 21, 4, 47 | 136659 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 262.3 | -81.0 | -83.4 | 167.4 | 5.1 | 359.8 | full after warm | 22, 3, 43 | 127935 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 317.9 | 60.5 | 57.5 | 78.2 | 9.0 | 217.0 | full | 18, 3, 22 | 49915 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 272.8 | 53.3 | 50.1 | 91.5 | 9.0 | 180.8 | warm | 15, 4, 16 | 38184 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 329.8 | 43.7 | 40.4 | 95.5 | 9.0 | 244.1 | full | 19, 4, 23 | 55934 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 275.7 | 23.7 | 20.5 | 120.6 | 9.0 | 207.9 | warm | 15, 4, 16 | 39420 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 374.0 | 0.9 | -3.3 | 158.8 | 9.0 | 334.5 | full | 21, 4, 26 | 97678 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 287.3 | -56.1 | -58.8 | 202.8 | 9.0 | 298.3 | full after warm | 22, 4, 17 | 81925 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 396.1 | 133.8 | 129.5 | 426.5 | 30.0 | 750.7 | full | 20, 5, 18 | 93627 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 344.0 | 125.2 | 122.5 | 439.6 | 30.0 | 750.7 | warm | 15, 3, 18 | 78824 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 404.8 | 113.3 | 109.1 | 448.5 | 30.0 | 750.7 | full | 21, 4, 18 | 95249 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 346.4 | 95.5 | 92.4 | 470.6 | 30.0 | 780.7 | warm | 15, 4, 18 | 80882 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 445.4 | 67.4 | 63.3 | 501.1 | 30.0 | 810.7 | full | 22, 5, 18 | 102398 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 356.4 | 12.9 | 9.6 | 551.8 | 30.0 | 870.8 | full after warm | 23, 4, 18 | 101174 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 164.3 | 61.7 | 47.8 | 76.8 | 5.1 | 133.6 | full | 17, 6, 17 | 37544 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 173.7 | 139.1 | 127.9 | 19.6 | 5.1 | 72.0 | warm | 17, 5, 16 | 36828 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 164.0 | 38.6 | 23.1 | 108.3 | 5.1 | 164.5 | full | 19, 6, 16 | 42812 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 173.8 | 122.6 | 110.4 | 36.3 | 5.1 | 87.4 | warm | 17, 6, 15 | 39087 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 164.8 | 262.9 | 93.8 | 23.8 | 5.1 | 66.8 | full | 21, 11, 14 | 85697 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 174.7 | 448.7 | 194.4 | 65.5 | 5.1 | 30.8 | full after warm | 22, 10, 12 | 83357 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 192.6 | 89.8 | 76.2 | 85.9 | 9.0 | 81.4 | full | 18, 6, 7 | 33474 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 200.9 | 166.3 | 154.9 | 37.6 | 9.0 | 9.0 | warm | 17, 6, 10 | 36950 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 192.4 | 67.2 | 52.0 | 118.1 | 9.0 | 108.5 | full | 19, 6, 8 | 38473 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 201.0 | 151.1 | 137.8 | 59.3 | 9.0 | 27.1 | warm | 17, 6, 10 | 38468 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 193.1 | 313.9 | 122.7 | 29.7 | 9.0 | 0.0 | full | 21, 11, 10 | 79673 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 201.9 | 480.9 | 213.8 | 39.8 | 9.0 | -36.2 | full after warm | 22, 10, 15 | 90985 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 291.2 | 353.2 | 260.5 | 354.2 | 30.0 | 600.6 | full | 20, 10, 16 | 112678 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 289.5 | 250.5 | 243.6 | 378.2 | 30.0 | 630.6 | full after warm | 21, 15, 16 | 121093 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 289.0 | 149.7 | 138.9 | 468.7 | 30.0 | 720.7 | full | 21, 6, 16 | 94240 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 289.9 | 233.7 | 226.0 | 404.4 | 30.0 | 660.6 | warm | 17, 5, 16 | 84293 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 291.2 | 482.0 | 236.1 | 359.4 | 30.0 | 600.6 | full | 22, 10, 16 | 119263 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 290.4 | 493.6 | 274.2 | 216.3 | 30.0 | 450.4 | full after warm | 23, 10, 15 | 120410 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 445.5 | 148.9 | 142.4 | 111.3 | 7.3 | 322.4 | full | 18, 5, 34 | 82078 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 413.1 | 151.6 | 147.3 | 78.3 | 7.3 | 300.4 | warm | 16, 4, 36 | 78855 |
 
 ## Run time
 
 CPU time of each job and of the ngspice runs it closed, read from /proc, summed by corner and kind. The FO4, side-state and bench-output runs are counted once, in the total.
 
-| corner | search probes | searches (s) | tables and inputs (s) |
-|---|---|---|---|
-| typ_1p20V_25C | 2007 | 810 | 172 |
-| slow_1p08V_125C | 1843 | 805 | 206 |
-| fast_1p32V_m40C | 1926 | 778 | 163 |
+| corner | search probes | search iterations | iterations per probe | searches (s) | tables and inputs (s) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 1804 | 3455095 | 1915 | 554 | 111 |
+| slow_1p08V_125C | 1695 | 4086312 | 2410 | 660 | 116 |
+| fast_1p32V_m40C | 1649 | 2754096 | 1670 | 452 | 95 |
 
-In all 49.2 core-minutes.
+In all 33.3 core-minutes.
 
 ## Setup and hold tables against the committed Liberty
 
-Each entry is the committed value, the built one and the difference, in ps.
+Each entry is the committed value, the built one and the difference, in ps, where the committed file has the same index point, and the built value alone where it has not.
 
-| cell | corner | check | D | data slew (ns) | clock slew 0.0186 ns | clock slew 0.51636 ns | clock slew 2.5074 ns |
+| cell | corner | check | D | data slew (ns) | clock slew 0.0186 ns | clock slew 0.0966 ns | clock slew 0.51636 ns |
 |---|---|---|---|---|---|---|---|
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0186 | 46.8 / 46.8 / +0.0 | -31.9 / -31.8 / +0.0 | -166.2 / -166.2 / -0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.51636 | 189.6 / 189.6 / -0.0 | 99.2 / 99.2 / +0.0 | -38.1 / -38.1 / -0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 2.5074 | 397.1 / 397.1 / +0.0 | 304.8 / 304.8 / -0.0 | 169.7 / 169.7 / +0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0186 | 40.8 / 40.8 / -0.0 | -105.2 / -105.2 / +0.0 | -315.7 / -315.7 / +0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.51636 | 183.7 / 183.7 / -0.0 | 28.3 / 28.3 / -0.0 | -195.0 / -195.0 / +0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 2.5074 | 370.4 / 370.4 / -0.0 | 227.5 / 227.5 / -0.0 | -1.2 / -1.2 / +0.0 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0186 | 136.5 / 132.8 / -3.7 | 299.9 / 299.0 / -0.9 | 593.9 / 552.7 / -41.2 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.51636 | 424.6 / 444.0 / +19.4 | 515.9 / 598.5 / +82.5 | 668.2 / 815.2 / +147.0 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 2.5074 | 2074.5 / 2093.1 / +18.5 | 2193.4 / 2246.0 / +52.5 | 2376.2 / 2481.9 / +105.8 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0186 | 132.8 / 136.5 / +3.7 | 299.0 / 299.9 / +0.9 | 552.7 / 593.9 / +41.2 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.51636 | 444.0 / 424.6 / -19.4 | 598.5 / 515.9 / -82.5 | 815.2 / 668.2 / -147.0 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 2.5074 | 2093.1 / 2074.6 / -18.5 | 2246.0 / 2193.4 / -52.5 | 2481.9 / 2376.2 / -105.8 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0186 | 75.2 / 75.2 / -0.0 | 120.7 / 120.7 / +0.0 | 242.1 / 242.1 / +0.0 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.51636 | 368.2 / 368.2 / -0.0 | 310.3 / 310.3 / +0.0 | 404.3 / 404.3 / +0.0 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 2.5074 | 442.5 / 442.5 / -0.0 | 660.7 / 660.7 / -0.0 | 851.9 / 851.9 / +0.0 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0186 | 198.8 / 198.8 / -0.0 | 230.2 / 230.2 / -0.0 | 914.5 / 914.5 / -0.0 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.51636 | 353.2 / 353.2 / +0.0 | 356.0 / 356.0 / -0.0 | 821.6 / 821.6 / -0.0 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 2.5074 | 617.6 / 617.6 / -0.0 | 576.6 / 576.6 / -0.0 | 914.9 / 914.9 / +0.0 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0186 | 130.0 / 24.7 / -105.3 | 33.4 / 99.8 / +66.4 | 11.4 / 228.5 / +217.0 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.51636 | 327.2 / 362.4 / +35.2 | 282.4 / 349.1 / +66.7 | 43.0 / 92.4 / +49.3 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 2.5074 | 2112.1 / 2056.8 / -55.3 | 1969.5 / 2060.7 / +91.1 | 1731.8 / 1328.7 / -403.0 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0186 | 24.7 / 130.0 / +105.3 | 99.8 / 33.4 / -66.4 | 228.5 / 11.4 / -217.0 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.51636 | 362.4 / 327.2 / -35.2 | 349.1 / 282.4 / -66.7 | 92.4 / 43.0 / -49.3 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 2.5074 | 2056.8 / 2112.1 / +55.3 | 2060.7 / 1969.5 / -91.1 | 1328.7 / 1731.8 / +403.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0186 | 82.7 / 82.7 / +0.0 | -19.8 / -19.8 / -0.0 | -213.3 / -213.3 / +0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.51636 | 270.1 / 270.1 / +0.0 | 155.9 / 155.9 / -0.0 | -44.3 / -44.3 / +0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 2.5074 | 597.3 / 597.3 / -0.0 | 469.7 / 469.7 / +0.0 | 262.2 / 262.2 / -0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0186 | 68.9 / 68.9 / -0.0 | -118.6 / -118.6 / -0.0 | -444.9 / -444.9 / +0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.51636 | 253.1 / 253.1 / -0.0 | 55.1 / 55.1 / -0.0 | -282.8 / -282.8 / -0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 2.5074 | 553.0 / 553.0 / -0.0 | 362.7 / 362.7 / -0.0 | 9.8 / 9.8 / +0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0186 | 274.8 / 242.9 / -31.9 | 468.6 / 450.4 / -18.2 | 892.2 / 842.8 / -49.4 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.51636 | 423.9 / 461.5 / +37.5 | 542.5 / 656.5 / +114.0 | 820.7 / 990.2 / +169.5 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 2.5074 | 2075.7 / 2114.0 / +38.4 | 2224.3 / 2310.8 / +86.5 | 2466.9 / 2663.9 / +197.0 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0186 | 242.9 / 274.8 / +31.9 | 450.4 / 468.6 / +18.2 | 842.8 / 892.2 / +49.4 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.51636 | 461.5 / 423.9 / -37.5 | 656.5 / 542.5 / -114.0 | 990.2 / 820.7 / -169.5 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 2.5074 | 2114.0 / 2075.7 / -38.3 | 2310.8 / 2224.3 / -86.5 | 2663.9 / 2466.9 / -197.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0186 | 132.9 / 132.9 / +0.0 | 233.8 / 233.8 / -0.0 | 342.0 / 342.0 / -0.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.51636 | 335.4 / 335.4 / -0.0 | 193.9 / 193.9 / -0.0 | 519.2 / 519.2 / -0.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 2.5074 | 671.6 / 671.6 / -0.0 | 515.4 / 515.4 / -0.0 | 1101.2 / 1101.2 / -0.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0186 | 318.6 / 318.6 / +0.0 | 306.8 / 306.8 / +0.0 | 1248.4 / 1248.4 / +0.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.51636 | 503.4 / 503.4 / -0.0 | 455.7 / 455.7 / +0.0 | 1103.4 / 1103.4 / -0.0 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 2.5074 | 884.3 / 884.3 / -0.0 | 816.2 / 816.2 / -0.0 | 1214.9 / 1214.9 / +0.0 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0186 | 186.9 / 32.9 / -154.0 | 58.0 / 128.6 / +70.7 | 11.0 / 333.4 / +322.4 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.51636 | 444.4 / 346.3 / -98.1 | 601.0 / 357.0 / -244.0 | 141.5 / 158.6 / +17.1 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 2.5074 | 2136.0 / 1997.4 / -138.6 | 2308.2 / 2067.2 / -240.9 | 1620.8 / 1585.6 / -35.2 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0186 | 32.9 / 186.9 / +154.0 | 128.6 / 58.0 / -70.7 | 333.4 / 11.0 / -322.4 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.51636 | 346.3 / 444.4 / +98.1 | 357.0 / 601.0 / +244.0 | 158.6 / 141.5 / -17.1 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 2.5074 | 1997.4 / 2136.0 / +138.6 | 2067.2 / 2308.2 / +240.9 | 1585.6 / 1620.8 / +35.2 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 29.3 / 29.3 / -0.0 | -29.7 / -29.7 / -0.0 | -119.5 / -119.5 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 129.8 / 129.8 / -0.0 | 63.3 / 63.3 / +0.0 | -26.2 / -26.2 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 2.5074 | 264.6 / 264.6 / -0.0 | 202.8 / 202.8 / +0.0 | 123.2 / 123.2 / -0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 22.1 / 22.1 / -0.0 | -83.6 / -83.6 / +0.0 | -220.8 / -220.8 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 122.3 / 122.3 / +0.0 | 9.8 / 9.8 / +0.0 | -137.7 / -137.7 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 2.5074 | 231.2 / 231.2 / -0.0 | 132.7 / 132.7 / +0.0 | -14.0 / -14.0 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 50.1 / 51.4 / +1.3 | 178.0 / 201.1 / +23.1 | 397.7 / 355.6 / -42.1 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 426.5 / 437.3 / +10.8 | 500.1 / 551.3 / +51.1 | 616.5 / 697.7 / +81.2 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 2.5074 | 2076.3 / 2086.9 / +10.6 | 2167.2 / 2194.8 / +27.6 | 2301.8 / 2348.6 / +46.8 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 51.4 / 50.1 / -1.3 | 201.1 / 178.0 / -23.1 | 355.6 / 397.7 / +42.1 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 437.3 / 426.5 / -10.8 | 551.3 / 500.1 / -51.1 | 697.7 / 616.5 / -81.2 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 2.5074 | 2086.9 / 2076.3 / -10.6 | 2194.8 / 2167.2 / -27.6 | 2348.6 / 2301.8 / -46.8 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 48.5 / 48.5 / -0.0 | 95.1 / 95.1 / -0.0 | 217.3 / 217.3 / -0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 258.5 / 258.5 / +0.0 | 236.7 / 236.7 / +0.0 | 371.1 / 371.1 / +0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 2.5074 | 297.7 / 297.7 / +0.0 | 221.9 / 221.9 / +0.0 | 747.9 / 747.9 / -0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 127.7 / 127.7 / -0.0 | 194.8 / 194.8 / -0.0 | 739.1 / 739.1 / -0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 240.5 / 240.5 / -0.0 | 272.8 / 272.8 / +0.0 | 704.3 / 704.3 / -0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 2.5074 | 419.8 / 419.8 / +0.0 | 403.3 / 403.3 / -0.0 | 760.1 / 760.1 / +0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 76.8 / 18.3 / -58.5 | -15.4 / 65.5 / +80.9 | -5.8 / 139.7 / +145.5 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 353.8 / 387.5 / +33.8 | 356.6 / 322.3 / -34.2 | -21.6 / 38.9 / +60.5 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 2.5074 | 2099.3 / 2035.8 / -63.5 | 2189.2 / 2065.4 / -123.8 | 1372.7 / 1543.8 / +171.1 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 18.3 / 76.8 / +58.5 | 65.5 / -15.4 / -80.9 | 139.7 / -5.8 / -145.5 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 387.5 / 353.8 / -33.8 | 322.3 / 356.6 / +34.3 | 38.9 / -21.6 / -60.5 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 2.5074 | 2035.8 / 2099.3 / +63.5 | 2065.4 / 2189.2 / +123.8 | 1543.8 / 1372.7 / -171.1 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0186 | 46.8 / 47.1 / +0.2 | - / 27.2 | -31.9 / -31.0 / +0.8 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0966 | - / 79.7 | - / 59.3 | - / 0.4 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.51636 | 189.6 / 188.8 / -0.8 | - / 163.1 | 99.2 / 99.3 / +0.1 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0186 | 40.8 / 40.4 / -0.3 | - / 8.4 | -105.2 / -104.7 / +0.5 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0966 | - / 73.1 | - / 40.3 | - / -74.5 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.51636 | 183.7 / 183.1 / -0.6 | - / 148.2 | 28.3 / 28.0 / -0.3 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0186 | 132.8 / 132.8 / -0.0 | - / 166.7 | 299.0 / 297.6 / -1.4 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0966 | - / 116.1 | - / 150.5 | - / 275.1 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.51636 | 444.0 / 445.7 / +1.8 | - / 479.9 | 598.5 / 599.5 / +1.0 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0186 | 136.5 / 134.2 / -2.3 | - / 164.8 | 299.9 / 294.0 / -6.0 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0966 | - / 121.7 | - / 111.6 | - / 290.1 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.51636 | 424.6 / 425.8 / +1.3 | - / 451.3 | 515.9 / 516.7 / +0.8 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0186 | 75.2 / 74.5 / -0.7 | - / 39.8 | 120.7 / 127.6 / +6.9 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0966 | - / 237.7 | - / 72.7 | - / 162.7 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.51636 | 368.2 / 369.5 / +1.3 | - / 199.8 | 310.3 / 307.0 / -3.3 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0186 | 198.8 / 198.7 / -0.1 | - / 173.3 | 230.2 / 232.0 / +1.8 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0966 | - / 229.7 | - / 204.4 | - / 259.1 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.51636 | 353.2 / 352.8 / -0.4 | - / 327.9 | 356.0 / 356.7 / +0.7 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0186 | 24.7 / 23.4 / -1.4 | - / 52.2 | 99.8 / 99.4 / -0.5 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0966 | - / 41.0 | - / 61.7 | - / 69.8 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.51636 | 362.4 / 361.2 / -1.3 | - / 378.0 | 349.1 / 338.5 / -10.6 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0186 | 130.0 / 130.0 / +0.0 | - / 164.4 | 33.4 / 20.1 / -13.3 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0966 | - / 10.5 | - / 145.6 | - / 56.1 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.51636 | 327.2 / 342.3 / +15.1 | - / 473.4 | 282.4 / 377.8 / +95.4 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0186 | 82.7 / 82.7 / +0.0 | - / 59.2 | -19.8 / -19.0 / +0.8 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0966 | - / 117.6 | - / 93.7 | - / 15.6 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.51636 | 270.1 / 269.3 / -0.8 | - / 240.1 | 155.9 / 155.5 / -0.5 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0186 | 68.9 / 68.5 / -0.4 | - / 32.3 | -118.6 / -117.8 / +0.8 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0966 | - / 102.9 | - / 66.7 | - / -84.3 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.51636 | 253.1 / 252.1 / -1.0 | - / 214.6 | 55.1 / 55.1 / -0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0186 | 242.9 / 243.2 / +0.3 | - / 280.2 | 450.4 / 450.4 / +0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0966 | - / 213.9 | - / 249.2 | - / 420.7 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.51636 | 461.5 / 461.2 / -0.3 | - / 498.2 | 656.5 / 657.0 / +0.6 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0186 | 274.8 / 274.8 / -0.0 | - / 306.0 | 468.6 / 467.9 / -0.7 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0966 | - / 255.2 | - / 285.4 | - / 447.2 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.51636 | 423.9 / 424.8 / +0.8 | - / 454.2 | 542.5 / 542.7 / +0.3 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0186 | 132.9 / 132.8 / -0.1 | - / 301.4 | 233.8 / 231.8 / -1.9 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0966 | - / 167.5 | - / 127.0 | - / 269.6 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.51636 | 335.4 / 333.3 / -2.2 | - / 297.2 | 193.9 / 193.2 / -0.8 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0186 | 318.6 / 318.5 / -0.1 | - / 286.4 | 306.8 / 305.1 / -1.6 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0966 | - / 351.9 | - / 320.0 | - / 337.9 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.51636 | 503.4 / 502.5 / -0.9 | - / 470.9 | 455.7 / 474.4 / +18.7 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0186 | 32.9 / 34.3 / +1.4 | - / 66.2 | 128.6 / 127.6 / -1.0 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0966 | - / 86.9 | - / 114.8 | - / 94.8 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.51636 | 346.3 / 346.9 / +0.6 | - / 375.7 | 357.0 / 361.7 / +4.8 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0186 | 186.9 / 186.9 / +0.0 | - / 31.2 | 58.0 / 73.1 / +15.1 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0966 | - / 176.2 | - / 206.9 | - / 27.9 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.51636 | 444.4 / 443.3 / -1.1 | - / 489.8 | 601.0 / 601.0 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 29.3 / 29.6 / +0.4 | - / 13.8 | -29.7 / -28.7 / +1.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0966 | - / 57.5 | - / 40.4 | - / -3.3 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 129.8 / 129.5 / -0.3 | - / 109.1 | 63.3 / 63.3 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 22.1 / 22.2 / +0.1 | - / -5.9 | -83.6 / -83.4 / +0.2 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0966 | - / 50.1 | - / 20.5 | - / -58.8 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 122.3 / 122.5 / +0.2 | - / 92.4 | 9.8 / 9.6 / -0.2 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 51.4 / 52.7 / +1.3 | - / 83.8 | 201.1 / 167.4 / -33.7 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0966 | - / 91.5 | - / 120.6 | - / 202.8 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 437.3 / 439.6 / +2.3 | - / 470.6 | 551.3 / 551.8 / +0.5 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 50.1 / 48.5 / -1.6 | - / 78.4 | 178.0 / 186.3 / +8.4 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0966 | - / 78.2 | - / 95.5 | - / 158.8 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 426.5 / 426.5 / -0.0 | - / 448.5 | 500.1 / 501.1 / +0.9 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 48.5 / 47.8 / -0.7 | - / 23.1 | 95.1 / 93.8 / -1.3 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0966 | - / 76.2 | - / 52.0 | - / 122.7 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 258.5 / 260.5 / +2.0 | - / 138.9 | 236.7 / 236.1 / -0.6 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 127.7 / 127.9 / +0.1 | - / 110.4 | 194.8 / 194.4 / -0.4 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0966 | - / 154.9 | - / 137.8 | - / 213.8 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 240.5 / 243.6 / +3.1 | - / 226.0 | 272.8 / 274.2 / +1.5 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 18.3 / 19.6 / +1.3 | - / 36.3 | 65.5 / 65.5 / -0.0 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0966 | - / 37.6 | - / 59.3 | - / 39.8 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 387.5 / 378.2 / -9.4 | - / 404.4 | 322.3 / 216.3 / -106.0 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 76.8 / 76.8 / -0.0 | - / 108.3 | -15.4 / 23.8 / +39.2 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0966 | - / 85.9 | - / 118.1 | - / 29.7 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 353.8 / 354.2 / +0.5 | - / 468.7 | 356.6 / 359.4 / +2.8 |
 
-The largest change is +403.0 ps, at cfg_lat_1 typ_1p20V_25C hold fall, data slew 2.5074 ns, clock slew 2.5074 ns.
+The largest change of a setup entry is +18.7 ps, at cfg_lat_1 slow_1p08V_125C fall, data slew 0.51636 ns, clock slew 0.51636 ns.
+
+The largest change of a hold entry is -106.0 ps, at cfg_lat_1 fast_1p32V_m40C rise, data slew 0.51636 ns, clock slew 0.51636 ns.
