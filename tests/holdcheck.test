@@ -300,12 +300,12 @@ test holdcheck-stub-clock-capture {the capture deck's clock at 100 ps data-to-cl
 # The kept transition's measure opens as the kept launch edge's ramp starts
 # (2.0 ns less 50 ps), the raced one's as the raced launch edge's ramp
 # starts (12.0 ns less 50 ps), and Q's half a clock ramp before the capture
-# edge. The end levels are read one step before the stop, 1 ns after the
-# capture edge.
+# edge. The end levels are read one 2 ps step before the stop, 1 ns after
+# the capture edge.
 test holdcheck-stub-windows {the chain's measures and their windows} -body {
     stub_run [holdcheck::period_run $stubSetting 1 20e-12]
     stub_windows
-} -result {{kept_at when v(d_capture)=0.6 fall=1 td=1950.00ps} {q_at when v(q_capture)=0.6 fall=1 td=12095.00ps} {qn_at when v(qn_capture)=0.6 rise=1 td=12095.00ps} {q_before find v(q_capture) at=12095.00ps} {q_end find v(q_capture) at=13110.00ps} {qn_end find v(qn_capture) at=13110.00ps} {race_at when v(d_capture)=0.6 rise=1 td=11950.00ps} {race_slew trig v(d_capture) val=0.24 rise=1 td=11950.00ps targ v(d_capture) val=0.96 rise=1 td=11950.00ps}}
+} -result {{kept_at when v(d_capture)=0.6 fall=1 td=1950.00ps} {q_at when v(q_capture)=0.6 fall=1 td=12095.00ps} {qn_at when v(qn_capture)=0.6 rise=1 td=12095.00ps} {q_before find v(q_capture) at=12095.00ps} {q_end find v(q_capture) at=13118.00ps} {qn_end find v(qn_capture) at=13118.00ps} {race_at when v(d_capture)=0.6 rise=1 td=11950.00ps} {race_slew trig v(d_capture) val=0.24 rise=1 td=11950.00ps targ v(d_capture) val=0.96 rise=1 td=11950.00ps}}
 
 # The race-free Clk-Q is 12.35 ns less the capture edge at 12.1 ns, and the
 # arrival 12.18 ns less OpenSTA's 0 at 11.9 ns.

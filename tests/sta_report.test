@@ -35,7 +35,7 @@ test sta-report-report-paths {the typical report gives every chain path and the 
     list [llength $paths] [dict size $nets] [dict get $worst start] [dict get $worst end] \
         [dict get $worst slack] [dict get $worst hold] [dict get $worst q edge] [dict get $worst d edge] \
         [dict get $worst launch_clock time] [dict get $worst capture_clock time] [dict get $worst q cap]
-} -result {15 16 {stage[9].flop} {stage[10].flop} 0.0868 0.1479 fall fall 0.1725 0.1746 0.0050}
+} -result {15 16 {stage[3].flop} {stage[4].flop} 0.0963 0.1367 fall fall 0.1731 0.1764 0.0047}
 
 test sta-report-report-net {the worst path's net gives its driver and both load pins} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
@@ -119,8 +119,8 @@ test sta-report-no-arrival {a path without its data arrival line fails} -body {
 } -returnCodes error -match glob -result {*: the path from stage*.flop gives no arrival}
 
 test sta-report-arrival-elsewhere {a data arrival time that is not the D pin's fails} -body {
-    sta_report::load [variant arrival "0.4080   data arrival time" "0.4090   data arrival time"]
-} -returnCodes error -match glob -result {*: the path from stage\[9\].flop arrives at 0.4090 ns and reaches its D pin at 0.4080 ns}
+    sta_report::load [variant arrival "0.4081   data arrival time" "0.4091   data arrival time"]
+} -returnCodes error -match glob -result {*: the path from stage\[3\].flop arrives at 0.4091 ns and reaches its D pin at 0.4081 ns}
 
 test sta-report-period {the report gives the one clock's period} -body {
     dict get [sta_report::load $report] period
@@ -168,7 +168,7 @@ test sta-report-setting {the worst path's net, loads and capture edge} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
     set found [sta_report::path_setting [sta_report::worst $paths] $nets test]
     list [dict get $found net] [dict get $found far] [format %.4f [dict get $found capture_time]]
-} -result {{chain[10]} 0.002015 0.1732}
+} -result {{chain[4]} 0.002015 0.1750}
 
 # OpenSTA gives a capacitance as its least and greatest value. The capture's
 # output load and the other load pins take the greater, in either order.
@@ -176,34 +176,34 @@ test sta-report-setting-output-load {the capture's output load is the greater of
     lassign [paths_and_nets [sta_report::load $report]] paths nets
     set found [sta_report::path_setting [sta_report::worst $paths] $nets test]
     list [dict get $found output_load] [dict get $found far]
-} -result {0.006359 0.002015}
+} -result {0.00638 0.002015}
 
 test sta-report-setting-output-load-reversed {the same with each pair in the other order} -body {
-    set path [variant load_reversed "Total capacitance: 0.006277-0.006359" "Total capacitance: 0.006359-0.006277"]
-    put $path [string map {"stage[9].shadow/D input (cfg_lat_1) 0.001973-0.002015 (80, 59)"
-        "stage[9].shadow/D input (cfg_lat_1) 0.002015-0.001973 (80, 59)"} [contents $path]]
-    set reversed [regexp -all {0\.006359-0\.006277|0\.002015-0\.001973 \(80, 59\)} [contents $path]]
+    set path [variant load_reversed "Total capacitance: 0.006298-0.006380" "Total capacitance: 0.006380-0.006298"]
+    put $path [string map {"stage[3].shadow/D input (cfg_lat_1) 0.001973-0.002015 (74, 85)"
+        "stage[3].shadow/D input (cfg_lat_1) 0.002015-0.001973 (74, 85)"} [contents $path]]
+    set reversed [regexp -all {0\.006380-0\.006298|0\.002015-0\.001973 \(74, 85\)} [contents $path]]
     lassign [paths_and_nets [sta_report::load $path]] paths nets
     set found [sta_report::path_setting [sta_report::worst $paths] $nets test]
     list $reversed [dict get $found output_load] [dict get $found far]
-} -result {2 0.006359 0.002015}
+} -result {2 0.00638 0.002015}
 
 test sta-report-setting-no-net {a driver with no net report fails} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
-    sta_report::path_setting [sta_report::worst $paths] [dict remove $nets {stage[9].flop/Q}] test
-} -returnCodes error -result {test: no net report for the driver stage[9].flop/Q}
+    sta_report::path_setting [sta_report::worst $paths] [dict remove $nets {stage[3].flop/Q}] test
+} -returnCodes error -result {test: no net report for the driver stage[3].flop/Q}
 
 test sta-report-setting-not-a-load {a capture pin that is not a load of the net fails} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
     set path [sta_report::worst $paths]
     dict set path d pin {stage[9].flop/D}
     sta_report::path_setting $path $nets test
-} -returnCodes error -result {test: the capture pin stage[9].flop/D is not a load of net chain[10]}
+} -returnCodes error -result {test: the capture pin stage[9].flop/D is not a load of net chain[4]}
 
 test sta-report-setting-no-output {a capture whose output net is not reported fails} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
-    sta_report::path_setting [sta_report::worst $paths] [dict remove $nets {stage[10].flop/Q}] test
-} -returnCodes error -result {test: no net report for the capture's output stage[10].flop/Q}
+    sta_report::path_setting [sta_report::worst $paths] [dict remove $nets {stage[4].flop/Q}] test
+} -returnCodes error -result {test: no net report for the capture's output stage[4].flop/Q}
 
 test sta-report-path-fields {a path without any one of its fields fails} -body {
     lassign [paths_and_nets [sta_report::load $report]] paths nets
@@ -216,7 +216,7 @@ test sta-report-path-fields {a path without any one of its fields fails} -body {
         lappend messages $message
     }
     set messages
-} -result {{test: the path from stage[9].flop gives no end} {test: the path from stage[9].flop gives no slack} {test: the path from stage[9].flop gives no arrival} {test: the path from stage[9].flop gives no hold} {test: the path from stage[9].flop gives no launch_clock} {test: the path from stage[9].flop gives no capture_clock} {test: the path from stage[9].flop gives no q} {test: the path from stage[9].flop gives no d}}
+} -result {{test: the path from stage[3].flop gives no end} {test: the path from stage[3].flop gives no slack} {test: the path from stage[3].flop gives no arrival} {test: the path from stage[3].flop gives no hold} {test: the path from stage[3].flop gives no launch_clock} {test: the path from stage[3].flop gives no capture_clock} {test: the path from stage[3].flop gives no q} {test: the path from stage[3].flop gives no d}}
 
 # LIBERTY TABLES
 # The hand calculation's reader against char's own reader of the committed
@@ -224,8 +224,9 @@ test sta-report-path-fields {a path without any one of its fields fails} -body {
 test sta-report-liberty-table {a hold table reads as char's reader of the committed Liberty gives it} -body {
     lassign [liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_rising rise_constraint] index1 index2 rows
     set committed [dict get [char::committed_constraints $typicalLiberty] cfg_dffms_1 hold rise]
-    list $index1 [expr {$index1 eq $index2}] [expr {$rows eq $committed}] [lindex $rows 0 0]
-} -result {{0.0186 0.51636 2.5074} 1 1 0.132794}
+    list $index1 [expr {$index1 eq $index2}] [expr {$rows eq [dict get $committed rows]}] \
+        [expr {$index1 eq [dict get $committed index_1]}] [lindex $rows 0 0]
+} -result {{0.0186 0.0966 0.51636} 1 1 1 0.132794}
 
 test sta-report-liberty-table-missing {an arc that the cell lacks fails} -body {
     liberty_table $typicalLiberty cfg_dffms_1 D CLK hold_falling rise_constraint
@@ -233,9 +234,9 @@ test sta-report-liberty-table-missing {an arc that the cell lacks fails} -body {
 
 test sta-report-liberty-table-garbled {a value that is not a number fails} -body {
     set path [file join $scratch liberty_table_garbled.lib]
-    put $path [string map {"0.132794, 0.299015" "0.132794, 0.29901S"} [contents $typicalLiberty]]
+    put $path [string map {"0.132794, 0.166679" "0.132794, 0.16667S"} [contents $typicalLiberty]]
     liberty_table $path cfg_dffms_1 D CLK hold_rising rise_constraint
-} -returnCodes error -result {cfg_dffms_1/D hold_rising rise_constraint values: '0.29901S' is not a number}
+} -returnCodes error -result {cfg_dffms_1/D hold_rising rise_constraint values: '0.16667S' is not a number}
 
 # HAND CALCULATION
 # The worst typical path's slack from the Liberty tables by hand: Clk-Q of
