@@ -18,12 +18,13 @@ namespace eval sweep {
     variable settle 800            ;# clock edge to the capture check
     variable early 300             ;# data-to-clock time of the early-data point
 
-    # The hold rests on D-Q changes of a fraction of a ps, so the step is
-    # 10 ps. At 20 ps the rising hold moved by 11 ps when the clock edge was
-    # placed 50 ps later, and at 10 ps no figure moved by more than 1 ps.
-    # -step, -options and -directions set them for a run by hand.
-    variable step 10p
-    variable options {reltol=1e-4 trtol=1}
+    # The hold rests on D-Q changes of a hundredth of a ps, so the sweep
+    # runs at the settings of char/'s setup and hold probes, which the
+    # settings study chose. At a 10 ps step and reltol 1e-4 its first
+    # rising failure lay 1 ps later than at a 1 ps step. -step, -options and
+    # -directions set them for a run by hand.
+    variable step ""
+    variable options ""
     variable directions {rise fall}
 
     # SWEEP
@@ -46,10 +47,14 @@ namespace eval sweep {
     variable table {}
 }
 
-# The hold grid's step and safe end, and the summary's reader, are char's
-# own, so that the sweep covers the same safe side as the Liberty's search.
+# The hold grid's step and safe end, the summary's reader and the simulator
+# settings are char's own, so that the sweep covers the same safe side as
+# the Liberty's search at the same accuracy.
+source [file join $sweep::root char ngspice.tcl]
 source [file join $sweep::root char search.tcl]
 source [file join $sweep::root char summary.tcl]
+set sweep::step [format %gp [expr {$char::search_step * 1e12}]]
+set sweep::options $char::search_options
 
 # DECK
 proc sweep::deck_text {} {

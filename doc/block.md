@@ -33,6 +33,12 @@ by 100 um, the least that the platform's power ring accepts. Fill uses
 sg13g2_fill_1 and sg13g2_fill_2 only, since the kit's decap cells break rule
 M1.b. The clock tree and the port buffers are the kit's cells.
 
+The storage cells' D, CLK and GATE state a max_transition of 516.4 ps, the
+last point of their setup and hold tables. No net of the block needs a
+buffer for it: the flow's repair inserted none, and the finish report's
+tightest slew leaves 308 ps against that limit (`make block` at commit
+ad98369).
+
 Global placement removes every buffer it finds, and rbuf_2 is one by its
 function, so block/keep.tcl marks the rbuf_2 instances dont_touch before
 that step. Marking them before the power grid would leave their supply pins
@@ -96,15 +102,14 @@ under the Liberty's own assumption.
    while the raced transition stays put. The simulated hold is the raced
    transition's D crossing less the capture edge at the boundary.
 
-The launch flip-flop cannot serve step 5. Its two edges would have to come
+The launch flip-flop cannot serve step 5, and the specification's section
+"Proof block" has the ramp stand in for it. Its two edges would have to come
 the capture's least-D-Q time plus the hold apart, about 200 ps at the
 typical corner, against a Clk-Q of 235 ps. In a run at 300 ps clock-to-data
 the launch's kept transition already arrived 6 ps late, which moved D-Q by
 more than the criterion's 1 ps, and at 250 ps (clock pulses of 155 ps) the
 launch lost the kept value even without a raced transition. These runs were
-made at ngspice's default tolerance on the working tree of this change
-before the ramp replaced the launch. signoff/pending holds the question
-(plan:spec:chain_hold_launch).
+made at ngspice's default tolerance before the ramp replaced the launch.
 
 sim_slack_ps is the simulated arrival less OpenSTA's capture clock arrival
 and the simulated hold, and slack_error_ps and arrival_error_ps are each
@@ -113,29 +118,28 @@ period_slack_ps both have the sign of OpenSTA's slack.
 
 | corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | period slack (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | period run's hold (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 86.80 | 90.34 | +3.54 | 112.64 | +4.60 | 147.90 | 149.06 | 126.76 |
-| slow_1p08V_125C | 91.30 | 117.65 | +26.35 | 116.80 | +6.90 | 295.30 | 275.85 | 276.70 |
-| fast_1p32V_m40C | 100.20 | 103.99 | +3.79 | 134.23 | +3.30 | 53.30 | 52.81 | 22.57 |
+| typ_1p20V_25C | 96.30 | 98.88 | +2.58 | 105.99 | +4.40 | 136.70 | 138.62 | 131.51 |
+| slow_1p08V_125C | 104.20 | 112.94 | +8.74 | 117.41 | +6.50 | 279.80 | 277.56 | 273.09 |
+| fast_1p32V_m40C | 101.30 | 125.07 | +23.77 | 131.84 | +3.20 | 51.00 | 30.53 | 23.76 |
 
-These figures come from `signoff run signoff/dasizer.toml` on the tree of
-this change, with the hold tables on their corrected edges (Characterisation,
-section Setup and hold). The worst path is stage 9 to stage 10 at the
-typical and slow corners and stage 4 to stage 5 at the fast corner, and its
-D falls at every corner. The signs agree, the arrival lies within 7 ps of
-OpenSTA's, and the slack within 4 ps at the typical and fast corners. In
-the chain at its own clock the kept value is a period old, and the capture
-then holds with less than the Liberty's hold at the fast corner.
+These figures come from `signoff run signoff/dasizer.toml --only spec` at
+commit ad98369, on the Liberty of the 18.6, 96.6 and 516.4 ps index with
+the probes at reltol 1e-3 and a 2 ps step. The worst path is stage 3 to
+stage 4 at the typical corner, and its D falls. The signs agree, the
+arrival lies within 7 ps of OpenSTA's, and the slack within 9 ps at the
+typical and slow corners. With a D slew near the 96.6 ps point the slow
+corner no longer reads a hold that the cell does not need (20 ps before).
 
-The Liberty's hold of the path's D edge is read at the path's slews by
-linear interpolation between the table's 18.6 ps and 516.4 ps points. At
-18.6 ps D and clock slews the capture deck holds with 140.07 ps at the
-typical corner and 278.59 ps at the slow corner, against the Liberty's
-136.46 and 274.84 ps (tests/holdcheck_second.test), and its hold does not
-grow up to the path's D slew. At the slow corner the interpolation to the
-path's 50.9 ps adds 20 ps that the cell does not need, so
-chain_hold_slack_error stands on signoff/pending with that cause. The error
-is pessimistic, and a constraint index point near the block's slews would
-remove it.
+At the fast corner the slack misses by 23.77 ps, and
+chain_hold_slack_error stands on signoff/pending with the cause. Beyond
+the rise near the clock the D-Q tail carries a bump that stays within
+0.06 ps of the 1 ps margin from about 30 to 48 ps. On char/'s bench at
+18.6 ps slews it peaks 1.06 ps above the least at 42 ps, so the Liberty's
+hold lies where it crosses back. On the capture deck, with the wire and the
+path's 21.4 ps D and 22.3 ps clock slews, it peaks 0.99 ps above the least,
+and the hold lies where the rise crosses the margin. A hold by the
+specification's definition moves by 20 ps there for a few hundredths of a
+ps of D-Q.
 
 ## Wrong-corner Liberty
 

@@ -27,7 +27,12 @@ All inputs are straight ramps, and a transition of the index (20% to 80%)
 is a ramp of 1/0.6 times that length. Delays are taken at 50%, slews from
 20% to 80%, as in the kit's Liberty. The tables have 5 by 5 points, taken from
 the kit's 7-point index of the same corner (0.0186 to 2.5074 ns and 0.001 to
-0.3 pF), and the constraint tables 3 by 3 (0.0186, 0.51636 and 2.5074 ns).
+0.3 pF), and the setup and hold tables 3 by 3 over data and clock
+transitions of 0.0186 and 0.0966 ns (the kit's delay index) and 0.51636 ns
+(its constraint index). D, CLK and GATE of the storage cells state a
+max_transition of 0.51636 ns, so that STA and the flow's repair keep their
+slews inside that range; every other input states the delay index's last
+point.
 
 - An arc group is a related input, an output and a sense. The mux's groups
   are its four data pins and the two senses of each select pin, each with
@@ -50,19 +55,34 @@ the kit's 7-point index of the same corner (0.0186 to 2.5074 ns and 0.001 to
 
 ## Setup and hold
 
-A search job runs in one process, rising data first. The storage first holds
-the opposite value, stored by a clock pulse at 0.1 ns, and the data moves a
-fixed time later, when the outputs have settled under their loads. The output
-with the longer delay carries the bench load (14 sg13g2_inv_1 inputs by the
-kit's Liberty of the corner) and the other 5 fF. The output job picks it at
-the typical corner, loading each output in turn with the bench load and
-timing its slower edge from the clock at the FO4 slope, and the choice holds
-at every corner: Q for cfg_dffms_1 and sg13g2_dfrbp_1, and the one output Q
-of cfg_lat_1. Every probe prints the final levels of the outputs at a fixed
-time after its last edge, and only the D-Q measures may fail. A probe whose
-outputs end within 10% of the captured rail passes, and its D-Q is the later
-of the outputs' crossings less the data's. A missing level, or a capture
-without a D-Q, stops the job with the deck's path.
+A search job runs the two data edges in turn, rising data first, each in its
+own ngspice process. The output with the longer delay carries the bench load
+(14 sg13g2_inv_1 inputs by the kit's Liberty of the corner) and the other
+5 fF. The output job picks it at the typical corner, loading each output in
+turn with the bench load and timing its slower edge from the clock at the
+FO4 slope, and the choice holds at every corner: Q for cfg_dffms_1 and
+sg13g2_dfrbp_1, and the one output Q of cfg_lat_1. Every probe prints the
+final levels of the outputs at a fixed time after its last edge, and only
+the D-Q measures may fail. A probe whose outputs end within 10% of the
+captured rail passes, and its D-Q is the later of the outputs' crossings
+less the data's. A missing level, or a capture without a D-Q, stops the job
+with the deck's path.
+
+Each probe starts settled. The storage must first hold the opposite of the
+captured value: a flip-flop takes it through a clock pulse at 0.1 ns, a
+latch while its enable is open, and the outputs then settle under their
+loads for 0.2 ns plus `char::probe_settle`. One preparation run for each
+data edge does this once and reads the level of every node of the cell,
+and the probes' deck starts from those levels as initial conditions
+(`.ic`), so that each probe simulates only its own window, which opens
+50 ps before its first edge. The levels come from the run and not from an
+operating point: nodes of the clocked feedback stacks that no device
+drives keep what the preparation left them, and at typ_1p20V_25C a start
+from the operating point moved cfg_dffms_1's D-Q by 0.08 to 0.15 ps. A
+probe ends 0.1 ns, 7 FO4 and 3 ns/pF times the heaviest load (scaled by
+FO4/64 ps) after its last edge, time for the output's transition and for a
+flip that an opposite transition after the clock still causes about one
+D-Q later.
 
 - The bracket reaches 3 FO4 plus both full ramps before the clock edge. Its
   near end, where the data crosses one FO4 after the clock ramp has ended,
@@ -79,47 +99,109 @@ without a D-Q, stops the job with the deck's path.
 - Golden-section search finds the least D-Q to 0.5 ps in at most 24 probes.
   A bracket-end probe more than 0.1 ps below the least shows a second
   minimum and stops the job. This guards a latch, whose far end lies on its
-  plateau; a flip-flop's far end lies a clock-to-data time above the least. Setup is the latest data-to-clock time at which
-  D-Q is within 1 ps of the least, found by bisection (at most 16 probes)
-  from the latest probe already made outside that margin.
+  plateau; a flip-flop's far end lies a clock-to-data time above the least.
+  Setup is the latest data-to-clock time at which D-Q is within 1 ps of the
+  least, found by bisection (at most 16 probes) from the latest probe
+  already made outside that margin. A latch's D-Q can dip below its plateau
+  just before the enable closes, where no golden-section probe need land
+  (cfg_lat_1 at typ_1p20V_25C with 96.6 ps data and 18.6 ps enable slews:
+  292.0 ps against 294.0 ps on the plateau). A bisection probe more than
+  0.1 ps below the least then becomes the least and the bisection runs
+  again, at most 8 times.
 - Hold is found on a fixed grid of clock-to-data times (the opposite
   transition's crossing less the clock's), at a step of one tenth of the
   FO4 delay plus one twentieth of the data slew, counted from the clock's
   crossing. The scan starts at the safe end and moves toward the edge until
-  D-Q rises more than 1 ps above the least or the level leaves 10% of the
+  D-Q leaves 1 ps of the least either way or the level leaves 10% of the
   rail, and bisection between that point and the one before it gives the
-  hold to 0.5 ps. The scan takes at most 64 grid points.
+  hold to 0.5 ps. The scan takes at most 64 grid points. A D-Q shortened by
+  the opposite transition fails as a lengthened one does, because it is the
+  optimistic side of the next stage's hold check.
 - The safe end is the first grid point from which the opposite ramp ends
   one FO4 after the captured output's transition with early data (one FO4
-  past the far end of the setup bracket). Three cases needed more than that
-  reading, and each is a question to the specification:
-  - at data slews of 516 ps and 2.5 ns that point puts the opposite ramp over
-    the kept value's own, which then never reaches its rail, so the safe end
-    never lies before the point at which the opposite ramp starts as the
-    kept ramp ends;
-  - a latch's output follows early data while it is transparent, so its
-    transition is the one with the data at the end of its plateau, and it
-    counts no earlier than the enable's crossing;
-  - with a slow enable a latch is still open at that point (cfg_lat_1 at
-    18.6 ps data and 2.5 ns enable slews fails there for falling data), so a
-    safe end that fails moves out along the grid to the first point that
-    passes, and the hold lies between that point and the one before it.
+  past the far end of the setup bracket), never before the point at which
+  the opposite ramp starts as the kept ramp ends. A latch's transition is
+  the one with the data at the end of its plateau, and it counts no earlier
+  than the enable's crossing. A safe end that fails (a latch with a slow
+  enable is still open there) moves out along the grid to the first point
+  that passes, and the hold lies between that point and the one before it.
+  This is the specification's reading of the safe end (section
+  "Characterisation method").
 - The first transition sits at a flip-flop's least D-Q. A latch's least D-Q
   lies anywhere on its transparent plateau, and at its setup time D-Q
   already sits 1 ps above the least, so its first transition sits at the
   probe of the setup search nearest the clock edge whose D-Q is within
   0.5 ps of the least. Either is rounded to whole ps, as the sweep places
-  it. The hold moves with it: a warm and a cold search of cfg_dffms_1's
-  falling D at typ_1p20V_25C put it at 45.1 and 45.6 ps before rounding and
-  gave holds of 132.8 and 131.9 ps, so two searches whose least times round
-  apart can still differ by about 1 ps.
+  it, so two searches whose least times round apart can still differ by
+  about 1 ps in their holds.
 
-The search probes use a largest step of 10 ps, because near the hold point
-D-Q moves by about 0.1 ps for each ps of the opposite transition, and a 20 ps
-step moves the hold of cfg_dffms_1 by 6 ps. At 2.5 ns slews a step of 20 ps
-moved D-Q by up to 0.3 ps and one of 40 ps by up to 1.2 ps, so the step stays.
-The tables use 10 ps below 30 fF, where an output switches in about 30 ps,
-and 20 ps above.
+## Simulator settings
+
+The setup and hold probes, here and in block/holdcheck.tcl, run at reltol
+1e-3 and a largest step of 2 ps (`char::search_options` and
+`char::search_step`). Near the hold cfg_dffms_1's D-Q falls by about
+0.01 ps for each ps that the opposite transition moves later, so an error
+of the simulated D-Q moves the hold about a hundredfold. The tables keep
+reltol 1e-4 and their own steps: 10 ps below 30 fF, where an output
+switches in about 30 ps, and 20 ps above.
+
+char/study.tcl chose the setting. For cfg_dffms_1 at every corner and
+cfg_lat_1 at typ_1p20V_25C, both data edges, and 18.6 ps and 96.6 ps on data
+and clock (16 cases), it runs char/'s search at each candidate setting and
+at a 1 ps step with reltol 1e-4 (the reference), and 1 ps sweeps of the
+search bench around the reference's least-D-Q time (plus and minus 10 ps)
+and its hold (plus and minus 30 ps). The error of a setting is the rms
+scatter of its D-Q less the reference's about a least-squares cubic, over
+the points whose reference D-Q lies within 2 ps of the least, where an
+error can move a decision. The cost is ngspice's count of transient
+iterations, which the machine's load does not move. The cheapest setting
+within both of the specification's bounds (0.01 ps rms, and a hold within
+2 ps of the reference's) in every case is chosen.
+
+| reltol | largest step | worst scatter, rms (ps) | worst hold less the reference's (ps) | iterations per sweep probe | within both bounds |
+|---|---|---|---|---|---|
+| 1e-3 | 10 ps | 0.089 | +47.7 | 359 | no |
+| 1e-3 | 7 ps | 0.043 | +44.9 | 470 | no |
+| 1e-3 | 5 ps | 0.020 | +43.5 | 619 | no |
+| 1e-3 | 2 ps | 0.006 | -0.7 | 1399 | yes |
+| 1e-4 | 10 ps | 0.057 | +47.7 | 412 | no |
+| 1e-4 | 7 ps | 0.049 | +44.9 | 517 | no |
+| 1e-4 | 5 ps | 0.022 | +43.5 | 663 | no |
+| 1e-4 | 2 ps | 0.003 | +0.3 | 1460 | yes |
+
+The figures come from `tclsh char/study.tcl -jobs 6` at commit ad98369;
+reports/char/study.md has every case. The holds of 5 ps and more miss by
+over 40 ps in one case, cfg_dffms_1 at typ_1p20V_25C with rising data and
+96.6 ps slews, whose D-Q tail lies 0.85 to 1.0 ps above the least for over
+30 ps: a setting whose tail reads 0.07 ps higher crosses the margin there
+and moves the hold from 111.6 to 155.1 ps. At the chosen setting an
+independent 1 ps sweep at a 1 ps step (tests/sweep.tcl run as `tclsh
+tests/sweep.tcl -step 1p -options "reltol=1e-4 trtol=1" -directions rise`)
+gives cfg_dffms_1's hold with a rising captured value at typ_1p20V_25C and
+18.6 ps slews as 135.0 ps, against the search's 134.2 ps.
+
+About a cubic fit of D-Q itself, the sweeps scatter by up to 6.96 ps rms
+even at the reference, and only 3 of the 16 reference cases
+lie within 0.01 ps in both sweeps. The curves are not cubic over the
+sweeps: D-Q rises by tens of ps for each ps toward the setup failure inside
+the least-D-Q region, and several hold tails carry a bump or lose their
+capture. Where D-Q is that steep, a jitter of a few thousandths of a ps in
+the crossing times reads as tenths of a ps of D-Q and decides nothing.
+reports/char/study.md prints both readings, and signoff/pending holds the
+question of which the specification means.
+
+The probes were made cheaper in two steps, each compared on the study's
+sweeps at the chosen setting (`tclsh char/study.tcl -base AFTER -compare
+BEFORE`):
+
+| change | largest D-Q difference (ps) | captures and search results | sweep iterations before | after |
+|---|---|---|---|---|
+| settled start (commit 223f3ce against 88304bd) | 0.003 | unchanged | 3646628 | 2043376 |
+| shorter tail (commit f3d73a6 against 223f3ce) | 0.000 | unchanged | 2043376 | 1836076 |
+
+The old probe at the old setting (reltol 1e-4, 10 ps, full window) took
+786 iterations per sweep probe (run at commit 88304bd), and the new one at
+the chosen setting 1399.
 
 Brent's parabolic steps were tried in place of golden section at the typical
 corner. On cfg_dffms_1 they saved none or one probe of about 20, and on the
@@ -137,8 +219,9 @@ differ by 3.7 ps for cfg_dffms_1 at typ_1p20V_25C and 18.6 ps slews and by
 
 reports/char/summary.md, written by each run, lists the FO4 of each corner,
 the bench outputs, every search with its least D-Q, setup, hold, grid step,
-safe end, start and probes, the CPU time of the jobs read from /proc, and
-each setup and hold table entry against the committed Liberty.
+safe end, start, probes and ngspice's transient iterations (its preparation
+run included), the CPU time of the jobs read from /proc, and each setup and
+hold table entry against the committed Liberty at the same index point.
 
 ## Checks of the method
 
@@ -155,10 +238,16 @@ each setup and hold table entry against the committed Liberty.
   a garbled line, a real ngspice started with PDK=nokit in the parent, and a
   probe on a misnamed node.
 - tests/second.test sweeps cfg_dffms_1's data-to-clock time in 1 ps steps at
-  typ_1p20V_25C and 18.6 ps slews in a separate deck with the same loads, and
-  compares setup and hold with the typical Liberty within 2 ps. Its hold
-  sweep walks in by 1 ps from the safe end of the hold grid to the first
-  failure, for rising and falling data, so it covers the whole safe side.
+  typ_1p20V_25C and 18.6 ps slews in a separate deck with the same loads and
+  the probes' simulator settings, and compares setup and hold with the
+  typical Liberty within 2 ps. Its hold sweep walks in by 1 ps from the safe
+  end of the hold grid to the first failure, for rising and falling data, so
+  it covers the whole safe side.
+- tests/study.test covers the settings study's own code: a synthetic sweep
+  with a stated scatter, sweeps with a missing point or a garbled line, the
+  difference from the reference with its band, the choice between settings
+  just past either bound in both orders, and the comparison of a probe
+  change.
 - tests/kit_search.test runs the search on sg13g2_dfrbp_1 at the
   architecture's measured case, full 18.6 ps ramps and 5 fF, with Q_N loaded
   as on char's bench and with Q_N open. It also reads the kit's own hold
