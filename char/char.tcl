@@ -592,9 +592,9 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
 
     # SEARCHES
     lappend lines "" "## Setup and hold searches" "" \
-        "D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
-        "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. The headroom is the margin less the largest distance of D-Q from the least over the passing probes from the hold outward: where it is a few hundredths of a ps, an error of the simulated D-Q that small can move the hold to another crossing of the margin. sg13g2_dfrbp_1 runs through the same searches with RESET_B high." "" \
+        "| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | headroom (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set probes [dict create]
     set iterations [dict create]
     foreach job $jobs {
@@ -611,7 +611,7 @@ proc char::report {corners cells jobs fo4 benchJobs cellDicts} {
                 [expr {$direction eq "rise" ? "rising" : "falling"}] |\
                 [char::ps [dict get $search least]] | [char::ps [dict get $search least_time]] |\
                 [char::ps [dict get $search setup]] | [char::ps [dict get $search hold]] |\
-                [char::ps [dict get $search grid_step]] | [char::ps [dict get $search safe]] | $start |\
+                [format %.3f [expr {[dict get $search headroom] * 1e12}]] | [char::ps [dict get $search grid_step]] | [char::ps [dict get $search safe]] | $start |\
                 [dict get $search least_probes], [dict get $search setup_probes], [dict get $search hold_probes] |\
                 [dict get $search iterations] |"
         }

@@ -834,7 +834,9 @@ proc char::probe_session {job} {
 }
 
 # The nodes of a subcircuit that are not its ports, from its device and
-# capacitor lines.
+# capacitor lines. An instance of another subcircuit would keep its own
+# nodes out of the list and leave them to the operating point, so every
+# instance must be one of the kit's transistors.
 proc char::internal_nodes {netlist cell} {
     set handle [open $netlist]
     set lines [split [read $handle] \n]
@@ -858,6 +860,10 @@ proc char::internal_nodes {netlist cell} {
                 foreach field [lrange $fields 1 end] {
                     if {[string first = $field] >= 0} break
                     lappend terminals $field
+                }
+                set model [lindex $terminals end]
+                if {$model ni {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}} {
+                    error "$netlist: $cell instantiates $model, which is not a transistor of the kit"
                 }
                 set terminals [lrange $terminals 0 end-1]
             }

@@ -6,7 +6,7 @@ namespace eval char {
 
     # Setup and hold probes, here and in block/holdcheck.tcl, from the
     # settings study of char/study.tcl (doc/characterisation.md).
-    variable search_options {reltol=1e-3 trtol=1}
+    variable search_options {reltol=1e-4 trtol=1}
     variable search_step 2e-12
     variable sections {tt mos_tt ss mos_ss ff mos_ff}
 }

@@ -13,6 +13,8 @@ namespace eval char::study {
     variable scatter_bound 0.01  ;# ps rms about a cubic
     variable hold_bound 2.0      ;# ps from the reference's hold
     variable band 2.0            ;# ps of the reference's least D-Q, in which the error counts
+    variable tail_slope 0.01     ;# ps of D-Q for each ps of the opposite transition near the hold
+    variable flat 0.05           ;# ps/ps, the steepest hold-tail point that counts as flat
     variable fewest 8            ;# captured points of a fit
     variable base build/study
 }
@@ -277,30 +279,69 @@ proc char::study::difference {points reference least band} {
     return [dict create points $result unlike $unlike]
 }
 
+# OFFSET ON THE HOLD TAIL
+# A hold is decided where the tail's D-Q, less its own search's least,
+# crosses the margin, and the tail falls by about tail_slope ps for each ps.
+# A smooth offset of the tail from the reference's, relative to each least,
+# moves a hold that lands there by the offset over tail_slope, and a fit
+# takes such an offset up, so it is bounded apart: over the flat points of
+# the hold tail (captured in both, the reference within the margin of its
+# least, and its D-Q changing by at most flat ps for each ps there), the
+# greatest size of (D-Q less the least) less the reference's, in ps.
+proc char::study::tail_offset {points reference least referenceLeast} {
+    variable flat
+    set margin [expr {$char::search::margin * 1e12}]
+    if {[llength $points] != [llength $reference]} {
+        error "[llength $points] points against the reference's [llength $reference]"
+    }
+    set greatest 0.0
+    set counted 0
+    for {set i 1} {$i < [llength $points] - 1} {incr i} {
+        lassign [lindex $points $i] time pass dq
+        lassign [lindex $reference $i] otherTime otherPass otherDq
+        lassign [lindex $reference $i-1] -> beforePass beforeDq
+        lassign [lindex $reference $i+1] -> afterPass afterDq
+        if {$time != $otherTime} {
+            error "a point at $time ps against the reference's at $otherTime ps"
+        }
+        if {!$pass || !$otherPass || !$beforePass || !$afterPass} continue
+        if {abs($otherDq - $referenceLeast) > $margin || abs($afterDq - $beforeDq) / 2.0 > $flat} continue
+        incr counted
+        set greatest [expr {max($greatest, abs(($dq - $least) - ($otherDq - $referenceLeast)))}]
+    }
+    return [list $greatest $counted]
+}
+
 # CHOICE
-# Each row is {setting cost rms hold}: the transient iterations of the
-# sweeps, and over every case the worst rms scatter and the worst hold
-# difference from the reference, in ps. The cheapest setting within both
-# bounds is chosen, a tie going to the first.
+# Each row is {setting cost rms hold offset}: the transient iterations of
+# the sweeps, and over every case the worst rms scatter, the worst hold
+# difference from the reference and the worst offset of the hold tail, in
+# ps. The offset's bound is the hold's over the tail's slope: an offset of
+# hold_bound times tail_slope moves a hold on the tail by hold_bound. The
+# cheapest setting within all three bounds is chosen, a tie going to the
+# first.
 proc char::study::choose {rows} {
     variable scatter_bound
     variable hold_bound
+    variable tail_slope
+    set offsetBound [expr {$hold_bound * $tail_slope}]
     set chosen ""
     foreach row $rows {
-        lassign $row setting cost rms hold
-        foreach value [list $cost $rms $hold] {
+        lassign $row setting cost rms hold offset
+        foreach value [list $cost $rms $hold $offset] {
             if {![string is double -strict $value]} {
                 error "setting {$setting}: '$value' is not a number"
             }
         }
-        if {$rms > $scatter_bound || abs($hold) > $hold_bound} continue
+        if {$rms > $scatter_bound || abs($hold) > $hold_bound || $offset > $offsetBound * (1 + 1e-9)} continue
         if {$chosen eq "" || $cost < $chosenCost} {
             set chosen $setting
             set chosenCost $cost
         }
     }
     if {$chosen eq ""} {
-        error "no setting keeps the scatter within $scatter_bound ps rms and the hold within $hold_bound ps of the reference"
+        error "no setting keeps the scatter within $scatter_bound ps rms, the hold within $hold_bound ps\
+            and the tail's offset within [format %g $offsetBound] ps of the reference"
     }
     return $chosen
 }
@@ -315,13 +356,14 @@ proc char::study::analyse {cases} {
     variable scatter_bound
     variable hold_bound
     variable band
+    variable tail_slope
     set counts [dict create least [expr {2 * $least_span + 1}] hold [expr {2 * $hold_span + 1}]]
 
     set lines [list "<!-- Written by char/study.tcl (tclsh char/study.tcl) from the runs in build/study; do not edit. -->" \
         "# Simulator settings study" "" \
-        "Each case is one search of char/ at the setting and two 1 ps sweeps of the search bench, around the reference's least-D-Q time (plus and minus $least_span ps) and around its hold (plus and minus $hold_span ps). The reference is [char::study::setting_name $reference]. For each sweep the table gives the rms and greatest residual about a least-squares cubic, in ps, of D-Q itself over its captured points, and of D-Q less the reference's at the same times over the points captured in both whose reference D-Q lies within $band ps of the reference's least. Unlike captures counts the points that the setting and the reference do not both capture or both lose. The hold is the search's at the setting. Iterations are ngspice's transient iterations per sweep probe." "" \
-        "| case | setting | least-D-Q region, about a cubic | less the reference's | hold tail, about a cubic | less the reference's | unlike captures | hold (ps) | less the reference's (ps) | iterations per probe |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "Each case is one search of char/ at the setting and two 1 ps sweeps of the search bench, around the reference's least-D-Q time (plus and minus $least_span ps) and around its hold (plus and minus $hold_span ps). The reference is [char::study::setting_name $reference]. For each sweep the table gives the rms and greatest residual about a least-squares cubic, in ps, of D-Q itself over its captured points, and of D-Q less the reference's at the same times over the points captured in both whose reference D-Q lies within $band ps of the reference's least. Unlike captures counts the points that the setting and the reference do not both capture or both lose. The tail's offset is the greatest size of D-Q less the search's least, less the same of the reference, over the flat points of the hold tail within the margin of the reference's least, and the count of those points. The hold is the search's at the setting. Iterations are ngspice's transient iterations per sweep probe." "" \
+        "| case | setting | least-D-Q region, about a cubic | less the reference's | hold tail, about a cubic | less the reference's | unlike captures | tail's offset (ps), points | hold (ps) | less the reference's (ps) | iterations per probe |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     set worst [dict create]
     foreach case $cases {
         set referenceResult [char::study::result $case $reference]
@@ -362,33 +404,42 @@ proc char::study::analyse {cases} {
             }
             set hold [expr {[dict get $result search hold] * 1e12}]
             set change [expr {$hold - $referenceHold}]
+            set offset 0.0
+            set offsetCell -
+            if {$setting ne $reference} {
+                lassign [char::study::tail_offset [dict get $sweeps hold] [dict get $referenceSweeps hold] \
+                    [expr {[dict get $result search least] * 1e12}] \
+                    [expr {[dict get $referenceResult search least] * 1e12}]] offset flatPoints
+                set offsetCell "[format %.4f $offset], $flatPoints"
+            }
             lappend lines "| [char::study::case_name $case] | [char::study::setting_name $setting] | [join $cells { | }] |\
-                $unlike | [format %.1f $hold] | [format %+.1f $change] | [expr {$iterations / $probes}] |"
+                $unlike | $offsetCell | [format %.1f $hold] | [format %+.1f $change] | [expr {$iterations / $probes}] |"
             if {$setting eq $reference} continue
             set name [char::study::setting_name $setting]
             if {![dict exists $worst $name]} {
-                dict set worst $name [list $setting 0 0.0 0.0 0]
+                dict set worst $name [list $setting 0 0.0 0.0 0.0 0]
             }
-            lassign [dict get $worst $name] -> cost rms largest lost
+            lassign [dict get $worst $name] -> cost rms largest worstOffset lost
             if {abs($change) > abs($largest)} {
                 set largest $change
             }
             dict set worst $name [list $setting [expr {$cost + $iterations}] [expr {max($rms, $rmsWorst)}] $largest \
-                [expr {$lost + $unlike}]]
+                [expr {max($worstOffset, $offset)}] [expr {$lost + $unlike}]]
         }
     }
 
     # CHOICE
     set rows {}
+    set offsetBound [expr {$hold_bound * $tail_slope}]
     lappend lines "" "## Choice" "" \
-        "Over every case: the worst rms scatter of either sweep's D-Q less the reference's, the hold difference of largest size, the unlike captures, and the transient iterations of all sweeps. The bounds are $scatter_bound ps rms and $hold_bound ps." "" \
-        "| setting | worst rms scatter (ps) | worst hold difference (ps) | unlike captures | sweep iterations | within both bounds |" \
-        "|---|---|---|---|---|---|"
+        "Over every case: the worst rms scatter of either sweep's D-Q less the reference's, the hold difference of largest size, the worst offset of the hold tail, the unlike captures, and the transient iterations of all sweeps. The bounds are $scatter_bound ps rms, $hold_bound ps, and [format %g $offsetBound] ps for the offset, which moves a hold on a tail falling $tail_slope ps for each ps by $hold_bound ps." "" \
+        "| setting | worst rms scatter (ps) | worst hold difference (ps) | worst tail offset (ps) | unlike captures | sweep iterations | within the bounds |" \
+        "|---|---|---|---|---|---|---|"
     dict for {name row} $worst {
-        lassign $row setting cost rms largest lost
-        lappend rows [lrange $row 0 3]
-        set within [expr {$rms <= $scatter_bound && abs($largest) <= $hold_bound ? "yes" : "no"}]
-        lappend lines "| $name | [format %.4f $rms] | [format %+.1f $largest] | $lost | $cost | $within |"
+        lassign $row setting cost rms largest worstOffset lost
+        lappend rows [lrange $row 0 4]
+        set within [expr {$rms <= $scatter_bound && abs($largest) <= $hold_bound && $worstOffset <= $offsetBound * (1 + 1e-9) ? "yes" : "no"}]
+        lappend lines "| $name | [format %.4f $rms] | [format %+.1f $largest] | [format %.4f $worstOffset] | $lost | $cost | $within |"
     }
     set status [catch {char::study::choose $rows} chosen]
     if {$status} {

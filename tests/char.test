@@ -439,6 +439,19 @@ test char-lowest-none {a history without a capture gives no least} -body {
     char::search::lowest {40e-12 0 {}}
 } -result {{} {}}
 
+# The margin less the largest distance from the least of the passing
+# probes from the hold outward; a failed probe and one before the hold do
+# not count.
+test char-headroom {the headroom is taken over the passing probes from the hold outward} -body {
+    set history {150e-12 1 200.2e-12 100e-12 1 200.97e-12 80e-12 1 199.3e-12 120e-12 0 {} 90e-12 1 201.5e-12}
+    format %.2f [expr {[char::search::headroom $history 100e-12 200e-12] * 1e12}]
+} -result 0.03
+
+test char-headroom-reversed {the same probes in the other order} -body {
+    set history {90e-12 1 201.5e-12 120e-12 0 {} 80e-12 1 199.3e-12 100e-12 1 200.97e-12 150e-12 1 200.2e-12}
+    format %.2f [expr {[char::search::headroom $history 100e-12 200e-12] * 1e12}]
+} -result 0.03
+
 test char-margin-below-inside {D-Q 0.99 ps below the least meets the criterion} -body {
     char::search::within 1 299.01e-12 300e-12
 } -result 1
@@ -853,6 +866,29 @@ test char-pdk-nokit {ngspice loads the models with PDK=nokit in the parent} -bod
     set env(PDK) $saved
     expr {[dict get $values level] < 0.1}
 } -result 1
+
+# SETTLED START
+# The nodes whose levels the preparation reads: every net of the cell that
+# is not a port.
+set flatCell {* two devices and a capacitor
+.subckt pair A Y VDD VSS
+X0 n1 A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+X1 Y n1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+C0 n1 n2 1f
+.ends
+}
+
+test points-inner-nodes {the inner nodes come from the device and capacitor lines} -body {
+    set path [file join $work pair.spice]
+    put $path $flatCell
+    char::internal_nodes $path pair
+} -result {n1 n2}
+
+test points-inner-nodes-hierarchy {an instance of another subcircuit fails} -body {
+    set path [file join $work hierarchy.spice]
+    put $path [string map {"C0 n1 n2 1f" "X2 n1 n3 VDD VSS inverter"} $flatCell]
+    char::internal_nodes $path pair
+} -returnCodes error -match glob -result {*hierarchy.spice: pair instantiates inverter, which is not a transistor of the kit}
 
 # MISNAMED PROBE
 # An extracted net x1/n is named x1_n; a probe on x1/n has no level, which

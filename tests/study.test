@@ -141,40 +141,83 @@ test study-compare {unlike captures, the largest D-Q difference and the iteratio
     lindex [split $table \n] 2
 } -result {| cfg_dffms_1 typ_1p20V_25C rising D, 18.6 ps | 1 | 0.0030 | 50367 | 25163 | +0.00, +0.00, +0.50 |}
 
-# CHOICE
-# Rows are {setting iterations rms hold}. A is the cheapest and just past
-# the scatter bound, B the next and just past the hold bound, C the dearest
-# within both.
-set a {a 100 0.0101 0.5}
-set b {b 200 0.005 -2.01}
-set c {c 300 0.009 1.9}
+# TAIL OFFSET
+# A hold tail whose reference lies 0.5 ps above its least of 440 ps, flat
+# at first and rising 0.2 ps for each ps at its end. The setting's least is
+# 440.01 ps.
+proc tail {offsets} {
+    set points {}
+    set reference {}
+    foreach time {100 101 102 103 104 105 106} offset $offsets {
+        set dq [expr {$time < 105 ? 440.5 - 0.01 * ($time - 100) : 440.46 + 0.2 * ($time - 104)}]
+        lappend reference [list $time 1 $dq 500]
+        lappend points [list $time 1 [expr {$dq + 0.01 + $offset}] 400]
+    }
+    return [list $points $reference]
+}
 
-test study-choose-past-bounds {neither setting just past a bound is chosen} -body {
-    char::study::choose [list $a $b $c]
+test study-tail-offset {the greatest offset relative to each least over the flat points} -body {
+    lassign [tail {0 0.005 -0.012 0.004 0.001 0.3 0}] points reference
+    lassign [char::study::tail_offset $points $reference 440.01 440.0] offset counted
+    list [format %.4f $offset] $counted
+} -result {0.0120 3}
+
+test study-tail-offset-bump {a smooth 0.05 ps bump in the difference is found whole} -body {
+    lassign [tail {0.01 0.03 0.05 0.03 0.01 0 0}] points reference
+    format %.4f [lindex [char::study::tail_offset $points $reference 440.01 440.0] 0]
+} -result 0.0500
+
+# With the reference's least at 439.475 ps (and the setting's 0.01 ps
+# above it) the flat points lie 1.015, 1.005 and 0.995 ps above it: only
+# the last lies within the margin.
+test study-tail-offset-margin {a point whose reference lies just past the margin does not count} -body {
+    lassign [tail {0 0.5 0.5 0.002 0 0 0}] points reference
+    lassign [char::study::tail_offset $points $reference 439.485 439.475] offset counted
+    list [format %.4f $offset] $counted
+} -result {0.0020 1}
+
+test study-tail-offset-times {a tail at other times fails} -body {
+    lassign [tail {0 0 0 0 0 0 0}] points reference
+    lset points 3 0 99
+    char::study::tail_offset $points $reference 440.01 440.0
+} -returnCodes error -result {a point at 99 ps against the reference's at 103 ps}
+
+# CHOICE
+# Rows are {setting iterations rms hold offset}. A is the cheapest and just
+# past the scatter bound, B the next and just past the hold bound, G the
+# next and just past the offset bound of 2 ps times 0.01 ps/ps, C the
+# dearest within all three.
+set a {a 100 0.0101 0.5 0.01}
+set b {b 200 0.005 -2.01 0.01}
+set g {g 250 0.005 1.0 0.0201}
+set c {c 300 0.009 1.9 0.0199}
+
+test study-choose-past-bounds {no setting just past a bound is chosen} -body {
+    char::study::choose [list $a $b $g $c]
 } -result c
 
 test study-choose-past-bounds-reversed {the same in the other order} -body {
-    char::study::choose [list $c $b $a]
+    char::study::choose [list $c $g $b $a]
 } -result c
 
-test study-choose-at-bounds {a setting at both bounds is within them} -body {
-    char::study::choose [list {d 400 0.01 -2.0} $c]
+test study-choose-at-bounds {a setting at every bound is within them} -body {
+    char::study::choose [list {d 400 0.01 -2.0 0.02} $c]
 } -result c
 
-test study-choose-cheaper {the cheaper of two settings within both bounds is chosen} -body {
-    char::study::choose [list $c {e 250 0.01 2.0}]
+test study-choose-cheaper {the cheaper of two settings within the bounds is chosen} -body {
+    char::study::choose [list $c {e 250 0.01 2.0 0.02}]
 } -result e
 
 test study-choose-cheaper-reversed {the same in the other order} -body {
-    char::study::choose [list {e 250 0.01 2.0} $c]
+    char::study::choose [list {e 250 0.01 2.0 0.02} $c]
 } -result e
 
-test study-choose-none {no setting within both bounds fails} -body {
-    char::study::choose [list $a $b]
-} -returnCodes error -result {no setting keeps the scatter within 0.01 ps rms and the hold within 2.0 ps of the reference}
+test study-choose-none {no setting within the bounds fails} -body {
+    char::study::choose [list $a $b $g]
+} -returnCodes error -result {no setting keeps the scatter within 0.01 ps rms, the hold within 2.0 ps and the tail's offset within 0.02 ps of the reference}
 
 test study-choose-garbled {a row with a garbled figure fails} -body {
-    char::study::choose [list $c {f 250 0.0O5 1.0}]
+    char::study::choose [list $c {f 250 0.0O5 1.0 0.01}]
 } -returnCodes error -result {setting {f}: '0.0O5' is not a number}
 
 cleanupTests
