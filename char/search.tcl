@@ -342,16 +342,17 @@ proc char::search::hold {probe step safe near least} {
         incr index $direction
     }
     lassign [char::search::bisect hold $probe $good $bad $least] hold steps probes
-    set history [concat $history $probes]
     return [dict create hold $hold hold_probes [expr {$count + $steps}] hold_scan $count \
         grid_step $step safe $safe moved_out [expr {$direction > 0 ? $count - 1 : 0}] \
-        headroom [char::search::headroom $history $hold $least] history $history]
+        headroom [char::search::headroom $history $hold $least] history [concat $history $probes]]
 }
 
-# How near the probes from the hold outward come to the margin: the margin
-# less the largest distance of their D-Q from the least. Where it is a few
-# hundredths of a ps, an error of the simulated D-Q that small can move the
-# hold to another crossing of the margin.
+# How near the scan's grid points from the hold outward come to the margin:
+# the margin less the largest distance of their D-Q from the least. The
+# bisection's probes are left out, since the last of them lies on the
+# margin by construction. Where the headroom is a few hundredths of a ps, an
+# error of the simulated D-Q that small can move the hold to another
+# crossing of the margin.
 proc char::search::headroom {history hold least} {
     variable margin
     set closest 0.0

@@ -1251,3 +1251,104 @@ encloses the whole function, so ``((IQ))`` is IQ, where before it came back
 unchanged and the cell's specify block failed. ``spef::node`` now fails on a
 node with an empty name on either side of its colon, where before ``:D``
 became ``/D``.
+
+Review of the settings study and the settled probe
+--------------------------------------------------
+
+The setup and hold probes now run at settings that char/study.tcl chose
+from 1 ps sweeps against a 1 ps step, start from the levels that one
+preparation run for each data edge leaves (as initial conditions), end
+sooner after their last edge, fail a D-Q more than 1 ps below the least as
+well as above, and restart the setup bisection from a lower D-Q. The setup
+and hold tables moved to 18.6, 96.6 and 516.4 ps. A reviewer who had no
+part in the change read it at commit 81d0fe7.
+
+Points that hold up
+~~~~~~~~~~~~~~~~~~~
+
+* The bisection restart cannot loop. Each new start lowers the least by
+  more than 0.1 ps and the search stops after eight. In a flip-flop it acts
+  only where golden section missed the minimum, and a latch's plateau end,
+  the two-sided criterion and the least then use the same value.
+* At slow_1p08V_125C with rising D at 96.6/18.6 and 18.6/96.6 ps slews the
+  1 ps reference, reltol 1e-3 at 2 ps and reltol 1e-4 at 2 ps gave the same
+  holds (255.28 and 305.72 ps).
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer read the specification's "Characterisation method" and "Proof
+block", the architecture's "Characterisation", "Budgets" and tool facts,
+the diff from bc4e34e, the uncommitted documents and reports/char/study.md.
+It ran probes and searches on a copy, at 1 ps steps over the typical
+96.6 ps hold tail's bump and at the slow corner's mixed slews, and read the
+study's sweeps. It did not run the Liberty build, holdcheck, the tests, or
+a comparison of the settled start with the full probe at 516.4 ps or on
+sg13g2_dfrbp_1.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The study's error measure fitted a cubic to D-Q less the reference's,
+       which takes up a smooth offset. At slow_1p08V_125C, rising D and
+       96.6 ps slews, reltol 1e-3 at 2 ps reads the hold tail 0.049 ps
+       nearer the margin than the reference, relative to each least, and
+       the chosen setting passed with 0.0063 ps rms. On a tail falling
+       0.016 ps for each ps that moves a hold by about 3 ps.
+     - medium
+     - The study bounds that offset apart, over the flat points of the hold
+       tail within the margin: at most the hold's 2 ps times the tail's
+       0.01 ps/ps. reltol 1e-3 at 2 ps reads 0.049 ps and reltol 1e-4 at
+       2 ps 0.013 ps, which is now chosen at 4% more iterations.
+     - study-tail-offset, study-tail-offset-bump (a smooth 0.05 ps bump is
+       found whole), study-tail-offset-margin, the choice cases just past
+       each bound; reports/char/study.md
+   * - cfg_dffms_1's hold at typ_1p20V_25C, rising D and 96.6 ps slews
+       passes a bump at 146 to 148 ps that peaks 0.998 ps above the least
+       at the reference and 0.999 ps at the chosen setting, so the hold
+       (111.6 ps, or about 155 ps at every 5 ps setting) is decided by
+       2 fs, which the reference cannot resolve and the sweeps around the
+       hold do not reach.
+     - medium
+     - Each search reports its headroom, the margin less the largest
+       distance from the least over the passing probes from the hold
+       outward. Entries whose headroom is below the chosen setting's tail
+       offset stand on signoff/pending as unresolved
+       (plan:spec:hold_headroom). The measures still come back through
+       echo at 6 digits.
+     - char-headroom, char-headroom-reversed; the headroom column of
+       reports/char/summary.md
+   * - holdcheck's decks run at the new settings, which the study did not
+       cover, and holdcheck took 3.7 to 4.5 minutes a corner in
+       ``signoff run --only spec`` against 112 to 156 s before.
+     - low
+     - The CI time report records the 2-core time of signoff run with
+       holdcheck at the new settings. The chain deck keeps the probes'
+       settings.
+     - reports/ci_time.md
+   * - ``char::internal_nodes`` took every instance line for a device, so a
+       hierarchical netlist would leave a sub-instance's nodes to the
+       operating point. The levels pass through echo's 6 digits (at most
+       about 5 uV), and the settled start was compared with the full probe
+       on the 16 study cases only.
+     - low
+     - An instance of anything but the kit's transistors is refused. The
+       other two points are left as they are.
+     - char-inner-nodes, char-inner-nodes-hierarchy
+   * - The shorter tail has no check of its own: a master left metastable
+       for more than about 150 ps could flip after the stop and pass. The
+       least time from one D-Q after the opposite crossing to the level
+       read over the rebuilt summary is 147 ps, against 289 ps before.
+     - low
+     - Not changed. A second level read before the stop would stop the
+       searches on probes that are still resolving in the failure region,
+       which the search expects.
+     - none

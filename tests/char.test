@@ -439,9 +439,9 @@ test char-lowest-none {a history without a capture gives no least} -body {
     char::search::lowest {40e-12 0 {}}
 } -result {{} {}}
 
-# The margin less the largest distance from the least of the passing
-# probes from the hold outward; a failed probe and one before the hold do
-# not count.
+# The margin less the largest distance from the least of the scan's
+# passing grid points from the hold outward; a failed probe and one before
+# the hold do not count.
 test char-headroom {the headroom is taken over the passing probes from the hold outward} -body {
     set history {150e-12 1 200.2e-12 100e-12 1 200.97e-12 80e-12 1 199.3e-12 120e-12 0 {} 90e-12 1 201.5e-12}
     format %.2f [expr {[char::search::headroom $history 100e-12 200e-12] * 1e12}]
@@ -483,8 +483,9 @@ test char-hold-dip-past {a dip of 1.06 ps below the least fails the hold} -body 
 
 test char-hold-dip-inside {a dip of 0.94 ps below the least does not} -body {
     set result [char::search::hold {dip 0.94} 4e-12 200e-12 -50e-12 200e-12]
-    expr {abs([dict get $result hold] * 1e12 - 60) <= 4}
-} -result 1
+    list [expr {abs([dict get $result hold] * 1e12 - 60) <= 4}] \
+        [format %.2f [expr {[dict get $result headroom] * 1e12}]]
+} -result {1 0.06}
 
 test char-margin-no-capture {a failed capture fails the criterion} -body {
     char::search::within 0 "" 300e-12
@@ -878,13 +879,13 @@ C0 n1 n2 1f
 .ends
 }
 
-test points-inner-nodes {the inner nodes come from the device and capacitor lines} -body {
+test char-inner-nodes {the inner nodes come from the device and capacitor lines} -body {
     set path [file join $work pair.spice]
     put $path $flatCell
     char::internal_nodes $path pair
 } -result {n1 n2}
 
-test points-inner-nodes-hierarchy {an instance of another subcircuit fails} -body {
+test char-inner-nodes-hierarchy {an instance of another subcircuit fails} -body {
     set path [file join $work hierarchy.spice]
     put $path [string map {"C0 n1 n2 1f" "X2 n1 n3 VDD VSS inverter"} $flatCell]
     char::internal_nodes $path pair

@@ -118,28 +118,25 @@ period_slack_ps both have the sign of OpenSTA's slack.
 
 | corner | OpenSTA slack (ps) | simulated slack (ps) | difference (ps) | period slack (ps) | arrival error (ps) | Liberty hold (ps) | simulated hold (ps) | period run's hold (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 96.30 | 98.88 | +2.58 | 105.99 | +4.40 | 136.70 | 138.62 | 131.51 |
-| slow_1p08V_125C | 104.20 | 112.94 | +8.74 | 117.41 | +6.50 | 279.80 | 277.56 | 273.09 |
-| fast_1p32V_m40C | 101.30 | 125.07 | +23.77 | 131.84 | +3.20 | 51.00 | 30.53 | 23.76 |
+| typ_1p20V_25C | 96.30 | 99.37 | +3.07 | 103.51 | +4.40 | 136.70 | 138.13 | 133.99 |
+| slow_1p08V_125C | 104.20 | 112.94 | +8.74 | 108.80 | +6.50 | 279.80 | 277.56 | 281.70 |
+| fast_1p32V_m40C | 101.30 | 106.91 | +5.61 | 131.84 | +3.20 | 51.00 | 48.69 | 23.76 |
 
-These figures come from `signoff run signoff/dasizer.toml --only spec` at
-commit ad98369, on the Liberty of the 18.6, 96.6 and 516.4 ps index with
-the probes at reltol 1e-3 and a 2 ps step. The worst path is stage 3 to
-stage 4 at the typical corner, and its D falls. The signs agree, the
-arrival lies within 7 ps of OpenSTA's, and the slack within 9 ps at the
-typical and slow corners. With a D slew near the 96.6 ps point the slow
-corner no longer reads a hold that the cell does not need (20 ps before).
+These figures come from `signoff run signoff/dasizer.toml --only spec` on
+the tree of commit 1e6efee with its rebuilt Liberty, on the 18.6, 96.6 and
+516.4 ps index with the probes at reltol 1e-4 and a 2 ps step. The worst
+path is stage 3 to stage 4 at every corner, and its D falls. The signs
+agree, the arrival lies within 7 ps of OpenSTA's, and the slack within
+9 ps. With a D slew near the 96.6 ps point the slow corner no longer reads
+a hold that the cell does not need (20 ps before).
 
-At the fast corner the slack misses by 23.77 ps, and
-chain_hold_slack_error stands on signoff/pending with the cause. Beyond
-the rise near the clock the D-Q tail carries a bump that stays within
-0.06 ps of the 1 ps margin from about 30 to 48 ps. On char/'s bench at
-18.6 ps slews it peaks 1.06 ps above the least at 42 ps, so the Liberty's
-hold lies where it crosses back. On the capture deck, with the wire and the
-path's 21.4 ps D and 22.3 ps clock slews, it peaks 0.99 ps above the least,
-and the hold lies where the rise crosses the margin. A hold by the
-specification's definition moves by 20 ps there for a few hundredths of a
-ps of D-Q.
+The fast corner's hold is ill-conditioned. Beyond the rise near the clock
+the D-Q tail carries a bump that stays within 0.06 ps of the 1 ps margin
+from about 30 to 48 ps, and on char/'s bench at 18.6 ps slews it peaks
+1.06 ps above the least at 42 ps, so the hold lies where it crosses back.
+At reltol 1e-3 the capture deck read the same bump 0.99 ps above the least,
+and its hold of 30.53 ps missed the Liberty's by 20 ps; at the chosen
+reltol 1e-4 it crosses the margin too and gives 48.69 ps.
 
 ## Wrong-corner Liberty
 

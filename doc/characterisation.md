@@ -138,60 +138,79 @@ D-Q later.
 ## Simulator settings
 
 The setup and hold probes, here and in block/holdcheck.tcl, run at reltol
-1e-3 and a largest step of 2 ps (`char::search_options` and
+1e-4 and a largest step of 2 ps (`char::search_options` and
 `char::search_step`). Near the hold cfg_dffms_1's D-Q falls by about
 0.01 ps for each ps that the opposite transition moves later, so an error
 of the simulated D-Q moves the hold about a hundredfold. The tables keep
-reltol 1e-4 and their own steps: 10 ps below 30 fF, where an output
-switches in about 30 ps, and 20 ps above.
+their own steps: 10 ps below 30 fF, where an output switches in about
+30 ps, and 20 ps above.
 
 char/study.tcl chose the setting. For cfg_dffms_1 at every corner and
 cfg_lat_1 at typ_1p20V_25C, both data edges, and 18.6 ps and 96.6 ps on data
 and clock (16 cases), it runs char/'s search at each candidate setting and
 at a 1 ps step with reltol 1e-4 (the reference), and 1 ps sweeps of the
 search bench around the reference's least-D-Q time (plus and minus 10 ps)
-and its hold (plus and minus 30 ps). The error of a setting is the rms
-scatter of its D-Q less the reference's about a least-squares cubic, over
-the points whose reference D-Q lies within 2 ps of the least, where an
-error can move a decision. The cost is ngspice's count of transient
-iterations, which the machine's load does not move. The cheapest setting
-within both of the specification's bounds (0.01 ps rms, and a hold within
-2 ps of the reference's) in every case is chosen.
+and its hold (plus and minus 30 ps). Three figures bound a setting in every
+case:
 
-| reltol | largest step | worst scatter, rms (ps) | worst hold less the reference's (ps) | iterations per sweep probe | within both bounds |
-|---|---|---|---|---|---|
-| 1e-3 | 10 ps | 0.089 | +47.7 | 359 | no |
-| 1e-3 | 7 ps | 0.043 | +44.9 | 470 | no |
-| 1e-3 | 5 ps | 0.020 | +43.5 | 619 | no |
-| 1e-3 | 2 ps | 0.006 | -0.7 | 1399 | yes |
-| 1e-4 | 10 ps | 0.057 | +47.7 | 412 | no |
-| 1e-4 | 7 ps | 0.049 | +44.9 | 517 | no |
-| 1e-4 | 5 ps | 0.022 | +43.5 | 663 | no |
-| 1e-4 | 2 ps | 0.003 | +0.3 | 1460 | yes |
+- the scatter, the rms of its D-Q less the reference's about a
+  least-squares cubic, over the points whose reference D-Q lies within
+  2 ps of the least, where an error can move a decision (0.01 ps, the
+  specification's bound);
+- its search's hold less the reference's (2 ps, the specification's
+  bound);
+- the tail's offset, the greatest size of D-Q less its search's least,
+  less the same of the reference, over the flat points of the hold tail
+  within the margin (0.02 ps, which moves a hold on a tail falling
+  0.01 ps for each ps by the 2 ps bound). A fit takes up such a smooth
+  offset, so the scatter alone does not see it.
 
-The figures come from `tclsh char/study.tcl -jobs 6` at commit ad98369;
-reports/char/study.md has every case. The holds of 5 ps and more miss by
-over 40 ps in one case, cfg_dffms_1 at typ_1p20V_25C with rising data and
-96.6 ps slews, whose D-Q tail lies 0.85 to 1.0 ps above the least for over
-30 ps: a setting whose tail reads 0.07 ps higher crosses the margin there
-and moves the hold from 111.6 to 155.1 ps. At the chosen setting an
-independent 1 ps sweep at a 1 ps step (tests/sweep.tcl run as `tclsh
+The cost is ngspice's count of transient iterations, which the machine's
+load does not move, and the cheapest setting within the three bounds is
+chosen.
+
+| reltol | largest step | worst scatter, rms (ps) | worst hold less the reference's (ps) | worst tail offset (ps) | iterations per sweep probe | within the bounds |
+|---|---|---|---|---|---|---|
+| 1e-3 | 10 ps | 0.089 | +47.7 | 0.336 | 359 | no |
+| 1e-3 | 7 ps | 0.043 | +44.9 | 0.159 | 470 | no |
+| 1e-3 | 5 ps | 0.020 | +43.5 | 0.107 | 619 | no |
+| 1e-3 | 2 ps | 0.006 | -0.7 | 0.049 | 1399 | no |
+| 1e-4 | 10 ps | 0.057 | +47.7 | 0.229 | 412 | no |
+| 1e-4 | 7 ps | 0.049 | +44.9 | 0.193 | 517 | no |
+| 1e-4 | 5 ps | 0.022 | +43.5 | 0.098 | 663 | no |
+| 1e-4 | 2 ps | 0.003 | +0.3 | 0.013 | 1460 | yes |
+
+The figures come from `tclsh char/study.tcl -jobs 6` at commit ad98369,
+analysed at commit 1e6efee; reports/char/study.md has every case. The holds
+of 5 ps and more miss by over 40 ps in one case, cfg_dffms_1 at
+typ_1p20V_25C with rising data and 96.6 ps slews, whose D-Q tail lies 0.85
+to 1.0 ps above the least for over 30 ps: a setting whose tail reads
+0.07 ps higher crosses the margin there and moves the hold from 111.6 to
+155.1 ps. reltol 1e-3 at 2 ps reads the hold tail of cfg_dffms_1 at
+slow_1p08V_125C, rising data and 96.6 ps slews 0.049 ps nearer the margin
+than the reference. An independent 1 ps sweep at a 1 ps step (`tclsh
 tests/sweep.tcl -step 1p -options "reltol=1e-4 trtol=1" -directions rise`)
 gives cfg_dffms_1's hold with a rising captured value at typ_1p20V_25C and
 18.6 ps slews as 135.0 ps, against the search's 134.2 ps.
 
 About a cubic fit of D-Q itself, the sweeps scatter by up to 6.96 ps rms
-even at the reference, and only 3 of the 16 reference cases
-lie within 0.01 ps in both sweeps. The curves are not cubic over the
-sweeps: D-Q rises by tens of ps for each ps toward the setup failure inside
-the least-D-Q region, and several hold tails carry a bump or lose their
-capture. Where D-Q is that steep, a jitter of a few thousandths of a ps in
-the crossing times reads as tenths of a ps of D-Q and decides nothing.
+even at the reference, and only 3 of the 16 reference cases lie within
+0.01 ps in both sweeps. The curves are not cubic over the sweeps: D-Q rises
+by tens of ps for each ps toward the setup failure inside the least-D-Q
+region, and several hold tails carry a bump or lose their capture. Where
+D-Q is that steep, a jitter of a few thousandths of a ps in the crossing
+times reads as tenths of a ps of D-Q and decides nothing.
 reports/char/study.md prints both readings, and signoff/pending holds the
 question of which the specification means.
 
+Each search reports its headroom, the margin less the largest distance of
+D-Q from the least over the scan's passing grid points from the hold
+outward. Where it is below the chosen setting's tail offset, the hold could
+move to another crossing of the margin by an error that the study cannot
+exclude, and signoff/pending lists those entries.
+
 The probes were made cheaper in two steps, each compared on the study's
-sweeps at the chosen setting (`tclsh char/study.tcl -base AFTER -compare
+sweeps at reltol 1e-3 and 2 ps (`tclsh char/study.tcl -base AFTER -compare
 BEFORE`):
 
 | change | largest D-Q difference (ps) | captures and search results | sweep iterations before | after |
@@ -201,7 +220,7 @@ BEFORE`):
 
 The old probe at the old setting (reltol 1e-4, 10 ps, full window) took
 786 iterations per sweep probe (run at commit 88304bd), and the new one at
-the chosen setting 1399.
+the chosen setting 1460.
 
 Brent's parabolic steps were tried in place of golden section at the typical
 corner. On cfg_dffms_1 they saved none or one probe of about 20, and on the

@@ -21,120 +21,120 @@ At typ_1p20V_25C each output in turn carries the bench load and the others 5 fF;
 
 ## Setup and hold searches
 
-D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. sg13g2_dfrbp_1 runs through the same searches with RESET_B high.
+D is the edge of the data transition to the captured value. A row's setup goes into the Liberty's table for that edge, and its hold into the table for the opposite edge, the transition after the clock that OpenSTA's hold check looks up. D-Q is the later of the outputs. Probes are counted for the least-D-Q search with its bracket checks, the setup bisection, and the hold's grid scan with its bisection. The start is warm where the other data edge's least-D-Q time gave the bracket, and full otherwise. Iterations are ngspice's transient iterations of the search, its preparation run included. The headroom is the margin less the largest distance of D-Q from the least over the passing probes from the hold outward: where it is a few hundredths of a ps, an error of the simulated D-Q that small can move the hold to another crossing of the margin. sg13g2_dfrbp_1 runs through the same searches with RESET_B high.
 
-| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 444.5 | 50.8 | 47.1 | 134.2 | 7.3 | 432.3 | full | 18, 5, 46 | 93863 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 370.4 | 45.2 | 40.4 | 132.8 | 7.3 | 366.3 | warm | 16, 5, 37 | 74956 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 455.4 | 30.9 | 27.2 | 164.8 | 7.3 | 468.9 | full | 19, 5, 47 | 103098 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 372.3 | 12.1 | 8.4 | 166.7 | 7.3 | 403.0 | warm | 16, 5, 38 | 81668 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 521.9 | -26.2 | -31.0 | 294.0 | 7.3 | 593.5 | full | 21, 4, 46 | 154377 |
-| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 389.6 | -101.3 | -104.7 | 297.6 | 7.3 | 527.5 | full after warm | 22, 4, 37 | 134961 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 477.5 | 83.8 | 79.7 | 121.7 | 11.2 | 370.5 | full | 19, 4, 29 | 78065 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 402.3 | 77.5 | 73.1 | 116.1 | 11.2 | 303.1 | warm | 16, 5, 23 | 62685 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 487.9 | 63.2 | 59.3 | 111.6 | 11.2 | 404.2 | full | 19, 4, 33 | 86262 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 403.9 | 44.0 | 40.3 | 150.5 | 11.2 | 336.8 | warm | 16, 4, 23 | 62418 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 553.7 | 5.3 | 0.4 | 290.1 | 11.2 | 527.6 | full | 21, 4, 28 | 116347 |
-| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 420.1 | -71.0 | -74.5 | 275.1 | 11.2 | 460.3 | full after warm | 22, 4, 23 | 107044 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 592.4 | 194.2 | 188.8 | 425.8 | 32.2 | 676.5 | full | 21, 5, 16 | 99173 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 509.8 | 187.0 | 183.1 | 445.7 | 32.2 | 676.5 | warm | 16, 4, 16 | 85971 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 598.8 | 168.1 | 163.1 | 451.3 | 32.2 | 708.7 | full | 21, 5, 16 | 100791 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 510.5 | 152.1 | 148.2 | 479.9 | 32.2 | 708.7 | warm | 16, 4, 16 | 86023 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 658.7 | 104.4 | 99.3 | 516.7 | 32.2 | 773.1 | full | 22, 5, 16 | 108362 |
-| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 523.4 | 32.2 | 28.0 | 599.5 | 32.2 | 837.6 | full after warm | 23, 4, 16 | 107509 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 240.0 | 92.1 | 74.5 | 130.0 | 7.3 | 212.5 | full | 18, 7, 17 | 52610 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 261.1 | 211.9 | 198.7 | 23.4 | 7.3 | 109.9 | warm | 19, 6, 17 | 55116 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 239.5 | 56.1 | 39.8 | 164.4 | 7.3 | 249.1 | full | 19, 6, 17 | 55593 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 261.1 | 188.1 | 173.3 | 52.2 | 7.3 | 131.9 | warm | 19, 7, 16 | 56451 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 240.3 | 284.2 | 127.6 | 20.1 | 7.3 | 95.2 | full | 21, 9, 16 | 95484 |
-| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 262.5 | 455.2 | 232.0 | 99.4 | 7.3 | 51.3 | full after warm | 22, 10, 12 | 93199 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 272.6 | 260.9 | 237.7 | 10.5 | 11.2 | 11.2 | full | 19, 7, 7 | 49176 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 292.4 | 247.9 | 229.7 | 41.0 | 11.2 | 44.9 | full after warm | 20, 15, 7 | 62666 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 271.9 | 89.7 | 72.7 | 145.6 | 11.2 | 179.6 | full | 19, 6, 10 | 51260 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 292.4 | 219.9 | 204.4 | 61.7 | 11.2 | 67.4 | warm | 19, 7, 7 | 49431 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 272.6 | 341.1 | 162.7 | 56.1 | 11.2 | 56.1 | full | 21, 9, 7 | 78832 |
-| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 293.8 | 491.8 | 259.1 | 69.8 | 11.2 | -11.2 | full after warm | 22, 10, 14 | 100293 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 404.8 | 399.1 | 369.5 | 342.3 | 32.2 | 515.4 | full | 21, 16, 14 | 134180 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 414.2 | 365.6 | 352.8 | 361.2 | 32.2 | 515.4 | full after warm | 22, 6, 13 | 99165 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 404.0 | 222.7 | 199.8 | 473.4 | 32.2 | 676.5 | full | 21, 17, 15 | 141058 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 414.4 | 342.0 | 327.9 | 378.0 | 32.2 | 547.6 | warm | 19, 6, 14 | 95172 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 404.9 | 993.6 | 307.0 | 377.8 | 32.2 | 547.6 | full | 22, 12, 14 | 159041 |
-| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 415.7 | 488.6 | 356.7 | 338.5 | 32.2 | 483.2 | full after warm | 23, 9, 13 | 121862 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 705.7 | 88.1 | 82.7 | 274.8 | 11.0 | 691.5 | full | 19, 5, 44 | 129974 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 597.2 | 74.6 | 68.5 | 243.2 | 11.0 | 592.7 | warm | 17, 5, 38 | 110379 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 712.1 | 64.1 | 59.2 | 306.0 | 11.0 | 724.5 | full | 19, 4, 45 | 133998 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 596.4 | 37.5 | 32.3 | 280.2 | 11.0 | 625.7 | warm | 17, 5, 38 | 113844 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 797.1 | -13.0 | -19.0 | 467.9 | 11.0 | 889.1 | full | 21, 5, 45 | 190559 |
-| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 616.9 | -113.1 | -117.8 | 450.4 | 11.0 | 801.3 | full after warm | 22, 4, 38 | 168800 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 740.7 | 122.9 | 117.6 | 255.2 | 14.9 | 624.8 | full | 19, 4, 31 | 109745 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 631.4 | 109.0 | 102.9 | 213.9 | 14.9 | 535.6 | warm | 17, 5, 28 | 98954 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 746.9 | 98.8 | 93.7 | 285.4 | 14.9 | 669.4 | full | 20, 4, 32 | 116914 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 630.7 | 72.0 | 66.7 | 249.2 | 14.9 | 565.3 | warm | 17, 5, 28 | 99798 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 831.7 | 21.7 | 15.6 | 447.2 | 14.9 | 833.1 | full | 22, 5, 32 | 157668 |
-| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 650.5 | -79.6 | -84.3 | 420.7 | 14.9 | 729.0 | full after warm | 23, 5, 27 | 145775 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 896.0 | 275.7 | 269.3 | 424.8 | 35.9 | 609.7 | full | 21, 5, 14 | 111529 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 776.8 | 257.6 | 252.1 | 461.2 | 35.9 | 609.7 | warm | 17, 6, 13 | 96923 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 899.5 | 245.9 | 240.1 | 454.2 | 35.9 | 645.6 | full | 21, 4, 14 | 110241 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 776.3 | 219.9 | 214.6 | 498.2 | 35.9 | 645.6 | warm | 17, 5, 13 | 94122 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 977.4 | 162.3 | 155.5 | 542.7 | 35.9 | 717.3 | full | 22, 4, 13 | 114383 |
-| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 790.5 | 60.1 | 55.1 | 657.0 | 35.9 | 824.9 | full after warm | 23, 5, 13 | 117388 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 371.9 | 157.5 | 132.8 | 186.9 | 11.0 | 318.3 | full | 19, 8, 18 | 79885 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 407.7 | 334.3 | 318.5 | 34.3 | 11.0 | 175.6 | warm | 20, 6, 19 | 84621 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 372.2 | 357.4 | 301.4 | 31.2 | 11.0 | 131.7 | full | 19, 8, 16 | 84371 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 407.5 | 302.1 | 286.4 | 66.2 | 11.0 | 197.6 | full after warm | 20, 6, 18 | 83264 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 372.3 | 401.8 | 231.8 | 73.1 | 11.0 | 175.6 | full | 21, 10, 16 | 113499 |
-| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 409.6 | 415.8 | 305.1 | 127.6 | 11.0 | 153.7 | full after warm | 22, 9, 9 | 97341 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 406.4 | 192.7 | 167.5 | 176.2 | 14.9 | 267.8 | full | 19, 8, 13 | 77463 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 441.3 | 368.3 | 351.9 | 86.9 | 14.9 | 104.1 | warm | 20, 6, 8 | 69560 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 406.2 | 148.4 | 127.0 | 206.9 | 14.9 | 297.5 | full | 20, 6, 13 | 77022 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 441.1 | 335.8 | 320.0 | 114.8 | 14.9 | 148.8 | warm | 20, 6, 9 | 72299 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 406.7 | 432.7 | 269.6 | 27.9 | 14.9 | 89.3 | full | 22, 9, 11 | 107179 |
-| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 443.1 | 462.8 | 337.9 | 94.8 | 14.9 | 74.4 | full after warm | 23, 10, 8 | 104707 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 569.7 | 366.8 | 333.3 | 443.3 | 35.9 | 538.0 | full | 21, 7, 11 | 109285 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 591.8 | 518.8 | 502.5 | 346.9 | 35.9 | 358.6 | warm | 19, 6, 9 | 95874 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 569.8 | 341.9 | 297.2 | 489.8 | 35.9 | 573.8 | full | 21, 18, 11 | 156912 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 591.6 | 487.5 | 470.9 | 375.7 | 35.9 | 394.5 | warm | 19, 7, 9 | 99202 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 570.1 | 1047.3 | 193.2 | 601.0 | 35.9 | 681.4 | full | 22, 12, 11 | 165693 |
-| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 593.6 | 595.2 | 474.4 | 361.7 | 35.9 | 394.5 | full after warm | 23, 20, 9 | 187141 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 289.5 | 32.6 | 29.6 | 48.5 | 5.1 | 277.5 | full | 17, 4, 50 | 72439 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 245.6 | 25.4 | 22.2 | 52.7 | 5.1 | 241.6 | warm | 15, 4, 42 | 58483 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 302.5 | 17.0 | 13.8 | 78.4 | 5.1 | 308.4 | full | 19, 4, 50 | 82386 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 249.2 | -3.2 | -5.9 | 83.8 | 5.1 | 272.4 | warm | 15, 4, 42 | 65659 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 347.8 | -24.7 | -28.7 | 186.3 | 5.1 | 400.9 | full | 21, 4, 47 | 136659 |
-| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 262.3 | -81.0 | -83.4 | 167.4 | 5.1 | 359.8 | full after warm | 22, 3, 43 | 127935 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 317.9 | 60.5 | 57.5 | 78.2 | 9.0 | 217.0 | full | 18, 3, 22 | 49915 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 272.8 | 53.3 | 50.1 | 91.5 | 9.0 | 180.8 | warm | 15, 4, 16 | 38184 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 329.8 | 43.7 | 40.4 | 95.5 | 9.0 | 244.1 | full | 19, 4, 23 | 55934 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 275.7 | 23.7 | 20.5 | 120.6 | 9.0 | 207.9 | warm | 15, 4, 16 | 39420 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 374.0 | 0.9 | -3.3 | 158.8 | 9.0 | 334.5 | full | 21, 4, 26 | 97678 |
-| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 287.3 | -56.1 | -58.8 | 202.8 | 9.0 | 298.3 | full after warm | 22, 4, 17 | 81925 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 396.1 | 133.8 | 129.5 | 426.5 | 30.0 | 750.7 | full | 20, 5, 18 | 93627 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 344.0 | 125.2 | 122.5 | 439.6 | 30.0 | 750.7 | warm | 15, 3, 18 | 78824 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 404.8 | 113.3 | 109.1 | 448.5 | 30.0 | 750.7 | full | 21, 4, 18 | 95249 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 346.4 | 95.5 | 92.4 | 470.6 | 30.0 | 780.7 | warm | 15, 4, 18 | 80882 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 445.4 | 67.4 | 63.3 | 501.1 | 30.0 | 810.7 | full | 22, 5, 18 | 102398 |
-| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 356.4 | 12.9 | 9.6 | 551.8 | 30.0 | 870.8 | full after warm | 23, 4, 18 | 101174 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 164.3 | 61.7 | 47.8 | 76.8 | 5.1 | 133.6 | full | 17, 6, 17 | 37544 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 173.7 | 139.1 | 127.9 | 19.6 | 5.1 | 72.0 | warm | 17, 5, 16 | 36828 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 164.0 | 38.6 | 23.1 | 108.3 | 5.1 | 164.5 | full | 19, 6, 16 | 42812 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 173.8 | 122.6 | 110.4 | 36.3 | 5.1 | 87.4 | warm | 17, 6, 15 | 39087 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 164.8 | 262.9 | 93.8 | 23.8 | 5.1 | 66.8 | full | 21, 11, 14 | 85697 |
-| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 174.7 | 448.7 | 194.4 | 65.5 | 5.1 | 30.8 | full after warm | 22, 10, 12 | 83357 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 192.6 | 89.8 | 76.2 | 85.9 | 9.0 | 81.4 | full | 18, 6, 7 | 33474 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 200.9 | 166.3 | 154.9 | 37.6 | 9.0 | 9.0 | warm | 17, 6, 10 | 36950 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 192.4 | 67.2 | 52.0 | 118.1 | 9.0 | 108.5 | full | 19, 6, 8 | 38473 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 201.0 | 151.1 | 137.8 | 59.3 | 9.0 | 27.1 | warm | 17, 6, 10 | 38468 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 193.1 | 313.9 | 122.7 | 29.7 | 9.0 | 0.0 | full | 21, 11, 10 | 79673 |
-| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 201.9 | 480.9 | 213.8 | 39.8 | 9.0 | -36.2 | full after warm | 22, 10, 15 | 90985 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 291.2 | 353.2 | 260.5 | 354.2 | 30.0 | 600.6 | full | 20, 10, 16 | 112678 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 289.5 | 250.5 | 243.6 | 378.2 | 30.0 | 630.6 | full after warm | 21, 15, 16 | 121093 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 289.0 | 149.7 | 138.9 | 468.7 | 30.0 | 720.7 | full | 21, 6, 16 | 94240 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 289.9 | 233.7 | 226.0 | 404.4 | 30.0 | 660.6 | warm | 17, 5, 16 | 84293 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 291.2 | 482.0 | 236.1 | 359.4 | 30.0 | 600.6 | full | 22, 10, 16 | 119263 |
-| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 290.4 | 493.6 | 274.2 | 216.3 | 30.0 | 450.4 | full after warm | 23, 10, 15 | 120410 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 445.5 | 148.9 | 142.4 | 111.3 | 7.3 | 322.4 | full | 18, 5, 34 | 82078 |
-| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 413.1 | 151.6 | 147.3 | 78.3 | 7.3 | 300.4 | warm | 16, 4, 36 | 78855 |
+| cell | corner | data slew (ps) | clock slew (ps) | D | least D-Q (ps) | at data-to-clock (ps) | setup (ps) | hold (ps) | headroom (ps) | grid step (ps) | safe end (ps) | start | probes: least D-Q, setup, hold | iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 444.5 | 50.8 | 47.1 | 134.2 | 0.061 | 7.3 | 432.3 | full | 18, 5, 46 | 97842 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 370.4 | 45.2 | 40.4 | 132.8 | 0.239 | 7.3 | 366.3 | warm | 16, 5, 37 | 78556 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 455.4 | 30.9 | 27.2 | 164.8 | 0.045 | 7.3 | 468.9 | full | 19, 5, 47 | 107209 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 372.3 | 12.1 | 8.4 | 166.7 | 0.072 | 7.3 | 403.0 | warm | 16, 5, 38 | 85193 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 521.9 | -26.2 | -31.0 | 297.6 | 0.048 | 7.3 | 593.5 | full | 21, 4, 46 | 162957 |
+| cfg_dffms_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 389.7 | -101.3 | -104.7 | 297.6 | 0.112 | 7.3 | 527.5 | full after warm | 22, 4, 37 | 142350 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 477.5 | 83.8 | 79.7 | 121.7 | 0.013 | 11.2 | 370.5 | full | 19, 4, 29 | 80844 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 402.3 | 77.5 | 73.1 | 116.1 | 0.537 | 11.2 | 303.1 | warm | 16, 5, 23 | 65257 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 487.9 | 63.2 | 59.3 | 111.6 | 0.002 | 11.2 | 404.2 | full | 19, 4, 33 | 89317 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 403.9 | 44.0 | 40.3 | 150.5 | 0.477 | 11.2 | 336.8 | warm | 16, 4, 23 | 64836 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 553.7 | 5.3 | 0.4 | 288.7 | 0.046 | 11.2 | 527.6 | full | 21, 4, 28 | 122702 |
+| cfg_dffms_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 420.1 | -71.0 | -74.5 | 275.1 | 0.291 | 11.2 | 460.3 | full after warm | 22, 4, 23 | 111745 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 592.4 | 194.2 | 188.8 | 425.8 | 0.955 | 32.2 | 676.5 | full | 21, 5, 16 | 103050 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 509.8 | 187.0 | 183.1 | 445.7 | 0.358 | 32.2 | 676.5 | warm | 16, 4, 16 | 91264 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 598.9 | 168.1 | 163.1 | 451.3 | 0.956 | 32.2 | 708.7 | full | 21, 5, 16 | 104874 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 510.5 | 152.1 | 148.2 | 479.9 | 0.234 | 32.2 | 708.7 | warm | 16, 4, 16 | 91910 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 658.6 | 104.4 | 99.0 | 516.4 | 0.939 | 32.2 | 773.1 | full | 22, 5, 16 | 119175 |
+| cfg_dffms_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 523.4 | 32.0 | 28.0 | 599.2 | 0.708 | 32.2 | 837.6 | full after warm | 23, 4, 16 | 118800 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 240.0 | 92.1 | 74.5 | 130.0 | 0.171 | 7.3 | 212.5 | full | 18, 7, 17 | 54383 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 261.1 | 211.9 | 198.7 | 23.4 | 0.455 | 7.3 | 109.9 | warm | 19, 6, 17 | 56531 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | rising | 239.5 | 56.1 | 39.8 | 164.4 | 0.333 | 7.3 | 249.1 | full | 19, 6, 17 | 56977 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 96.6 | falling | 261.1 | 188.1 | 173.3 | 52.2 | 0.558 | 7.3 | 131.9 | warm | 19, 7, 16 | 57704 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | rising | 240.3 | 259.0 | 127.3 | 32.5 | 0.411 | 7.3 | 109.9 | full | 21, 20, 16 | 135283 |
+| cfg_lat_1 | typ_1p20V_25C | 18.6 | 516.4 | falling | 262.5 | 460.1 | 232.0 | 99.4 | 0.688 | 7.3 | 51.3 | full after warm | 22, 10, 12 | 96852 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | rising | 272.6 | 260.9 | 237.7 | 10.5 | 0.095 | 11.2 | 11.2 | full | 19, 7, 7 | 50427 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 18.6 | falling | 292.4 | 247.9 | 229.7 | 41.0 | 0.472 | 11.2 | 44.9 | full after warm | 20, 15, 7 | 63689 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | rising | 271.9 | 89.7 | 72.7 | 145.6 | 0.035 | 11.2 | 179.6 | full | 19, 6, 10 | 51945 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 96.6 | falling | 292.4 | 219.9 | 204.4 | 62.1 | 0.690 | 11.2 | 67.4 | warm | 19, 7, 7 | 50203 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | rising | 272.6 | 348.4 | 162.9 | 54.0 | 0.245 | 11.2 | 56.1 | full | 21, 9, 7 | 82489 |
+| cfg_lat_1 | typ_1p20V_25C | 96.6 | 516.4 | falling | 293.8 | 488.5 | 259.0 | 69.8 | 0.721 | 11.2 | -11.2 | full after warm | 22, 10, 14 | 104107 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | rising | 404.8 | 399.1 | 369.5 | 342.3 | 0.304 | 32.2 | 515.4 | full | 21, 16, 14 | 139936 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 18.6 | falling | 414.2 | 365.6 | 352.8 | 361.2 | 0.736 | 32.2 | 515.4 | full after warm | 22, 6, 13 | 104449 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | rising | 404.0 | 222.7 | 199.8 | 473.4 | 0.523 | 32.2 | 676.5 | full | 21, 17, 15 | 146390 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 96.6 | falling | 414.4 | 342.0 | 327.5 | 382.8 | 0.163 | 32.2 | 547.6 | warm | 19, 6, 14 | 100949 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | rising | 404.9 | 993.6 | 309.6 | 282.1 | 0.319 | 32.2 | 451.0 | full | 22, 12, 14 | 168970 |
+| cfg_lat_1 | typ_1p20V_25C | 516.4 | 516.4 | falling | 415.6 | 476.5 | 355.6 | 346.1 | 0.231 | 32.2 | 483.2 | full after warm | 23, 9, 13 | 133976 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 705.7 | 88.1 | 82.7 | 275.1 | 0.133 | 11.0 | 691.5 | full | 19, 5, 44 | 136478 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 597.2 | 74.8 | 68.6 | 243.2 | 0.274 | 11.0 | 592.7 | warm | 17, 5, 38 | 116473 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 712.1 | 64.1 | 59.2 | 305.6 | 0.023 | 11.0 | 724.5 | full | 19, 4, 45 | 141184 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 596.4 | 37.5 | 32.3 | 280.2 | 0.156 | 11.0 | 625.7 | warm | 17, 5, 38 | 119547 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 797.1 | -13.0 | -19.0 | 467.5 | 0.058 | 11.0 | 889.1 | full | 21, 5, 45 | 200156 |
+| cfg_dffms_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 616.9 | -113.1 | -117.8 | 450.4 | 0.307 | 11.0 | 801.3 | full after warm | 22, 4, 38 | 177438 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 740.7 | 123.2 | 117.6 | 255.2 | 0.206 | 14.9 | 624.8 | full | 19, 4, 31 | 115071 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 631.4 | 109.0 | 103.1 | 213.9 | 0.312 | 14.9 | 535.6 | warm | 17, 5, 28 | 103579 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 746.9 | 98.8 | 93.7 | 285.4 | 0.198 | 14.9 | 669.4 | full | 20, 4, 32 | 123397 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 630.7 | 71.8 | 66.9 | 249.2 | 0.125 | 14.9 | 565.3 | warm | 17, 4, 28 | 102316 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 831.7 | 21.7 | 15.6 | 446.8 | 0.228 | 14.9 | 833.1 | full | 22, 5, 32 | 167047 |
+| cfg_dffms_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 650.5 | -79.8 | -84.4 | 421.2 | 0.341 | 14.9 | 729.0 | full after warm | 23, 5, 27 | 152677 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 896.0 | 275.7 | 269.3 | 424.8 | 0.397 | 35.9 | 609.7 | full | 21, 5, 14 | 115918 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 776.8 | 257.5 | 252.0 | 463.2 | 0.207 | 35.9 | 609.7 | warm | 17, 6, 13 | 103746 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 899.5 | 245.9 | 240.1 | 453.9 | 0.652 | 35.9 | 645.6 | full | 21, 4, 14 | 115798 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 776.3 | 219.9 | 214.6 | 498.2 | 0.237 | 35.9 | 645.6 | warm | 17, 5, 13 | 101878 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 977.4 | 162.1 | 155.5 | 542.5 | 0.913 | 35.9 | 717.3 | full | 22, 4, 13 | 125905 |
+| cfg_dffms_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 790.5 | 59.9 | 55.0 | 656.8 | 0.670 | 35.9 | 824.9 | full after warm | 23, 5, 13 | 129843 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | rising | 371.9 | 157.5 | 132.8 | 186.9 | 0.824 | 11.0 | 318.3 | full | 19, 8, 18 | 81588 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 18.6 | falling | 407.7 | 334.3 | 318.5 | 34.3 | 0.392 | 11.0 | 175.6 | warm | 20, 6, 19 | 86353 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | rising | 372.2 | 357.4 | 301.4 | 31.2 | 0.140 | 11.0 | 131.7 | full | 19, 8, 16 | 85722 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 96.6 | falling | 407.5 | 302.1 | 286.4 | 66.2 | 0.233 | 11.0 | 197.6 | full after warm | 20, 6, 18 | 85227 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | rising | 372.3 | 401.8 | 232.1 | 73.4 | 0.271 | 11.0 | 175.6 | full | 21, 10, 16 | 120301 |
+| cfg_lat_1 | slow_1p08V_125C | 18.6 | 516.4 | falling | 409.6 | 415.8 | 305.1 | 127.6 | 0.786 | 11.0 | 153.7 | full after warm | 22, 9, 9 | 103379 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | rising | 406.4 | 191.6 | 167.3 | 179.4 | 0.373 | 14.9 | 267.8 | full | 19, 8, 12 | 76415 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 18.6 | falling | 441.3 | 368.4 | 352.1 | 86.9 | 0.093 | 14.9 | 104.1 | warm | 20, 6, 8 | 70377 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | rising | 406.2 | 147.4 | 126.9 | 206.9 | 0.050 | 14.9 | 297.5 | full | 20, 6, 13 | 77828 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 96.6 | falling | 441.1 | 336.1 | 320.0 | 114.8 | 0.146 | 14.9 | 148.8 | warm | 20, 6, 9 | 73358 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | rising | 406.7 | 432.7 | 269.6 | 27.9 | 0.188 | 14.9 | 89.3 | full | 22, 9, 11 | 111587 |
+| cfg_lat_1 | slow_1p08V_125C | 96.6 | 516.4 | falling | 443.1 | 462.8 | 337.9 | 94.8 | 0.952 | 14.9 | 74.4 | full after warm | 23, 10, 8 | 110451 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | rising | 569.7 | 366.8 | 333.3 | 443.3 | 0.749 | 35.9 | 538.0 | full | 21, 7, 11 | 111655 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 18.6 | falling | 591.8 | 518.8 | 502.5 | 346.9 | 0.317 | 35.9 | 358.6 | warm | 19, 6, 9 | 100975 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | rising | 569.9 | 341.9 | 296.9 | 492.3 | 0.328 | 35.9 | 573.8 | full | 21, 18, 11 | 159827 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 96.6 | falling | 591.6 | 487.5 | 470.9 | 375.7 | 0.479 | 35.9 | 394.5 | warm | 19, 7, 9 | 104307 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | rising | 570.1 | 1047.3 | 193.9 | 601.3 | 0.254 | 35.9 | 681.4 | full | 22, 12, 11 | 176184 |
+| cfg_lat_1 | slow_1p08V_125C | 516.4 | 516.4 | falling | 593.6 | 595.2 | 474.2 | 361.4 | 0.614 | 35.9 | 394.5 | full after warm | 23, 20, 9 | 202682 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 289.5 | 32.6 | 29.6 | 48.5 | 0.045 | 5.1 | 277.5 | full | 17, 4, 50 | 75380 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 245.6 | 25.4 | 22.2 | 52.7 | 0.058 | 5.1 | 241.6 | warm | 15, 4, 42 | 61371 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 302.5 | 17.0 | 13.8 | 78.4 | 0.055 | 5.1 | 308.4 | full | 19, 4, 50 | 85260 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 249.2 | -3.2 | -5.9 | 83.8 | 0.111 | 5.1 | 272.4 | warm | 15, 4, 42 | 68441 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 347.8 | -24.7 | -28.7 | 186.6 | 0.047 | 5.1 | 400.9 | full | 21, 4, 47 | 144046 |
+| cfg_dffms_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 262.3 | -81.0 | -83.4 | 167.4 | 0.040 | 5.1 | 359.8 | full after warm | 22, 3, 43 | 134867 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 317.9 | 60.5 | 57.5 | 78.2 | 0.296 | 9.0 | 217.0 | full | 18, 3, 22 | 51773 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 272.8 | 53.3 | 50.1 | 91.5 | 0.752 | 9.0 | 180.8 | warm | 15, 4, 16 | 39955 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 329.8 | 43.6 | 40.4 | 95.5 | 0.294 | 9.0 | 244.1 | full | 19, 4, 23 | 57351 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 275.7 | 23.6 | 20.5 | 120.6 | 0.605 | 9.0 | 207.9 | warm | 15, 5, 16 | 41918 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 374.0 | 0.9 | -3.3 | 158.8 | 0.114 | 9.0 | 334.5 | full | 21, 4, 26 | 103049 |
+| cfg_dffms_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 287.3 | -56.1 | -58.8 | 202.8 | 0.491 | 9.0 | 298.3 | full after warm | 22, 4, 17 | 86526 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 396.1 | 133.8 | 129.5 | 426.5 | 0.972 | 30.0 | 750.7 | full | 20, 5, 18 | 97851 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 344.0 | 125.2 | 122.5 | 439.6 | 0.702 | 30.0 | 750.7 | warm | 15, 3, 18 | 83248 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 404.8 | 113.3 | 109.1 | 448.5 | 0.185 | 30.0 | 750.7 | full | 21, 4, 18 | 99159 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 346.4 | 95.5 | 92.4 | 470.6 | 0.651 | 30.0 | 780.7 | warm | 15, 4, 18 | 85694 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 445.4 | 67.4 | 63.3 | 501.1 | 0.533 | 30.0 | 810.7 | full | 22, 5, 18 | 112176 |
+| cfg_dffms_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 356.3 | 12.9 | 9.6 | 551.8 | 0.926 | 30.0 | 870.8 | full after warm | 23, 4, 18 | 111883 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | rising | 164.3 | 61.7 | 47.8 | 76.8 | 0.018 | 5.1 | 133.6 | full | 17, 6, 17 | 39392 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 18.6 | falling | 173.7 | 139.1 | 127.9 | 19.6 | 0.302 | 5.1 | 72.0 | warm | 17, 5, 16 | 38325 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | rising | 164.0 | 38.6 | 23.1 | 108.3 | 0.334 | 5.1 | 164.5 | full | 19, 6, 16 | 44070 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 96.6 | falling | 173.8 | 122.6 | 110.4 | 36.3 | 0.726 | 5.1 | 87.4 | warm | 17, 6, 15 | 40081 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | rising | 164.8 | 267.7 | 93.9 | 19.6 | 0.376 | 5.1 | 66.8 | full | 21, 11, 15 | 90966 |
+| cfg_lat_1 | fast_1p32V_m40C | 18.6 | 516.4 | falling | 174.7 | 448.7 | 194.1 | 65.5 | 0.523 | 5.1 | 30.8 | full after warm | 22, 10, 12 | 87163 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | rising | 192.6 | 89.9 | 76.3 | 85.9 | 0.427 | 9.0 | 81.4 | full | 18, 6, 7 | 34734 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 18.6 | falling | 200.9 | 166.4 | 155.0 | 37.6 | 0.683 | 9.0 | 0.0 | warm | 17, 6, 11 | 39484 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | rising | 192.4 | 67.2 | 52.0 | 118.1 | 0.476 | 9.0 | 108.5 | full | 19, 6, 8 | 39171 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 96.6 | falling | 201.0 | 151.1 | 137.8 | 59.3 | 0.337 | 9.0 | 27.1 | warm | 17, 6, 10 | 39437 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | rising | 193.1 | 313.9 | 122.3 | 29.7 | 0.451 | 9.0 | 0.0 | full | 21, 11, 10 | 83693 |
+| cfg_lat_1 | fast_1p32V_m40C | 96.6 | 516.4 | falling | 201.9 | 473.2 | 213.5 | 39.8 | 0.845 | 9.0 | -36.2 | full after warm | 22, 10, 15 | 95603 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | rising | 291.2 | 353.2 | 260.1 | 354.2 | 0.324 | 30.0 | 600.6 | full | 20, 10, 16 | 117014 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 18.6 | falling | 289.5 | 250.5 | 243.6 | 378.2 | 0.565 | 30.0 | 630.6 | full after warm | 21, 15, 16 | 125074 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | rising | 289.0 | 149.7 | 138.9 | 468.7 | 0.459 | 30.0 | 720.7 | full | 21, 6, 16 | 98033 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 96.6 | falling | 289.8 | 233.7 | 226.0 | 404.4 | 0.526 | 30.0 | 660.6 | warm | 17, 5, 16 | 88194 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | rising | 291.2 | 474.5 | 236.3 | 364.1 | 0.531 | 30.0 | 600.6 | full | 22, 10, 15 | 127929 |
+| cfg_lat_1 | fast_1p32V_m40C | 516.4 | 516.4 | falling | 290.4 | 432.6 | 272.4 | 342.0 | 0.405 | 30.0 | 570.5 | full after warm | 23, 10, 15 | 130214 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | rising | 445.5 | 148.9 | 142.4 | 111.3 | 0.128 | 7.3 | 322.4 | full | 18, 5, 34 | 85256 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 18.6 | 18.6 | falling | 413.1 | 151.6 | 147.3 | 78.3 | 0.295 | 7.3 | 300.4 | warm | 16, 4, 36 | 81427 |
 
 ## Run time
 
@@ -142,11 +142,11 @@ CPU time of each job and of the ngspice runs it closed, read from /proc, summed 
 
 | corner | search probes | search iterations | iterations per probe | searches (s) | tables and inputs (s) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1804 | 3455095 | 1915 | 554 | 111 |
-| slow_1p08V_125C | 1695 | 4086312 | 2410 | 660 | 116 |
-| fast_1p32V_m40C | 1649 | 2754096 | 1670 | 452 | 95 |
+| typ_1p20V_25C | 1815 | 3659824 | 2016 | 515 | 90 |
+| slow_1p08V_125C | 1693 | 4286667 | 2531 | 503 | 105 |
+| fast_1p32V_m40C | 1651 | 2898525 | 1755 | 340 | 85 |
 
-In all 33.3 core-minutes.
+In all 27.5 core-minutes.
 
 ## Setup and hold tables against the committed Liberty
 
@@ -154,79 +154,79 @@ Each entry is the committed value, the built one and the difference, in ps, wher
 
 | cell | corner | check | D | data slew (ns) | clock slew 0.0186 ns | clock slew 0.0966 ns | clock slew 0.51636 ns |
 |---|---|---|---|---|---|---|---|
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0186 | 46.8 / 47.1 / +0.2 | - / 27.2 | -31.9 / -31.0 / +0.8 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0966 | - / 79.7 | - / 59.3 | - / 0.4 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.51636 | 189.6 / 188.8 / -0.8 | - / 163.1 | 99.2 / 99.3 / +0.1 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0186 | 40.8 / 40.4 / -0.3 | - / 8.4 | -105.2 / -104.7 / +0.5 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0966 | - / 73.1 | - / 40.3 | - / -74.5 |
-| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.51636 | 183.7 / 183.1 / -0.6 | - / 148.2 | 28.3 / 28.0 / -0.3 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0186 | 132.8 / 132.8 / -0.0 | - / 166.7 | 299.0 / 297.6 / -1.4 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0966 | - / 116.1 | - / 150.5 | - / 275.1 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.51636 | 444.0 / 445.7 / +1.8 | - / 479.9 | 598.5 / 599.5 / +1.0 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0186 | 136.5 / 134.2 / -2.3 | - / 164.8 | 299.9 / 294.0 / -6.0 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0966 | - / 121.7 | - / 111.6 | - / 290.1 |
-| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.51636 | 424.6 / 425.8 / +1.3 | - / 451.3 | 515.9 / 516.7 / +0.8 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0186 | 75.2 / 74.5 / -0.7 | - / 39.8 | 120.7 / 127.6 / +6.9 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0966 | - / 237.7 | - / 72.7 | - / 162.7 |
-| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.51636 | 368.2 / 369.5 / +1.3 | - / 199.8 | 310.3 / 307.0 / -3.3 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0186 | 198.8 / 198.7 / -0.1 | - / 173.3 | 230.2 / 232.0 / +1.8 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0966 | - / 229.7 | - / 204.4 | - / 259.1 |
-| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.51636 | 353.2 / 352.8 / -0.4 | - / 327.9 | 356.0 / 356.7 / +0.7 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0186 | 24.7 / 23.4 / -1.4 | - / 52.2 | 99.8 / 99.4 / -0.5 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0966 | - / 41.0 | - / 61.7 | - / 69.8 |
-| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.51636 | 362.4 / 361.2 / -1.3 | - / 378.0 | 349.1 / 338.5 / -10.6 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0186 | 130.0 / 130.0 / +0.0 | - / 164.4 | 33.4 / 20.1 / -13.3 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0966 | - / 10.5 | - / 145.6 | - / 56.1 |
-| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.51636 | 327.2 / 342.3 / +15.1 | - / 473.4 | 282.4 / 377.8 / +95.4 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0186 | 82.7 / 82.7 / +0.0 | - / 59.2 | -19.8 / -19.0 / +0.8 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0966 | - / 117.6 | - / 93.7 | - / 15.6 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.51636 | 270.1 / 269.3 / -0.8 | - / 240.1 | 155.9 / 155.5 / -0.5 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0186 | 68.9 / 68.5 / -0.4 | - / 32.3 | -118.6 / -117.8 / +0.8 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0966 | - / 102.9 | - / 66.7 | - / -84.3 |
-| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.51636 | 253.1 / 252.1 / -1.0 | - / 214.6 | 55.1 / 55.1 / -0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0186 | 242.9 / 243.2 / +0.3 | - / 280.2 | 450.4 / 450.4 / +0.0 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0966 | - / 213.9 | - / 249.2 | - / 420.7 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.51636 | 461.5 / 461.2 / -0.3 | - / 498.2 | 656.5 / 657.0 / +0.6 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0186 | 274.8 / 274.8 / -0.0 | - / 306.0 | 468.6 / 467.9 / -0.7 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0966 | - / 255.2 | - / 285.4 | - / 447.2 |
-| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.51636 | 423.9 / 424.8 / +0.8 | - / 454.2 | 542.5 / 542.7 / +0.3 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0186 | 132.9 / 132.8 / -0.1 | - / 301.4 | 233.8 / 231.8 / -1.9 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0966 | - / 167.5 | - / 127.0 | - / 269.6 |
-| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.51636 | 335.4 / 333.3 / -2.2 | - / 297.2 | 193.9 / 193.2 / -0.8 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0186 | 318.6 / 318.5 / -0.1 | - / 286.4 | 306.8 / 305.1 / -1.6 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0966 | - / 351.9 | - / 320.0 | - / 337.9 |
-| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.51636 | 503.4 / 502.5 / -0.9 | - / 470.9 | 455.7 / 474.4 / +18.7 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0186 | 32.9 / 34.3 / +1.4 | - / 66.2 | 128.6 / 127.6 / -1.0 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0966 | - / 86.9 | - / 114.8 | - / 94.8 |
-| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.51636 | 346.3 / 346.9 / +0.6 | - / 375.7 | 357.0 / 361.7 / +4.8 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0186 | 186.9 / 186.9 / +0.0 | - / 31.2 | 58.0 / 73.1 / +15.1 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0966 | - / 176.2 | - / 206.9 | - / 27.9 |
-| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.51636 | 444.4 / 443.3 / -1.1 | - / 489.8 | 601.0 / 601.0 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 29.3 / 29.6 / +0.4 | - / 13.8 | -29.7 / -28.7 / +1.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0966 | - / 57.5 | - / 40.4 | - / -3.3 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 129.8 / 129.5 / -0.3 | - / 109.1 | 63.3 / 63.3 / +0.0 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 22.1 / 22.2 / +0.1 | - / -5.9 | -83.6 / -83.4 / +0.2 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0966 | - / 50.1 | - / 20.5 | - / -58.8 |
-| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 122.3 / 122.5 / +0.2 | - / 92.4 | 9.8 / 9.6 / -0.2 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 51.4 / 52.7 / +1.3 | - / 83.8 | 201.1 / 167.4 / -33.7 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0966 | - / 91.5 | - / 120.6 | - / 202.8 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 437.3 / 439.6 / +2.3 | - / 470.6 | 551.3 / 551.8 / +0.5 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 50.1 / 48.5 / -1.6 | - / 78.4 | 178.0 / 186.3 / +8.4 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0966 | - / 78.2 | - / 95.5 | - / 158.8 |
-| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 426.5 / 426.5 / -0.0 | - / 448.5 | 500.1 / 501.1 / +0.9 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 48.5 / 47.8 / -0.7 | - / 23.1 | 95.1 / 93.8 / -1.3 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0966 | - / 76.2 | - / 52.0 | - / 122.7 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 258.5 / 260.5 / +2.0 | - / 138.9 | 236.7 / 236.1 / -0.6 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 127.7 / 127.9 / +0.1 | - / 110.4 | 194.8 / 194.4 / -0.4 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0966 | - / 154.9 | - / 137.8 | - / 213.8 |
-| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 240.5 / 243.6 / +3.1 | - / 226.0 | 272.8 / 274.2 / +1.5 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 18.3 / 19.6 / +1.3 | - / 36.3 | 65.5 / 65.5 / -0.0 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0966 | - / 37.6 | - / 59.3 | - / 39.8 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 387.5 / 378.2 / -9.4 | - / 404.4 | 322.3 / 216.3 / -106.0 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 76.8 / 76.8 / -0.0 | - / 108.3 | -15.4 / 23.8 / +39.2 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0966 | - / 85.9 | - / 118.1 | - / 29.7 |
-| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 353.8 / 354.2 / +0.5 | - / 468.7 | 356.6 / 359.4 / +2.8 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0186 | 47.1 / 47.1 / +0.0 | 27.2 / 27.2 / +0.0 | -31.0 / -31.0 / +0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.0966 | 79.7 / 79.7 / -0.0 | 59.3 / 59.3 / +0.0 | 0.4 / 0.4 / +0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | rising | 0.51636 | 188.8 / 188.8 / +0.0 | 163.1 / 163.1 / +0.0 | 99.3 / 99.0 / -0.3 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0186 | 40.4 / 40.4 / -0.0 | 8.4 / 8.4 / -0.0 | -104.7 / -104.7 / -0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.0966 | 73.1 / 73.1 / -0.0 | 40.3 / 40.3 / -0.0 | -74.5 / -74.5 / -0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | setup | falling | 0.51636 | 183.1 / 183.1 / -0.0 | 148.2 / 148.2 / +0.0 | 28.0 / 28.0 / -0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0186 | 132.8 / 132.8 / -0.0 | 166.7 / 166.7 / +0.0 | 297.6 / 297.6 / +0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.0966 | 116.1 / 116.1 / -0.0 | 150.5 / 150.5 / -0.0 | 275.1 / 275.1 / +0.0 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | rising | 0.51636 | 445.7 / 445.7 / -0.0 | 479.9 / 479.9 / +0.0 | 599.5 / 599.2 / -0.3 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0186 | 134.2 / 134.2 / +0.0 | 164.8 / 164.8 / +0.0 | 294.0 / 297.6 / +3.7 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.0966 | 121.7 / 121.7 / -0.0 | 111.6 / 111.6 / -0.0 | 290.1 / 288.7 / -1.4 |
+| cfg_dffms_1 | typ_1p20V_25C | hold | falling | 0.51636 | 425.8 / 425.8 / +0.0 | 451.3 / 451.3 / +0.0 | 516.7 / 516.4 / -0.3 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0186 | 74.5 / 74.5 / -0.0 | 39.8 / 39.8 / +0.0 | 127.6 / 127.3 / -0.3 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.0966 | 237.7 / 237.7 / +0.0 | 72.7 / 72.7 / +0.0 | 162.7 / 162.9 / +0.2 |
+| cfg_lat_1 | typ_1p20V_25C | setup | rising | 0.51636 | 369.5 / 369.5 / +0.0 | 199.8 / 199.8 / -0.0 | 307.0 / 309.6 / +2.5 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0186 | 198.7 / 198.7 / +0.0 | 173.3 / 173.3 / +0.0 | 232.0 / 232.0 / +0.0 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.0966 | 229.7 / 229.7 / -0.0 | 204.4 / 204.4 / +0.0 | 259.1 / 259.0 / -0.0 |
+| cfg_lat_1 | typ_1p20V_25C | setup | falling | 0.51636 | 352.8 / 352.8 / +0.0 | 327.9 / 327.5 / -0.4 | 356.7 / 355.6 / -1.1 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0186 | 23.4 / 23.4 / -0.0 | 52.2 / 52.2 / -0.0 | 99.4 / 99.4 / +0.0 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.0966 | 41.0 / 41.0 / -0.0 | 61.7 / 62.1 / +0.4 | 69.8 / 69.8 / +0.0 |
+| cfg_lat_1 | typ_1p20V_25C | hold | rising | 0.51636 | 361.2 / 361.2 / +0.0 | 378.0 / 382.8 / +4.8 | 338.5 / 346.1 / +7.6 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0186 | 130.0 / 130.0 / +0.0 | 164.4 / 164.4 / +0.0 | 20.1 / 32.5 / +12.4 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.0966 | 10.5 / 10.5 / -0.0 | 145.6 / 145.6 / +0.0 | 56.1 / 54.0 / -2.1 |
+| cfg_lat_1 | typ_1p20V_25C | hold | falling | 0.51636 | 342.3 / 342.3 / -0.0 | 473.4 / 473.4 / -0.0 | 377.8 / 282.1 / -95.6 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0186 | 82.7 / 82.7 / -0.0 | 59.2 / 59.2 / +0.0 | -19.0 / -19.0 / -0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.0966 | 117.6 / 117.6 / +0.0 | 93.7 / 93.7 / +0.0 | 15.6 / 15.6 / +0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | rising | 0.51636 | 269.3 / 269.3 / -0.0 | 240.1 / 240.1 / -0.0 | 155.5 / 155.5 / -0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0186 | 68.5 / 68.6 / +0.1 | 32.3 / 32.3 / +0.0 | -117.8 / -117.8 / +0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.0966 | 102.9 / 103.1 / +0.2 | 66.7 / 66.9 / +0.2 | -84.3 / -84.4 / -0.1 |
+| cfg_dffms_1 | slow_1p08V_125C | setup | falling | 0.51636 | 252.1 / 252.0 / -0.1 | 214.6 / 214.6 / +0.0 | 55.1 / 55.0 / -0.1 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0186 | 243.2 / 243.2 / +0.0 | 280.2 / 280.2 / -0.0 | 450.4 / 450.4 / +0.0 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.0966 | 213.9 / 213.9 / +0.0 | 249.2 / 249.2 / +0.0 | 420.7 / 421.2 / +0.5 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | rising | 0.51636 | 461.2 / 463.2 / +2.0 | 498.2 / 498.2 / -0.0 | 657.1 / 656.8 / -0.3 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0186 | 274.8 / 275.1 / +0.3 | 306.0 / 305.6 / -0.3 | 467.9 / 467.5 / -0.3 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.0966 | 255.2 / 255.2 / -0.0 | 285.4 / 285.4 / -0.0 | 447.2 / 446.8 / -0.5 |
+| cfg_dffms_1 | slow_1p08V_125C | hold | falling | 0.51636 | 424.8 / 424.8 / -0.0 | 454.2 / 453.9 / -0.3 | 542.7 / 542.5 / -0.3 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0186 | 132.8 / 132.8 / +0.0 | 301.4 / 301.4 / -0.0 | 231.8 / 232.1 / +0.3 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.0966 | 167.5 / 167.3 / -0.2 | 127.0 / 126.9 / -0.0 | 269.6 / 269.6 / +0.0 |
+| cfg_lat_1 | slow_1p08V_125C | setup | rising | 0.51636 | 333.3 / 333.3 / -0.0 | 297.2 / 296.9 / -0.3 | 193.2 / 193.9 / +0.8 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0186 | 318.5 / 318.5 / -0.0 | 286.4 / 286.4 / -0.0 | 305.1 / 305.1 / -0.0 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.0966 | 351.9 / 352.1 / +0.2 | 320.0 / 320.0 / +0.0 | 337.9 / 337.9 / -0.0 |
+| cfg_lat_1 | slow_1p08V_125C | setup | falling | 0.51636 | 502.5 / 502.5 / +0.0 | 470.9 / 470.9 / +0.0 | 474.4 / 474.2 / -0.3 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0186 | 34.3 / 34.3 / +0.0 | 66.2 / 66.2 / -0.0 | 127.6 / 127.6 / +0.0 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.0966 | 86.9 / 86.9 / +0.0 | 114.8 / 114.8 / +0.0 | 94.8 / 94.8 / -0.0 |
+| cfg_lat_1 | slow_1p08V_125C | hold | rising | 0.51636 | 346.9 / 346.9 / +0.0 | 375.7 / 375.7 / +0.0 | 361.7 / 361.4 / -0.3 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0186 | 186.9 / 186.9 / +0.0 | 31.2 / 31.2 / +0.0 | 73.1 / 73.4 / +0.3 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.0966 | 176.2 / 179.4 / +3.3 | 206.9 / 206.9 / -0.0 | 27.9 / 27.9 / +0.0 |
+| cfg_lat_1 | slow_1p08V_125C | hold | falling | 0.51636 | 443.3 / 443.3 / +0.0 | 489.8 / 492.3 / +2.5 | 601.0 / 601.3 / +0.3 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 29.6 / 29.6 / +0.0 | 13.8 / 13.8 / -0.0 | -28.7 / -28.7 / -0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.0966 | 57.5 / 57.5 / -0.0 | 40.4 / 40.4 / -0.0 | -3.3 / -3.3 / -0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 129.5 / 129.5 / +0.0 | 109.0 / 109.1 / +0.0 | 63.3 / 63.3 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 22.2 / 22.2 / -0.0 | -5.9 / -5.9 / +0.0 | -83.4 / -83.4 / -0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.0966 | 50.1 / 50.1 / +0.0 | 20.5 / 20.5 / -0.0 | -58.8 / -58.8 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 122.5 / 122.5 / +0.0 | 92.4 / 92.4 / -0.0 | 9.6 / 9.6 / -0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 52.7 / 52.7 / +0.0 | 83.8 / 83.8 / +0.0 | 167.4 / 167.4 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.0966 | 91.5 / 91.5 / -0.0 | 120.6 / 120.6 / -0.0 | 202.8 / 202.8 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 439.6 / 439.6 / -0.0 | 470.6 / 470.6 / -0.0 | 551.8 / 551.8 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 48.5 / 48.5 / +0.0 | 78.4 / 78.4 / +0.0 | 186.3 / 186.6 / +0.3 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.0966 | 78.2 / 78.2 / -0.0 | 95.5 / 95.5 / +0.0 | 158.8 / 158.8 / +0.0 |
+| cfg_dffms_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 426.5 / 426.5 / -0.0 | 448.5 / 448.5 / +0.0 | 501.1 / 501.1 / -0.0 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0186 | 47.8 / 47.8 / -0.0 | 23.1 / 23.1 / +0.0 | 93.8 / 93.9 / +0.1 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.0966 | 76.2 / 76.3 / +0.1 | 52.0 / 52.0 / -0.0 | 122.7 / 122.3 / -0.4 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | rising | 0.51636 | 260.5 / 260.1 / -0.4 | 138.9 / 138.9 / +0.0 | 236.1 / 236.3 / +0.2 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0186 | 127.9 / 127.9 / +0.0 | 110.4 / 110.4 / -0.0 | 194.4 / 194.1 / -0.3 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.0966 | 154.9 / 155.0 / +0.2 | 137.8 / 137.8 / -0.0 | 213.8 / 213.5 / -0.3 |
+| cfg_lat_1 | fast_1p32V_m40C | setup | falling | 0.51636 | 243.6 / 243.6 / -0.0 | 226.0 / 226.0 / -0.0 | 274.2 / 272.4 / -1.8 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0186 | 19.6 / 19.6 / -0.0 | 36.3 / 36.3 / +0.0 | 65.5 / 65.5 / -0.0 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.0966 | 37.6 / 37.6 / -0.0 | 59.3 / 59.3 / -0.0 | 39.8 / 39.8 / +0.0 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | rising | 0.51636 | 378.2 / 378.2 / -0.0 | 404.4 / 404.4 / +0.0 | 216.3 / 342.0 / +125.7 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0186 | 76.8 / 76.8 / -0.0 | 108.3 / 108.3 / +0.0 | 23.8 / 19.6 / -4.2 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.0966 | 85.9 / 85.9 / -0.0 | 118.1 / 118.1 / -0.0 | 29.7 / 29.7 / -0.0 |
+| cfg_lat_1 | fast_1p32V_m40C | hold | falling | 0.51636 | 354.2 / 354.2 / -0.0 | 468.7 / 468.7 / +0.0 | 359.4 / 364.1 / +4.7 |
 
-The largest change of a setup entry is +18.7 ps, at cfg_lat_1 slow_1p08V_125C fall, data slew 0.51636 ns, clock slew 0.51636 ns.
+The largest change of a setup entry is +2.5 ps, at cfg_lat_1 typ_1p20V_25C rise, data slew 0.51636 ns, clock slew 0.51636 ns.
 
-The largest change of a hold entry is -106.0 ps, at cfg_lat_1 fast_1p32V_m40C rise, data slew 0.51636 ns, clock slew 0.51636 ns.
+The largest change of a hold entry is +125.7 ps, at cfg_lat_1 fast_1p32V_m40C rise, data slew 0.51636 ns, clock slew 0.51636 ns.
