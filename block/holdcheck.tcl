@@ -415,6 +415,18 @@ proc holdcheck::sign_agree {staSlack simSlack periodSlack} {
     return [expr {($simSlack >= 0) == $met && ($periodSlack >= 0) == $met}]
 }
 
+# The log line of the worst path: the wire's capacitance (F) and the other
+# pins' (pF, as OpenSTA gives it) in fF.
+proc holdcheck::path_line {corner worst} {
+    set path [dict get $worst path]
+    set wire [dict get $worst wire]
+    return "holdcheck: $corner: worst path [dict get $path start] to [dict get $path end],\
+        net [dict get $worst found net], [format %.2f [expr {[dict get $wire capacitance] * 1e15}]] fF of wire,\
+        [format %.1f [dict get $wire path]] ohm to the capture,\
+        [format %.2f [expr {[dict get $worst found far] * 1e3}]] fF of other pins,\
+        clock period [dict get $worst period] ns"
+}
+
 # PATH
 # The worst chain path at a corner: OpenSTA's report, the path, what the
 # decks need from the report, and the wire from the SPEF.
@@ -487,11 +499,7 @@ proc holdcheck::main {} {
     set worst [holdcheck::worst_path $corner $folder]
     set path [dict get $worst path]
     set wire [dict get $worst wire]
-    puts "holdcheck: $corner: worst path [dict get $path start] to [dict get $path end],\
-        net [dict get $worst found net], [format %.2f [expr {[dict get $wire capacitance] * 1e15}]] fF of wire,\
-        [format %.1f [dict get $wire path]] ohm to the capture,\
-        [format %.2f [expr {[dict get $worst found far] * 1e3}]] fF of other pins,\
-        clock period [dict get $worst period] ns"
+    puts [holdcheck::path_line $corner $worst]
 
     # DECKS
     set setting [holdcheck::setting $worst $env(SIGNOFF_VDD)]

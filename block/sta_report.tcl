@@ -271,7 +271,7 @@ proc sta_report::close_path {pathsName pathName source} {
             error "$source: the path from [dict get $path start] gives no $key"
         }
     }
-    if {abs([dict get $path arrival] - [dict get $path d time]) > 1e-4} {
+    if {abs([dict get $path arrival] - [dict get $path d time]) > 1.5e-4} {
         error "$source: the path from [dict get $path start] arrives at [dict get $path arrival] ns\
             and reaches its D pin at [dict get $path d time] ns"
     }

@@ -1352,3 +1352,99 @@ Findings
        searches on probes that are still resolving in the failure region,
        which the search expects.
      - none
+
+Second mutation draw
+--------------------
+
+A second draw of 40 single-token mutants (seed 20261221, at bc4e34e) of
+char/search.tcl, char/liberty.tcl, char/jobs.tcl, block/holdcheck.tcl,
+block/sta_report.tcl and block/spef.tcl was run against the quick test
+files that source each file. The tests killed 22. One survivor needs
+/proc/self/stat to have fewer fields than Linux writes and cannot change
+behaviour; the other 17 were behaviours that no case pinned down. Eight
+lie in the point benches of char/jobs.tcl, which only ``make lib`` runs,
+so tests/points.test now runs them against the stub ngspice session of
+tests/stub_ngspice.tcl. Every gap's code still exists, though the search
+probe's window now opens at the settled start's lead time and ends on the
+probe's own tail.
+
+The draw's patches did not come with it, so each gap was planted again as a
+single-token change on a copy of the project (without .git), and the gap's
+test file was run on the copy. Every change below was killed. The changes
+are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Gap
+     - Planted change
+     - Killed by
+   * - a slew or constraint index starting at 0
+     - ``<= 0`` to ``< 0`` in ``char::check_index``
+     - liberty-index-zero-slew, liberty-index-zero-constraint
+   * - all eight threshold lines of the header
+     - ``output_threshold_pct_fall`` 50 to 20
+     - liberty-library
+   * - a module declared on the text's first line
+     - ``$module >= 0`` to ``> 0`` in ``char::place_specify``
+     - specify-first-line-module, specify-first-line-module-alone
+   * - an inverted output's D-Q on its own edge
+     - ``$rises`` to ``$value`` in the probe's D-Q measure
+     - points-probe-inverted-edge, points-probe-inverted-edge-falling
+   * - the FO4 slope is the mean of rise and fall
+     - ``$fall_slew`` to ``$rise_slew``
+     - points-fo4-means, points-fo4-means-reversed
+   * - a combinational point's first-edge energy
+     - ``$idle1`` to ``$idle0``
+     - points-comb-energy
+   * - a combinational point that settles is accepted
+     - ``![char::settled ...]`` to ``[char::settled ...]``
+     - points-comb-settles, points-comb-energy
+   * - the clocked point's first clock pulse
+     - ``+ $ramp`` to ``- $ramp`` in ``return1``
+     - points-clocked-pulse, points-clocked-energy
+   * - the clocked point's first-capture energy
+     - ``idle1b`` to ``idle1a``
+     - points-clocked-energy
+   * - a hold probe runs until the data's return has settled
+     - ``+ $dataRamp / 2`` to ``-`` in the probe's last edge
+     - points-probe-return-settles
+   * - the probe's earlier ramp starts where its window opens
+     - ``max`` to ``min`` in the probe's edge
+     - points-probe-earlier-ramp-clock, points-probe-earlier-ramp-data
+   * - falling-D data with a kept value of 1
+     - ``1 - $kept`` to ``1 + $kept`` in ``holdcheck::data_wave``
+     - holdcheck-data-wave-kept-one
+   * - the log line's other pins in fF
+     - ``1e3`` to ``1e6``
+     - holdcheck-path-line
+   * - holdcheck's hold scan reaches the nearer of the reach and the kept
+       transition
+     - ``max`` to ``min`` in ``holdcheck::hold_search``
+     - holdcheck-hold-near-end, holdcheck-hold-near-end-reach
+   * - an arrival one unit of the last digit from the D pin's time
+     - the tolerance 1.5e-4 to 1e-4, and to 2.5e-4
+     - sta-report-arrival-one-unit-below, sta-report-arrival-two-units
+   * - a pin line before its net's Driver pins heading
+     - ``![dict exists $net list]`` to ``[dict exists ...]``
+     - sta-report-pin-before-list
+   * - SPEF's milli prefix
+     - ``M 1e-3`` to ``M 1e3``
+     - spef-milli
+   * - a prefix that SPEF does not define
+     - ``eq`` to ``ne`` in ``spef::scale``
+     - spef-prefix-undefined
+
+Two gaps changed the product with their cases. The arrival check's
+tolerance is now 1.5e-4 ns, half a unit past the report's last digit, where
+1e-4 refused an arrival one unit below the D pin's time and accepted one
+above it, by floating-point rounding. The log line of holdcheck's worst
+path is built by ``holdcheck::path_line``, so that a case can read it.
+
+One survivor of the draw was a listed miss. kit-dfrbp-char-bench fails on
+its figure, and a mutant made it fail on an error instead, which the runner
+counted as the same miss. tests/misses now states each miss's failure, the
+result it gives, the error it raises or the code it returns, and
+tests/runner.tcl counts a miss only when it fails that way: one that fails
+another way, or passes, fails the run (tests/runner.test).

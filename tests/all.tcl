@@ -2,24 +2,15 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here runner.tcl]
 
 # LISTED MISSES
-# A case named in tests/misses is expected to fail for the reason given there.
-# It is counted apart and does not fail the run, but one that passes does.
-set misses [dict create]
-set missFile [file join $here misses]
-if {[file exists $missFile]} {
-    set handle [open $missFile]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
-            puts stderr "tests/misses: unparsed line: $line"
-            exit 2
-        }
-        dict set misses $name $reason
-    }
-    close $handle
+# A case named in tests/misses is expected to fail in the way given there.
+# It is counted apart and does not fail the run; one that fails another way
+# or passes does.
+if {[catch {runner::read_misses [file join $here misses]} misses]} {
+    puts stderr $misses
+    exit 2
 }
 
 set files [lsort [glob -nocomplain -directory $here *.test]]
@@ -32,10 +23,8 @@ if {[llength $argv] > 0} {
 }
 
 set passed 0
-set failed 0
-set missed 0
 set failures {}
-set seenMisses {}
+set caseFailures [dict create]
 
 foreach file $files {
     set name [file rootname [file tail $file]]
@@ -44,7 +33,6 @@ foreach file $files {
     puts $output
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "$name: no result line, counted as one failure"
-        incr failed
         lappend failures "$name (crashed)"
         continue
     }
@@ -52,42 +40,24 @@ foreach file $files {
 
     # SKIPPED CASES COUNT AS FAILED
     if {$skip > 0} {
-        incr failed $skip
         lappend failures "$name ($skip skipped)"
     }
 
-    set failedNames [regexp -all -inline -line {^==== (\S+) FAILED} $output]
-    foreach {-> test} $failedNames {
-        if {[dict exists $misses $test]} {
-            incr missed
-            lappend seenMisses $test
-        } else {
-            incr failed
-            lappend failures $test
-        }
-    }
-    if {[llength $failedNames] / 2 != $fail} {
-        puts "$name: $fail failed but [expr {[llength $failedNames] / 2}] named"
-        incr failed
+    set found [runner::failures $output]
+    if {[dict size $found] != $fail} {
+        puts "$name: $fail failed but [dict size $found] named"
         lappend failures "$name (count)"
     }
+    set caseFailures [dict merge $caseFailures $found]
 }
 
-# A LISTED MISS THAT NOW PASSES
-if {[llength $argv] == 0} {
-    foreach test [dict keys $misses] {
-        if {$test ni $seenMisses} {
-            incr failed
-            lappend failures "$test (listed miss did not fail: take it off tests/misses)"
-        }
-    }
-}
-
-foreach test $seenMisses {
-    puts "listed miss: $test: [dict get $misses $test]"
+set judged [runner::judge $misses $caseFailures [expr {[llength $argv] == 0}]]
+lappend failures {*}[dict get $judged failed]
+foreach test [dict get $judged counted] {
+    puts "listed miss: $test: [dict get $misses $test reason]"
 }
 foreach test $failures {
     puts "failed: $test"
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$passed passed, [llength $failures] failed"
+exit [expr {[llength $failures] > 0}]

@@ -376,6 +376,43 @@ test holdcheck-empty-corner {an empty SIGNOFF_CORNER stops the check with its na
     list $status $message
 } -result {1 {SIGNOFF_CORNER is not set}}
 
+# DATA WAVE
+# A kept value of 1 is the capture of falling D's race: the data starts
+# low, rises to the kept value and falls again, between the rails.
+test holdcheck-data-wave-kept-one {data for a kept 1 starts low, rises and falls} -body {
+    set wave [holdcheck::data_wave 1 {1e-9 2e-9} 30e-12]
+    set levels [lmap {time level} [char::waveform {*}$wave 1.2] {format %.3f $level}]
+    list $wave [lsort -unique -real $levels]
+} -result {{0 {{1e-9 30e-12 1} {2e-9 30e-12 -1}}} {0.000 1.200}}
+
+test holdcheck-data-wave-kept-zero {data for a kept 0 starts high, falls and rises} -body {
+    holdcheck::data_wave 0 {1e-9 2e-9} 30e-12
+} -result {1 {{1e-9 30e-12 -1} {2e-9 30e-12 1}}}
+
+# LOG LINE
+# The other pins' capacitance comes in pF from OpenSTA and is logged in fF.
+test holdcheck-path-line {the log line gives the wire's and the other pins' capacitance in fF} -body {
+    set worst [dict create period 10.000000 \
+        path {start stage[3].flop end stage[4].flop} \
+        found {net chain[4] far 0.0025} wire {capacitance 6.63e-16 path 82.5}]
+    holdcheck::path_line typ_1p20V_25C $worst
+} -result {holdcheck: typ_1p20V_25C: worst path stage[3].flop to stage[4].flop, net chain[4], 0.66 fF of wire, 82.5 ohm to the capture, 2.50 fF of other pins, clock period 10.000000 ns}
+
+# HOLD SEARCH'S NEAR END
+# With 18.6 ps slews and an FO4 of 64 ps the setup bracket reaches 254 ps;
+# the kept transition 50 ps before the edge is the nearer, so the scan may
+# go to 50 ps before the clock and no further. A probe that keeps the value
+# everywhere fails there.
+test holdcheck-hold-near-end {a hold scan that never fails stops at the lesser of the reach and the kept time} -body {
+    holdcheck::hold_search {apply {{time} {dict create pass 1 dq 300e-12}}} 300e-12 50e-12 200e-12 \
+        64e-12 18.6e-12 18.6e-12
+} -returnCodes error -match glob -result {hold: every grid point from * ps to the near end at -50.00 ps keeps the capture}
+
+test holdcheck-hold-near-end-reach {with the kept transition 300 ps before the edge the reach is the nearer} -body {
+    holdcheck::hold_search {apply {{time} {dict create pass 1 dq 300e-12}}} 300e-12 300e-12 0 \
+        64e-12 18.6e-12 18.6e-12
+} -returnCodes error -match glob -result {hold: every grid point from * ps to the near end at -254.00 ps keeps the capture}
+
 # SIGNS
 test holdcheck-sign-all-positive {three positive slacks agree} -body {
     holdcheck::sign_agree 90e-12 110e-12 120e-12

@@ -100,9 +100,14 @@ test liberty-library {a library of a flip-flop and a latch holds the header, sto
         "time_unit : \"1ns\";"
         "capacitive_load_unit (1, pf);"
         "leakage_power_unit : \"1pW\";"
-        "slew_lower_threshold_pct_rise : 20;"
-        "slew_upper_threshold_pct_fall : 80;"
         "input_threshold_pct_rise : 50;"
+        "input_threshold_pct_fall : 50;"
+        "output_threshold_pct_rise : 50;"
+        "output_threshold_pct_fall : 50;"
+        "slew_lower_threshold_pct_rise : 20;"
+        "slew_lower_threshold_pct_fall : 20;"
+        "slew_upper_threshold_pct_rise : 80;"
+        "slew_upper_threshold_pct_fall : 80;"
         "nom_process : 1;"
         "nom_voltage : 1.2;"
         "nom_temperature : 25;"
@@ -231,6 +236,19 @@ test liberty-index-missing {an index without its load axis fails} -body {
     refused [list [dict replace $latch index [dict remove [dict get $latch index] load]]]
 } -result {1 {cell cfg_lat_1: index: load is missing} 0 {}}
 
+# A slew or constraint index must start above 0 ps, and a load index at or
+# above 0 pF.
+foreach {axis values} {slew {0 0.1 0.3 1.0 2.5} constraint {0 0.5 2.5}} {
+    test liberty-index-zero-$axis "a $axis index that starts at 0 fails, naming the index" -body {
+        refused [list [dict replace $latch index [dict replace [dict get $latch index] $axis $values]]]
+    } -result [list 1 "cell cfg_lat_1: index: $axis: the index starts at zero or below" 0 {}]
+}
+
+test liberty-index-zero-load {a load index that starts at 0 is written} -body {
+    set cell [dict replace $latch index [dict replace [dict get $latch index] load {0 0.02 0.06 0.18 0.3}]]
+    lindex [refused [list $cell]] 0
+} -result 0
+
 test liberty-no-index {a cell without an index fails} -body {
     refused [list $flop [dict remove $latch index]]
 } -result {1 {cell cfg_lat_1: index is missing} 0 {}}
@@ -356,6 +374,15 @@ test specify-function-parentheses-specify {a Q of function ((IQ)) has the delays
 } -result 1
 
 # SPECIFY LIMITS
+# A module whose declaration is the text's first line.
+test specify-first-line-module {a module declared on the first line gets its block just before endmodule} -body {
+    char::place_specify buf "module buf (A, X);\n    assign X = A;\nendmodule\n" {{    specify} {    endspecify}}
+} -result "module buf (A, X);\n    assign X = A;\n\n    specify\n    endspecify\nendmodule\n"
+
+test specify-first-line-module-alone {the same with endmodule on the next line} -body {
+    char::place_specify buf "module buf;\nendmodule" {{    specify} {    endspecify}}
+} -result "module buf;\n\n    specify\n    endspecify\nendmodule"
+
 test specify-slew-above {a bench slew above the index fails and writes nothing} -body {
     set path [file join $work above.v]
     file delete $path

@@ -65,6 +65,15 @@ test spef-unknown-unit {an unknown unit fails} -body {
     spef::parse [string map {"*R_UNIT 1 OHM" "*R_UNIT 1 MEGA"} $spef] {chain[4]} $from $to test
 } -returnCodes error -result {test: unknown unit MEGA}
 
+# SPEF's M is milli, as in its MOHM.
+test spef-milli {milliohms scale by 1e-3} -body {
+    spef::scale MOHM OHM test
+} -result 1e-3
+
+test spef-prefix-undefined {a prefix that SPEF does not define fails} -body {
+    spef::scale GOHM OHM test
+} -returnCodes error -result {test: unknown unit GOHM}
+
 test spef-missing-net {a net that the SPEF lacks fails} -body {
     spef::parse $spef {chain[9]} $from $to test
 } -returnCodes error -result {test: no net chain[9]}

@@ -122,6 +122,26 @@ test sta-report-arrival-elsewhere {a data arrival time that is not the D pin's f
     sta_report::load [variant arrival "0.4081   data arrival time" "0.4091   data arrival time"]
 } -returnCodes error -match glob -result {*: the path from stage\[3\].flop arrives at 0.4091 ns and reaches its D pin at 0.4081 ns}
 
+# The arrival and the D pin's time are each rounded to 1e-4 ns, so one
+# unit of the last digit between them is rounding, and two are not.
+test sta-report-arrival-one-unit {an arrival one unit of the last digit from the D pin's time is read} -body {
+    set paths [dict get [sta_report::load [variant arrival_one "0.4081   data arrival time" "0.4082   data arrival time"]] paths]
+    dict get [sta_report::worst $paths] arrival
+} -result 0.4082
+
+test sta-report-arrival-one-unit-below {the same one unit below} -body {
+    set paths [dict get [sta_report::load [variant arrival_below "0.4081   data arrival time" "0.4080   data arrival time"]] paths]
+    dict get [sta_report::worst $paths] arrival
+} -result 0.4080
+
+test sta-report-arrival-two-units {an arrival two units from the D pin's time fails} -body {
+    sta_report::load [variant arrival_two "0.4081   data arrival time" "0.4083   data arrival time"]
+} -returnCodes error -match glob -result {*: the path from stage\[3\].flop arrives at 0.4083 ns and reaches its D pin at 0.4081 ns}
+
+test sta-report-pin-before-list {a pin line before its net's Driver pins heading fails} -body {
+    sta_report::load [variant pin_early "Net chain\[4\]\n" "Net chain\[4\]\n stage\[3\].flop/Q output (cfg_dffms_1) (70, 85)\n"]
+} -returnCodes error -match glob -result {*: pin line before its list: stage\[3\].flop/Q output (cfg_dffms_1) (70, 85)}
+
 test sta-report-period {the report gives the one clock's period} -body {
     dict get [sta_report::load $report] period
 } -result 10.000000
