@@ -516,14 +516,7 @@ proc char::study::compare {cases setting before} {
 }
 
 proc char::study::result {case setting} {
-    set path [file join [char::study::folder $case $setting] result.tcl]
-    if {![file exists $path]} {
-        error "no study result $path"
-    }
-    set handle [open $path]
-    set result [read $handle]
-    close $handle
-    return $result
+    return [char::job_file [dict create folder [char::study::folder $case $setting]] result.tcl "study result"]
 }
 
 # RUN
