@@ -142,11 +142,12 @@ reltol 1e-4 it crosses the margin too and gives 48.69 ps.
 
 The fault wrong_corner_liberty makes holdcheck read the typical Liberty at
 the fast corner. The typical Clk-Q arrives later than the simulation
-(arrival error -74.40 ps against +3.30 ps), so the arrival row fails, as
-its [[fault]] entry requires. The slack difference is +37.76
-ps under the fault, because the typical Liberty's hold of 147.90 ps stands
-against a simulated hold of 35.84 ps at the slews that the typical
-Liberty gives.
+(arrival error -74.30 ps against +3.20 ps), so the arrival row fails, as
+its [[fault]] entry requires. The slack difference is +24.96 ps under the
+fault, because the typical Liberty's hold of 136.70 ps stands against a
+simulated hold of 37.55 ps at the slews that the typical Liberty gives.
+These figures come from the faults check of `signoff run` in the CI of
+commit 90c4347.
 
 ## Cell pin access
 

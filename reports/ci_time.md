@@ -1,50 +1,41 @@
 # CI time
 
 Measured on this machine (8 cores reported by `nproc`), on a fresh clone of
-commit 21f5181 with an empty HOME folder, under `taskset -c 0,1`. The
-architecture budgets release 1 at 26 minutes of .ci/run on 2 cores, with 15
-core-minutes for the Liberty of the four cells at three corners, 12 for the
-proof block with holdcheck at three corners, 2 for the tests and 20 for
-`signoff run`.
+commit 90c4347 with an empty HOME folder, under `taskset -c 0,1`. The
+architecture budgets release 1 in wall minutes on 2 cores (section Budgets).
 
-| run | command | cores | wall time | core-minutes |
-|---|---|---|---|---|
-| whole CI | `HOME=<empty folder> /usr/bin/time -v taskset -c 0,1 bash .ci/run` | 2 | 45.9 min | 78.2 |
-| characterisation inside it (`make lib`) | `tclsh char/char.tcl -jobs 2` | 2 | 22.3 min | 43.8 |
-| proof block inside it (`make block`) | ORFS with `NUM_CORES=2` | 2 | 4.9 min | |
-| tests inside it | `tclsh tests/all.tcl` | 1 | about 6.2 min | about 6.2 |
-| `signoff run` inside it | `signoff run signoff/dasizer.toml` | 2 | about 12.4 min | |
+| run | command | cores | wall time | budget | core-minutes |
+|---|---|---|---|---|---|
+| whole CI | `HOME=<empty folder> /usr/bin/time -v taskset -c 0,1 bash .ci/run` | 2 | 48.5 min | 48 | 73.8 |
+| cells and schematics | `make cells schematics` | 1 | under 0.1 min | 1 | |
+| characterisation (`make lib`) | `tclsh char/char.tcl -jobs 2` | 2 | 17.1 min | 14 | 33.6 |
+| proof block (`make block`) | ORFS with `NUM_CORES=2` | 2 | 2.9 min | 5 | |
+| tests | `tclsh tests/all.tcl` | 1 | 8.5 min | 3 | 8.5 |
+| `signoff run`, whole | `signoff run signoff/dasizer.toml` | 2 | 20.1 min | 25 | |
 
 The whole CI's core-minutes are the user and system time that
 `/usr/bin/time` gave. The characterisation's are the CPU time of its jobs
 and their ngspice runs, read from /proc (reports/char/summary.md of that
 run). The other runs are taken from the times at which build/schematic,
-build/char.log, build/block/flow.log, build/tests and signoff's report.json
-were last written.
+build/char.log, build/block/flow.log, the last test file's scratch files
+and signoff's report.json were last written. Inside `signoff run` the spec
+check (holdcheck at three corners) took 536 s and the faults check 666 s,
+sharing the two cores with the other checks.
 
-The chain hold check of commit 21f5181 made `signoff run` longer: its
-chain deck runs the chain at the block's own 10 ns clock, and both of its
-decks run at char/'s tolerances. Inside that run holdcheck took 168, 280
-and 191 s at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and the
-three runs of the wrong_corner_liberty fault 108, 205 and 218 s, sharing
-the two cores with signoff's other checks. On a free core of the 8-core CI
-of the same commit the three corners took 112, 100 and 156 s. Of the tests,
-tests/holdcheck_second.test took 2 min 26 s on a free core of this machine,
-and tests/second.test's sweep 2.8 minutes at commit b2cb273.
+## Probes and iterations
 
-## Probes before and after the hold grid
+The setup and hold probes now run at reltol 1e-4 and a 2 ps step, from a
+settled start, on the 18.6, 96.6 and 516.4 ps index.
 
-| searches | commit | probes | per search | least D-Q, setup, hold per search |
-|---|---|---|---|---|
-| the 14 at 18.6 ps slews | f69e25f | 491 | 35.1 | not recorded apart |
-| the same 14 | b2cb273 | 761 | 54.4 | 17.6, 5.4, 31.4 |
-| all 110 | b2cb273 | 5776 | 52.5 | 22.4, 7.6, 22.6 |
+| Liberty | commit | search probes | transient iterations per probe | core-minutes | 2-core minutes |
+|---|---|---|---|---|---|
+| reltol 1e-4, 10 ps, full window, 0.0186 to 2.5074 ns index | 21f5181 | 5776 (b2cb273) | not counted | 43.8 | 22.3 |
+| reltol 1e-4, 2 ps, settled start, 18.6 to 516.4 ps index | 90c4347 | 5159 | 2102 | 33.6 | 17.1 |
 
-The earlier commit recorded probes only for the searches at 18.6 ps slews.
-The least-D-Q searches got cheaper where the warm start held (13 of 55),
-but at 18.6 ps data slews the hold's grid scan takes three to four times
-the probes of the bisection it replaced (46 against 12 for cfg_dffms_1's
-rising D at typ_1p20V_25C), and the bench load lengthens every probe. The Liberty
-went from about 35 core-minutes (17.6 min on 2 cores at commit 42bfbb1) to
-48.2, and the whole CI from 28.8 to 39.8 minutes on 2 cores, 13.8 over the
-architecture's 26 and within its limit of 60.
+The earlier Liberty did not count iterations. On the settings study's
+sweeps the old probe at the old setting took 786 transient iterations per
+probe (commit 88304bd), and the new probe at the chosen setting 1460
+(doc/characterisation.md, section Simulator settings). The tests grew
+from 6.2 to 8.5 minutes because the second simulation of tests/second.test
+and the capture-deck holds of tests/holdcheck_second.test now run at the
+probes' 2 ps step.
