@@ -245,6 +245,18 @@ proc char::study::solve {matrix} {
     return $solution
 }
 
+# A sweep and the reference's must hold the same times.
+proc char::study::aligned {points reference} {
+    if {[llength $points] != [llength $reference]} {
+        error "[llength $points] points against the reference's [llength $reference]"
+    }
+    foreach point $points other $reference {
+        if {[lindex $point 0] != [lindex $other 0]} {
+            error "a point at [lindex $point 0] ps against the reference's at [lindex $other 0] ps"
+        }
+    }
+}
+
 # DIFFERENCE FROM THE REFERENCE
 # The curves themselves are not cubic over a sweep: D-Q rises steeply
 # toward the setup failure inside the least-D-Q region, and a hold tail can
@@ -257,17 +269,12 @@ proc char::study::solve {matrix} {
 # within the band of the reference's least, where an error can move a
 # decision. Points captured by only one of the two are counted apart.
 proc char::study::difference {points reference least band} {
-    if {[llength $points] != [llength $reference]} {
-        error "[llength $points] points against the reference's [llength $reference]"
-    }
+    char::study::aligned $points $reference
     set result {}
     set unlike 0
     foreach point $points other $reference {
         lassign $point time pass dq iterations
         lassign $other otherTime otherPass otherDq
-        if {$time != $otherTime} {
-            error "a point at $time ps against the reference's at $otherTime ps"
-        }
         if {$pass != $otherPass} {
             incr unlike
             continue
@@ -291,9 +298,7 @@ proc char::study::difference {points reference least band} {
 proc char::study::tail_offset {points reference least referenceLeast} {
     variable flat
     set margin [expr {$char::search::margin * 1e12}]
-    if {[llength $points] != [llength $reference]} {
-        error "[llength $points] points against the reference's [llength $reference]"
-    }
+    char::study::aligned $points $reference
     set greatest 0.0
     set counted 0
     for {set i 1} {$i < [llength $points] - 1} {incr i} {
@@ -301,9 +306,6 @@ proc char::study::tail_offset {points reference least referenceLeast} {
         lassign [lindex $reference $i] otherTime otherPass otherDq
         lassign [lindex $reference $i-1] -> beforePass beforeDq
         lassign [lindex $reference $i+1] -> afterPass afterDq
-        if {$time != $otherTime} {
-            error "a point at $time ps against the reference's at $otherTime ps"
-        }
         if {!$pass || !$otherPass || !$beforePass || !$afterPass} continue
         if {abs($otherDq - $referenceLeast) > $margin || abs($afterDq - $beforeDq) / 2.0 > $flat} continue
         incr counted

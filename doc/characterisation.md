@@ -275,6 +275,10 @@ hold table entry against the committed Liberty at the same index point.
   disturbed by D falling there and survives it at the fall entry, so the
   kit's tables use the same edge convention as ours.
 - tests/liberty.test covers the Liberty and specify writers.
+- tests/points.test runs the point benches (the FO4, a combinational point,
+  a clocked point and the search probe) against the stub ngspice session of
+  tests/stub_ngspice.tcl and checks their waveforms, windows and energies
+  against hand values.
 
 signoff's arcs check simulates the tables again at one point each. Its test
 of a hold (the cell works at the table's value and is disturbed 30% short of
