@@ -331,8 +331,12 @@ proc char::main {arguments} {
 
     # EXTRACTION
     if {$run} {
-        puts "char: signoff extract $cells sg13g2_inv_1 sg13g2_dfrbp_1"
-        exec signoff extract signoff/dasizer.toml {*}$cells sg13g2_inv_1 sg13g2_dfrbp_1 >@ stdout 2>@ stderr
+        # The kit's cells: the bench's inverter and every kit neighbour, the
+        # latter for the searches on sg13g2_dfrbp_1 and the paper benches
+        # (char/paper.tcl).
+        set kit {sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_mux4_1 sg13g2_buf_2}
+        puts "char: signoff extract $cells $kit"
+        exec signoff extract signoff/dasizer.toml {*}$cells {*}$kit >@ stdout 2>@ stderr
     }
 
     # FO4 OF EACH CORNER

@@ -897,8 +897,17 @@ proc char::internal_nodes {netlist cell} {
 # setup bracket) and a latch's at the end of its plateau, because a latch's
 # output follows early data while it is transparent. The hold grid never
 # reaches past the first transition.
+#
+# The paper benches run the same searches on their own decks: a job may
+# name its own session opener and probe, each called as char's are.
 proc char::search_job {job} {
     variable search_session
+    set opener char::probe_session
+    set prober char::search_probe
+    if {[dict exists $job opener]} {
+        set opener [dict get $job opener]
+        set prober [dict get $job prober]
+    }
     set fo4 [dict get $job fo4 delay]
     set dataSlew [dict get $job data_slew]
     set dataRamp [char::ramp $dataSlew]
@@ -911,8 +920,8 @@ proc char::search_job {job} {
     set warm ""
     foreach edge [dict get $job edges] {
         set edgeJob [dict replace $job edge $edge]
-        set search_session [char::probe_session $edgeJob]
-        set probe [list char::search_probe ::char::search_session $edgeJob]
+        set search_session [$opener $edgeJob]
+        set probe [list $prober ::char::search_session $edgeJob]
         set setup [char::search::setup $probe [char::search::near_end $fo4 $clockRamp] $reach $fo4 $slope $warm]
         set least [dict get $setup least]
         set first [dict get $setup least_time]
@@ -925,7 +934,7 @@ proc char::search_job {job} {
         set warm [dict get $setup least_time]
 
         set safe [char::search::safe_end $step $dataRamp $output $fo4 $first]
-        set probe [list char::search_probe ::char::search_session $edgeJob $first]
+        set probe [list $prober ::char::search_session $edgeJob $first]
         set hold [char::search::hold $probe $step $safe [expr {max(-$reach, -$first)}] $least]
         set iterations [expr {[dict get $search_session prepare_traniter] + [dict get $search_session traniter]}]
         char::close_session search_session

@@ -60,5 +60,8 @@ also lists every part of the specification that is not built yet.
 
 The widths are those of the committed LEF files. doc/cells.md describes the
 layouts, doc/template.md the row and doc/characterisation.md the benches
-behind the Liberty files in lib/. doc/block.md describes the proof block
-and its chain hold check.
+behind the Liberty files in lib/ and the paper benches of char/paper.tcl,
+which `signoff run` runs at every corner with each kit neighbour beside our
+cell. doc/comparison.md compares each cell with its neighbour
+(`tclsh char/comparison.tcl -run NAME` writes it from a run's bench logs).
+doc/block.md describes the proof block and its chain hold check.

@@ -242,6 +242,65 @@ safe end, start, probes and ngspice's transient iterations (its preparation
 run included), the CPU time of the jobs read from /proc, and each setup and
 hold table entry against the committed Liberty at the same index point.
 
+## Paper benches
+
+char/paper.tcl is the paper's bench (the specification's section
+"Characterisation method"). signoff runs it as the [[bench]] entries dffms,
+lat, rmux4 and rbuf at every corner: each run simulates our cell, from
+$SIGNOFF_NETLIST, and its kit neighbour, from build/extracted, on the same
+circuit with signoff's header of the corner, one ngspice thread and a fixed
+seed. doc/comparison.md gives the figures of a whole run.
+
+| node | driven by | supply, counted in the energy |
+|---|---|---|
+| data pin (D, or the mux's driven data pin) | extracted sg13g2_inv_1, input ramp of the corner's FO4 slope | vdata, yes |
+| clock pin (CLK, GATE) or a select pin | extracted sg13g2_inv_1, the same ramp | vclock, yes |
+| the cell | | vdd, yes |
+| slower output | one extracted sg13g2_inv_1 with m=14 | vload, no |
+| the other mux instances at fanout 4 | | vothers, no |
+
+- The slower output is chosen at typ_1p20V_25C in every run: each output in
+  turn carries the loads, the others open, and the one whose slower Clk-Q
+  with early data is longest keeps them. The run prints the choice.
+- Storage cells: char's setup and hold searches run on this circuit through
+  `char::search_job`, with the settled start of char's probes, the probe's
+  times set at the drivers' inputs, and the driver input's ramp as the
+  slews of the bracket and the hold grid. Each probe records its pins'
+  crossings, and least D-Q time, setup, hold and Clk-Q are read there. The
+  push-out is a flip-flop's Clk-Q at the setup point less its Clk-Q one FO4
+  past the bracket's far end. A latch has none: its search's edge is the
+  enable closing, and its D-Q at the setup point is within the margin.
+- Energy per cycle runs one cycle to start and then two whole cycles of a
+  32-FO4 clock, data a quarter period before each rising edge. The window
+  starts three eighths of a period before an edge. The output's level at
+  every cycle boundary must be the stored one, so a run that stops short or
+  loses a capture fails.
+- rmux4_1: the data driver feeds the driven data pin of four instances,
+  each selecting that pin. The measured one takes it through a zero-volt
+  source whose charge gives the data pin capacitance. Delays run from the
+  driver's input to X over the four inputs, both edges and the eight levels
+  of the other data pins. Select delays run from the select pin, over
+  both select pins, both levels of the pair and the other pair's levels.
+  Energy is the measured instance's supply plus a quarter of the driver's,
+  over one rising and one falling X through the worst case. The same case at
+  fanout 1 is printed for the study.
+- rbuf_2: A-to-X from the A pin, the worse edge, and the energy of a rising
+  and a falling X from the cell's and the driver's supplies.
+
+tests/paper.test covers the choices and ratios (the slower output, the worst
+input and side state, each worse-of, the greatest of three energy ratios on
+the specification's review case, a kit figure that is missing, zero or nan,
+a missing kit netlist, a run short of its cycles). tests/paper_second.test
+compares each kind of figure once at typ_1p20V_25C:
+
+| figure | against | bound |
+|---|---|---|
+| cfg_dffms_1's least D-Q, each data edge | a deck written in the test that sweeps data-to-clock time in 1 ps steps | 2 ps |
+| energy per cycle at activity 1 | the same deck over eight cycles | 2% |
+| the clock driver's energy holding 0 | C V^2 of the typical Liberty's CLK capacitance plus one cycle of the driver with its output open | 25% |
+| rmux4_1's shared energy | the four instances' supplies and the driver's together, over four | 2% |
+| rmux4_1's worst data-to-X at fanout 4 | sg13g2_inv_1's tables at four data pin capacitances, then rmux4_1's table at that slew and the bench load | 5%, a listed miss |
+
 ## Checks of the method
 
 - tests/char.test runs the searches on synthetic curves: a flip-flop's
