@@ -29,7 +29,7 @@ proc comparison::figures {path} {
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || [catch {paper::number $name $value}]} {
             error "$path: unparsed line: $line"
         }
         dict set figures $name $value
@@ -92,7 +92,7 @@ proc comparison::main {argv} {
     variable site
     variable height
     set options [dict create -spec [file join $root build signoff dasizer spec] -run "" \
-        -out [file join $root doc comparison.md]]
+        -extracted [file join $root build extracted] -out [file join $root doc comparison.md]]
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
             error "unknown option $key"
@@ -106,7 +106,6 @@ proc comparison::main {argv} {
 
     set storage {
         {"D-Q, least, worse edge (ps)" least_dq_ps}
-        {"where it lies, data to clock (ps)" least_dq_time_ps}
         {"setup, D rising (ps)" setup_rise_ps}
         {"setup, D falling (ps)" setup_fall_ps}
         {"hold, D rising (ps)" hold_rise_ps}
@@ -121,7 +120,8 @@ proc comparison::main {argv} {
         {"energy ratio, holding 1" =energy_ratio_hold1}
         {"energy ratio, greatest" =energy_ratio}
     }
-    set flop [linsert $storage 7 {"Clk-Q push-out at the setup point, worse edge (ps)" pushout_ps}]
+    set flop [linsert [linsert $storage 6 {"Clk-Q push-out at the setup point, worse edge (ps)" pushout_ps}] \
+        1 {"where it lies, data to clock (ps)" least_dq_time_ps}]
     set mux {
         {"data to X from the driver's input, fanout 4, worst (ps)" delay_ps}
         {"select to X, worst (ps)" select_delay_ps}
@@ -164,7 +164,9 @@ proc comparison::main {argv} {
             "$cell is $ours sites ([format %.2f [expr {$ours * $site * $height}]] um2), $kit $theirs sites\
             ([format %.2f [expr {$theirs * $site * $height}]] um2)." ""
         lappend lines {*}[comparison::table $logs $cell $kit $rows]
-        lappend lines "" [comparison::paragraph $bench [dict get $logs typ_1p20V_25C] $cell $kit]
+        set devices [list [comparison::devices [file join [dict get $options -extracted] $cell.spice] $cell] \
+            [comparison::devices [file join [dict get $options -extracted] $kit.spice] $kit]]
+        lappend lines "" [comparison::paragraph $bench [dict get $logs typ_1p20V_25C] $cell $kit $devices]
     }
 
     set handle [open [dict get $options -out] w]
@@ -174,49 +176,102 @@ proc comparison::main {argv} {
 }
 
 # PARAGRAPHS
-# Where each cell wins and loses, and why, by its circuit; the figures are
-# the typical corner's, and the device counts and output widths are those
-# of the netlists that signoff extract wrote.
+# Where each cell wins and loses, and why, by its circuit, at the typical
+# corner. Each win or loss is read from the run's ratios, and the device
+# counts from the netlists.
 proc comparison::at {figures name} {
     return [comparison::get $figures $name typ_1p20V_25C]
 }
 
-proc comparison::paragraph {bench figures cell kit} {
+# The transistors of a subcircuit in a netlist.
+proc comparison::devices {path cell} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set count 0
+    set inside 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $fields 0]] {
+            .subckt { set inside [expr {[lindex $fields 1] eq $cell}] }
+            .ends { set inside 0 }
+            x* {
+                if {$inside && [lsearch -regexp $fields {^sg13_(lv|hv)_(n|p)mos$}] >= 0} {
+                    incr count
+                }
+            }
+        }
+    }
+    if {$count == 0} {
+        error "$path: no transistor in $cell"
+    }
+    return $count
+}
+
+# "less" or "more" by a ratio; a ratio of exactly 1 is neither.
+proc comparison::sense {ratio less more same} {
+    if {$ratio < 1} {
+        return $less
+    }
+    if {$ratio > 1} {
+        return $more
+    }
+    return $same
+}
+
+proc comparison::energy_words {figures} {
+    set ratios [lmap regime {active hold0 hold1} {comparison::at $figures energy_ratio_$regime}]
+    if {[tcl::mathfunc::max {*}$ratios] < 1} {
+        return "less energy in every regime"
+    }
+    if {[tcl::mathfunc::min {*}$ratios] > 1} {
+        return "more energy in every regime"
+    }
+    return "more energy in at least one regime"
+}
+
+proc comparison::paragraph {bench figures cell kit devices} {
+    lassign $devices ours theirs
     switch -- $bench {
         dffms {
             return "At typ_1p20V_25C cfg_dffms_1's least D-Q is [comparison::at $figures ${cell}_least_dq_ps] ps\
                 against [comparison::at $figures ${kit}_least_dq_ps] ps, a ratio of [comparison::at $figures dq_ratio].\
                 Its master samples D through one transmission gate, so its least D-Q lies\
                 [comparison::at $figures ${cell}_least_dq_time_ps] ps before the clock against\
-                [comparison::at $figures ${kit}_least_dq_time_ps] ps, but Q leaves the slave node through two\
-                inverters whose last is 0.72/1.00 um against the kit's 0.74/1.12 um, and its Clk-Q with early data\
-                is [comparison::at $figures ${cell}_clkq_ps] ps against [comparison::at $figures ${kit}_clkq_ps] ps.\
-                It takes less energy in every regime (greatest ratio [comparison::at $figures energy_ratio]) with 28\
-                transistors against 34, having no reset."
+                [comparison::at $figures ${kit}_least_dq_time_ps] ps, and its Clk-Q with early data is\
+                [comparison::at $figures ${cell}_clkq_ps] ps against [comparison::at $figures ${kit}_clkq_ps] ps,\
+                since Q leaves the slave node through two inverters. It takes [comparison::energy_words $figures]\
+                (greatest ratio [comparison::at $figures energy_ratio]), with $ours transistors against $theirs\
+                and no reset."
         }
         lat {
             return "At typ_1p20V_25C cfg_lat_1's least D-Q is [comparison::at $figures ${cell}_least_dq_ps] ps against\
-                [comparison::at $figures ${kit}_least_dq_ps] ps (ratio [comparison::at $figures dq_ratio]), and its\
-                greatest energy ratio is [comparison::at $figures energy_ratio], with 16 transistors against 18. Its\
-                GATE-Q with early data is longer, [comparison::at $figures ${cell}_clkq_ps] ps against\
-                [comparison::at $figures ${kit}_clkq_ps] ps, and its falling-D setup is\
-                [comparison::at $figures ${cell}_setup_fall_ps] ps against [comparison::at $figures ${kit}_setup_fall_ps] ps."
+                [comparison::at $figures ${kit}_least_dq_ps] ps (ratio [comparison::at $figures dq_ratio]), and it takes\
+                [comparison::energy_words $figures] (greatest ratio [comparison::at $figures energy_ratio]), with\
+                $ours transistors against $theirs. Its GATE-Q with early data is\
+                [comparison::at $figures ${cell}_clkq_ps] ps against [comparison::at $figures ${kit}_clkq_ps] ps,\
+                and its falling-D setup [comparison::at $figures ${cell}_setup_fall_ps] ps against\
+                [comparison::at $figures ${kit}_setup_fall_ps] ps."
         }
         rmux4 {
-            return "At typ_1p20V_25C rmux4_1 loses on delay at fanout 4: [comparison::at $figures ${cell}_delay_ps] ps\
-                against [comparison::at $figures ${kit}_delay_ps] ps from the driver's input (ratio\
-                [comparison::at $figures delay_ratio]). Its data pin is a pass-gate terminal of\
+            set fanout1 [expr {[comparison::at $figures ${cell}_fanout1_delay_ps] / [comparison::at $figures ${kit}_fanout1_delay_ps]}]
+            return "At typ_1p20V_25C rmux4_1's worst delay at fanout 4 from the driver's input is\
+                [comparison::at $figures ${cell}_delay_ps] ps against [comparison::at $figures ${kit}_delay_ps] ps\
+                (ratio [comparison::at $figures delay_ratio]). Its data pin is a pass-gate terminal of\
                 [comparison::at $figures ${cell}_data_pin_ff] fF against [comparison::at $figures ${kit}_data_pin_ff] fF,\
-                so the shared driver, feeding four such pins, is slow. At fanout 1 it is faster\
+                and the shared driver feeds four of them. At fanout 1 it is\
+                [comparison::sense $fanout1 faster slower "as fast"]\
                 ([comparison::at $figures ${cell}_fanout1_delay_ps] ps against\
                 [comparison::at $figures ${kit}_fanout1_delay_ps] ps). Its energy with a quarter of the driver's is\
                 [comparison::at $figures ${cell}_energy_fj] fJ against [comparison::at $figures ${kit}_energy_fj] fJ\
-                (ratio [comparison::at $figures energy_ratio]), with 20 transistors against 26: its own supply's\
-                saving outweighs the driver's larger share."
+                (ratio [comparison::at $figures energy_ratio]), with $ours transistors against $theirs."
         }
         rbuf {
-            return "rbuf_2 is the same two-inverter circuit as sg13g2_buf_2 in the same 5 sites. At typ_1p20V_25C\
-                its delay ratio is [comparison::at $figures delay_ratio] and its energy ratio\
+            return "rbuf_2 is the same two-inverter circuit as sg13g2_buf_2, with $ours transistors against $theirs.\
+                At typ_1p20V_25C its delay ratio is [comparison::at $figures delay_ratio] and its energy ratio\
                 [comparison::at $figures energy_ratio]."
         }
     }

@@ -132,6 +132,7 @@ proc paper::ff {value} {
 # PRINTING
 # Figures go to standard output as "name = value".
 proc paper::print {name value} {
+    paper::number $name $value
     puts "$name = $value"
 }
 
@@ -385,7 +386,7 @@ proc paper::search_probe {sessionName job before {after ""}} {
     set values [char::measure session [char::transient $char::search_step $stop] $requests $mayFail]
 
     set pass 1
-    set later ""
+    set crossings {}
     foreach {pin function} [dict get $job functions] {
         set node [string tolower $pin]
         set rises [expr {[char::inverted $function] ? !$value : $value}]
@@ -395,19 +396,17 @@ proc paper::search_probe {sessionName job before {after ""}} {
         if {![char::settled [dict get $values level_$node] $rises $vdd]} {
             set pass 0
         }
-        set cross [dict get $values cross_$node]
-        if {$later eq "" || ![string is double -strict $cross]} {
-            set later $cross
-        } elseif {[string is double -strict $later]} {
-            set later [expr {max($later, $cross)}]
-        }
+        lappend crossings [dict get $values cross_$node]
     }
     set dq ""
     set dataCross [dict get $values data_cross]
     if {$pass} {
-        if {![string is double -strict $later] || ![string is double -strict $dataCross]} {
-            error "[dict get $session deck]: a capture at [paper::ps $before] ps without its crossings"
+        foreach cross [concat $crossings [list $dataCross]] {
+            if {![string is double -strict $cross]} {
+                error "[dict get $session deck]: a capture at [paper::ps $before] ps without its crossings"
+            }
         }
+        set later [tcl::mathfunc::max {*}$crossings]
         set dq [expr {$later - $dataCross}]
         set clockCross [dict get $values clock_cross]
         set crossings [dict create data_clock [expr {$clockCross - $dataCross}] \
@@ -645,7 +644,8 @@ proc paper::storage_energy {job} {
 # (the probe one FO4 past the far end of the bracket). A latch has no
 # push-out: its search's edge is the enable closing, and its output follows
 # the data, with D-Q within the margin of the least at the setup point by
-# the setup's own definition.
+# the setup's own definition. Nor does a latch print where its least D-Q
+# lies: on its flat plateau that is wherever the golden section stopped.
 proc paper::storage_search {job} {
     set results [char::search_job $job]
     set figures [dict create]
@@ -661,10 +661,10 @@ proc paper::storage_search {job} {
         }
         dict set figures $name [dict create \
             least_dq [dict get $search least] \
-            least_time [dict get $least data_clock] \
             setup [dict get $setup data_clock] \
             hold [dict get $hold clock_opposite]]
         if {[dict get $job kind] eq "ff"} {
+            dict set figures $name least_time [dict get $least data_clock]
             dict set figures $name pushout [expr {[dict get $setup clock_output] - [dict get $early clock_output]}]
         }
         incr iterations [dict get $search iterations]
@@ -681,12 +681,12 @@ proc paper::storage_cell {job} {
     set worse [expr {[dict get $rise least_dq] >= [dict get $fall least_dq] ? "rise" : "fall"}]
     set result [dict create \
         least_dq [paper::worse "least D-Q" [dict get $rise least_dq] [dict get $fall least_dq]] \
-        least_time [dict get $search $worse least_time] \
         edges [dict create rise $rise fall $fall] \
         clkq [dict get $energy clkq] \
         energy [dict get $energy energy] parts [dict get $energy parts] \
         iterations [expr {[dict get $search iterations] + [dict get $energy iterations]}]]
     if {[dict exists $rise pushout]} {
+        dict set result least_time [dict get $search $worse least_time]
         dict set result pushout [paper::worse "push-out" [dict get $rise pushout] [dict get $fall pushout]]
     }
     return $result
@@ -694,10 +694,14 @@ proc paper::storage_cell {job} {
 
 proc paper::print_storage {cell figures} {
     paper::print ${cell}_least_dq_ps [paper::ps [dict get $figures least_dq]]
-    paper::print ${cell}_least_dq_time_ps [paper::ps [dict get $figures least_time]]
+    if {[dict exists $figures least_time]} {
+        paper::print ${cell}_least_dq_time_ps [paper::ps [dict get $figures least_time]]
+    }
     dict for {edge values} [dict get $figures edges] {
         paper::print ${cell}_least_dq_${edge}_ps [paper::ps [dict get $values least_dq]]
-        paper::print ${cell}_least_dq_time_${edge}_ps [paper::ps [dict get $values least_time]]
+        if {[dict exists $values least_time]} {
+            paper::print ${cell}_least_dq_time_${edge}_ps [paper::ps [dict get $values least_time]]
+        }
         paper::print ${cell}_setup_${edge}_ps [paper::ps [dict get $values setup]]
         paper::print ${cell}_hold_${edge}_ps [paper::ps [dict get $values hold]]
         if {[dict exists $values pushout]} {
@@ -805,7 +809,8 @@ proc paper::two_edges {job} {
 # A data run: the driven input rises and falls with the other data pins at
 # their side levels. Delays run from the driver's input to X; energies are
 # those of each supply over both edges; the pin capacitance is the mean of
-# the charge into x1's data pin on the two edges over vdd.
+# the charge into x1's data pin on the two edges over vdd. The delay from
+# the pin and the pin's slew are kept for the checks against the Liberty.
 proc paper::mux_data_run {sessionName job input sides} {
     upvar 1 $sessionName session
     set vdd [dict get $job corner vdd]
@@ -824,7 +829,11 @@ proc paper::mux_data_run {sessionName job input sides} {
         data_charge [char::charge_request vdata $from $stop] \
         others_charge [char::charge_request vothers $from $stop] \
         pin_rise [char::charge_request vsense $from $middle] \
-        pin_fall [char::charge_request vsense $middle $stop]]
+        pin_fall [char::charge_request vsense $middle $stop] \
+        pin_rise_delay "trig v(data) val=$half rise=1 td=$from targ v(x) val=$half rise=1 td=$from" \
+        pin_fall_delay "trig v(data) val=$half fall=1 td=$middle targ v(x) val=$half fall=1 td=$middle" \
+        pin_rise_slew [char::slew_request data 1 $vdd $from] \
+        pin_fall_slew [char::slew_request data 0 $vdd $middle]]
     set values [char::measure session [char::transient $char::step $stop] $requests]
     dict with values {}
     if {![char::settled $high 1 $vdd] || ![char::settled $low 0 $vdd]} {
@@ -832,7 +841,9 @@ proc paper::mux_data_run {sessionName job input sides} {
     }
     return [dict create rise $rise fall $fall \
         vdd [expr {-$cell_charge * $vdd}] vdata [expr {-$data_charge * $vdd}] vothers [expr {-$others_charge * $vdd}] \
-        pin [expr {($pin_rise - $pin_fall) / 2 / $vdd}]]
+        pin [expr {($pin_rise - $pin_fall) / 2 / $vdd}] \
+        pin_delay [dict create rise $pin_rise_delay fall $pin_fall_delay] \
+        pin_slew [dict create rise $pin_rise_slew fall $pin_fall_slew]]
 }
 
 # A select run: the driven input holds level, the select pin moves to pick
@@ -942,10 +953,10 @@ proc paper::mux_cell {job} {
     return [dict create worst [dict get $runs worst] delay [dict get $runs delay] \
         edge [expr {[dict get $run rise] >= [dict get $run fall] ? "rise" : "fall"}] \
         select_delay [dict get $runs select_delay] pin [dict get $run pin] \
-        energy [paper::shared_energy [dict get $run vdd] [dict get $run vdata] $fanout] \
+        energy [paper::mux_energy $run $fanout] \
         own [dict get $run vdd] driver [dict get $run vdata] others [dict get $run vothers] \
         fanout1_delay [paper::worse "fanout-1 delay" [dict get $single rise] [dict get $single fall]] \
-        fanout1_energy [paper::shared_energy [dict get $single vdd] [dict get $single vdata] 1] \
+        fanout1_energy [paper::mux_energy $single 1] \
         iterations $iterations]
 }
 
@@ -955,6 +966,10 @@ proc paper::shared_energy {own driver fanout} {
     paper::number "own energy" $own
     paper::number "driver energy" $driver
     return [expr {$own + double($driver) / $fanout}]
+}
+
+proc paper::mux_energy {run fanout} {
+    return [paper::shared_energy [dict get $run vdd] [dict get $run vdata] $fanout]
 }
 
 proc paper::print_mux {cell figures} {

@@ -1448,3 +1448,131 @@ counted as the same miss. tests/misses now states each miss's failure, the
 result it gives, the error it raises or the code it returns, and
 tests/runner.tcl counts a miss only when it fails that way: one that fails
 another way, or passes, fails the run (tests/runner.test).
+
+
+Review of the paper benches
+---------------------------
+
+The paper benches add char/paper.tcl, run by signoff as the [[bench]]
+entries dffms, lat, rmux4 and rbuf, and let ``char::search_job`` take its
+session and probe from the job, so that char's searches run on the paper's
+circuit. The plan's review asked for three cases that this change brings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Plan row
+     - What it asked for
+     - Covered by
+   * - 18
+     - the energy ratio as the greatest of three regimes' ratios, 1.25 on
+       the made-up case
+     - paper-energy-ratio-greatest (1.25), with the greatest in the other
+       two regimes in paper-energy-ratio-greatest-active and
+       paper-energy-ratio-greatest-hold1
+   * - 19
+     - setup and hold of both cells of a storage pair on the paper bench
+     - the dffms and lat benches print both cells' setup and hold at every
+       corner (doc/comparison.md)
+   * - 25
+     - a quarter of the data driver's energy for each of four instances
+     - paper-second-shared-energy-rmux4_1 and
+       paper-second-shared-energy-sg13g2_mux4_1 against a deck of the driver
+       and four instances on their own supplies, and the whole-driver cases
+       that must fail that comparison
+
+What was read and run
+~~~~~~~~~~~~~~~~~~~~~
+
+A helper that had no part in the change read the specification, the
+architecture, the plan's review and the diff of commit 70f8af6. It ran the
+committed char/paper.tcl for all four benches at typ_1p20V_25C and for
+dffms, lat and rmux4 at the other two corners, with its own header of each
+corner in place of signoff's, and tests/paper_second.test. It swept
+cfg_lat_1 through the bench's own probe in 10 ps and 1 ps steps, and ran a
+copy of the fanout-4 deck with more measures. It did not run
+``signoff run``.
+
+It found these parts sound: D-Q from the D pin; setup, hold and the
+least-D-Q time at the pins, within 0.5 ps of the drivers' input times at
+typ; Clk-Q with data 8 FO4 early; the push-out's reference one FO4 past the
+far end, within 1.3 ps of probes 500 and 700 ps out; two whole cycles in the
+energy window of both a flip-flop and a latch, within 0.004% of eight; the
+clock driver's energy at holding 0 (6.247 fJ against a hand figure of
+6.137 fJ); the typical corner's choice of output in every corner's run; and
+missing measures stopping the run.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 7 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - 1
+     - cfg_lat_1 with rising D at slow_1p08V_125C has two basins on its
+       plateau, 350.41 ps near 170 ps and 351.10 ps near 340 ps at the
+       drivers' inputs, with a bump 4.4 ps over the least at 270 ps. The
+       search settles in the far basin and the setup bisection stops at the
+       bump: setup 309.53 ps and hold 26.81 ps, against about 138 ps and
+       160 ps by the words of the definition.
+     - high
+     - Kept as the measured case on signoff/pending
+       (plan:spec:latch_plateau_bump). 309.53 ps is the setup that no earlier
+       data violates, and 26.81 ps its hold; the specification's words give
+       the other pair. char's own tables show the same at slow. Which one is
+       meant is a question for the specification, and a scan of the whole
+       plateau would add about a quarter to the Liberty's probes.
+     - no case yet; the pending row
+   * - 2
+     - The issue's hand sum for rmux4_1's fanout-4 delay (the driver's table
+       at four lumped pin capacitances plus rmux4_1's table) reads 473.27 ps
+       against the bench's 426.42 ps. The review's copy of the deck took
+       112.9 ps to the pin, not 160.5 ps, and 313.5 ps from the pin to X:
+       the sum counts the charge behind the pass gates twice.
+     - medium
+     - The issue's case stays as a listed miss with that cause. A case from
+       the pin to X against rmux4_1's table at the bench's own pin slew was
+       added.
+     - paper-second-mux-pin-delay; paper-second-mux-delay (listed miss)
+   * - 3
+     - The shared-energy check took both sides from one run of identical
+       instances, so it could not fail, and a bench that charged the whole
+       driver to one instance would have passed. The kit's sharing was not
+       checked.
+     - medium
+     - The check now takes the figure through ``paper::mux_energy``, the
+       bench's own path, and compares it with a deck written in the test, the
+       driver and four instances each on its own supply, for both cells.
+     - paper-second-shared-energy-*, paper-second-whole-driver-*
+   * - 4
+     - doc/comparison.md was not committed, rows 18, 19 and 25 had no entry
+       here, and char/comparison.tcl wrote fixed conclusions (less energy in
+       every regime, a loss at fanout 4, device counts) whatever the run
+       gave.
+     - medium
+     - doc/comparison.md is written from the CI's run and committed. Each win
+       or loss is read from the ratios, and device counts from the
+       netlists; the output widths left the generated text.
+     - comparison-energy-words-*, comparison-sense, comparison-devices
+   * - 5
+     - No second simulation covered the setup or push-out that the bench
+       reads at the pins. A latch's least-D-Q time is wherever the golden
+       section stopped on its plateau. The characterisation note counted the
+       select drivers' supply in a mux's energy.
+     - low
+     - The 1 ps sweep now also gives cfg_dffms_1's setup at the pins and its
+       Clk-Q push-out, both data edges. A latch no longer prints where its
+       least D-Q lies. The note was corrected.
+     - paper-second-setup-*, paper-second-pushout-*
+
+The hold on the paper bench is read from the same pin crossings as the
+setup, but no second simulation of it runs on this bench. char's hold
+search is compared with a 1 ps sweep on char's own bench in
+tests/second.test.

@@ -22,6 +22,47 @@ if {[llength $argv] > 0} {
     set files [lmap pattern $argv {file join $here $pattern.test}]
 }
 
+# LANES
+# The files run in two lanes at once: the 1 ps sweep of tests/second.test,
+# which takes about half of the time, in one, and every other file in turn in
+# the other, so that no two files that start Magic overlap.
+set apart {second}
+set lanes [dict create]
+foreach file $files {
+    dict lappend lanes [expr {[file rootname [file tail $file]] in $apart}] $file
+}
+set outputs [dict create]
+set running 0
+
+proc start_next {lane} {
+    global lanes running
+    set queue [dict get $lanes $lane]
+    if {[llength $queue] == 0} return
+    dict set lanes $lane [lrange $queue 1 end]
+    set file [lindex $queue 0]
+    set channel [open "|[list [info nameofexecutable] $file -verbose e] 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list read_file $channel $lane $file]
+    incr running
+}
+
+proc read_file {channel lane file} {
+    global outputs running
+    dict append outputs $file [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr running -1
+    start_next $lane
+}
+
+foreach lane [dict keys $lanes] {
+    start_next $lane
+}
+while {$running > 0} {
+    vwait running
+}
+
 set passed 0
 set failures {}
 set caseFailures [dict create]
@@ -29,7 +70,7 @@ set caseFailures [dict create]
 foreach file $files {
     set name [file rootname [file tail $file]]
     puts "== $name"
-    set status [catch {exec [info nameofexecutable] $file -verbose e 2>@1} output]
+    set output [string trimright [dict get $outputs $file] \n]
     puts $output
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "$name: no result line, counted as one failure"

@@ -54,6 +54,14 @@ test paper-ratio-ours-missing {an empty figure of ours gives no ratio} -body {
     paper::ratio delay "" 351.76e-12
 } -returnCodes error -result {figure delay (ours) is '', not a number}
 
+test paper-print-nan {a figure that is not a number is never printed} -body {
+    paper::print dq_ratio nan
+} -returnCodes error -result {figure dq_ratio is 'nan', not a number}
+
+test paper-print-inf {an infinite figure is never printed} -body {
+    paper::print dq_ratio inf
+} -returnCodes error -result {figure dq_ratio is 'inf', not a number}
+
 # SHARED ENERGY
 test paper-shared-energy {a mux's own supply and a quarter of the driver's} -body {
     paper::fj [paper::shared_energy 72e-15 64e-15 4]
@@ -158,6 +166,39 @@ test paper-instance {the ports in the netlist's order, a multiplier} -body {
 test paper-driven {a driver's input moves opposite to its pin} -body {
     paper::driven 0 {{1e-9 66e-12 1} {2e-9 66e-12 -1}}
 } -result {1 {{1e-9 66e-12 -1} {2e-9 66e-12 1}}}
+
+# SEARCH PROBE
+# A probe on the stub session: D-Q is the later output's crossing less the
+# data pin's, and the record keeps the pins' data-to-clock time, Clk-Q and
+# the opposite transition's time after the clock.
+set probeJob [dict create name cfg_dffms_1 cell cfg_dffms_1 kind ff data D clock CLK \
+    functions {Q IQ QN IQN} corner $typical fo4 $fo4 edge 1 data_slew 66.2e-12 clock_slew 66.2e-12]
+
+proc probe_measures {q} {
+    return [dict create data_cross 1.00e-9 clock_cross 1.05e-9 opposite_cross 1.20e-9 \
+        cross_q $q cross_qn 1.40e-9 start_q 0 start_qn 1.2 level_q 1.2 level_qn 0]
+}
+
+test paper-probe-crossings {D-Q and the record at the pins} -body {
+    set session [stub_ngspice::session [probe_measures 1.45e-9]]
+    set result [paper::search_probe session $probeJob 50e-12 150e-12]
+    set record [paper::crossings $probeJob 1 50e-12 150e-12]
+    list [paper::ps [dict get $result dq]] [dict map {key value} $record {paper::ps $value}]
+} -result {450.00 {data_clock 50.00 clock_output 400.00 dq 450.00 clock_opposite 150.00}}
+
+test paper-probe-later-output {the later of the two outputs sets D-Q} -body {
+    set session [stub_ngspice::session [probe_measures 1.35e-9]]
+    paper::ps [dict get [paper::search_probe session $probeJob 50e-12] dq]
+} -result 400.00
+
+test paper-probe-missing-crossing {a capture without an output's crossing stops the search} -body {
+    set session [stub_ngspice::session [dict remove [probe_measures 1.45e-9] cross_q]]
+    paper::search_probe session $probeJob 50e-12
+} -returnCodes error -result {stub.sp: a capture at 50.00 ps without its crossings}
+
+test paper-probe-no-record {a time that no capturing probe took} -body {
+    paper::crossings $probeJob 1 51e-12
+} -returnCodes error -result {cfg_dffms_1: no capturing probe at 51.00 ps}
 
 # CYCLES
 test paper-cycles-short {a run that ends before its last cycle fails} -body {

@@ -106,7 +106,8 @@ test second-liberty-missing {a missing table fails} -body {
 # tests/sweep.tcl has its own deck, probes and measures, and takes from
 # char/ only the hold grid's step and safe end and the bench settings of
 # reports/char/summary.md. The netlist is extracted again on every run, so
-# the sweep never reads a stale one.
+# the sweep never reads a stale one, into a folder of its own, because the
+# other test files read build/extracted while this one runs.
 set sweepResult ""
 proc sweep_figures {} {
     global root sweepResult
@@ -118,11 +119,14 @@ proc sweep_figures {} {
         if {$status != 0} {
             error "make cells (exit $status): [string range $output end-1500 end]"
         }
-        lassign [run signoff extract [file join $root signoff dasizer.toml] cfg_dffms_1] status output
+        set extracted [file join $root build tests second extracted]
+        lassign [run signoff extract [file join $root signoff dasizer.toml] cfg_dffms_1 \
+            --to $extracted --out [file join $root build tests second extract]] status output
         if {$status != 0} {
             error "signoff extract (exit $status): [string range $output end-1500 end]"
         }
-        lassign [run [info nameofexecutable] [file join $root tests sweep.tcl]] status output
+        lassign [run [info nameofexecutable] [file join $root tests sweep.tcl] \
+            -netlist [file join $extracted cfg_dffms_1.spice]] status output
         if {$status != 0} {
             error "tests/sweep.tcl (exit $status): [string range $output end-1500 end]"
         }

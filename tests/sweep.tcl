@@ -443,6 +443,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             -step { set sweep::step $value }
             -options { set sweep::options $value }
             -directions { set sweep::directions $value }
+            -netlist { set sweep::netlist [file normalize $value] }
             default {
                 puts stderr "sweep: unknown option $option"
                 exit 2

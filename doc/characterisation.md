@@ -254,7 +254,7 @@ seed. doc/comparison.md gives the figures of a whole run.
 | node | driven by | supply, counted in the energy |
 |---|---|---|
 | data pin (D, or the mux's driven data pin) | extracted sg13g2_inv_1, input ramp of the corner's FO4 slope | vdata, yes |
-| clock pin (CLK, GATE) or a select pin | extracted sg13g2_inv_1, the same ramp | vclock, yes |
+| clock pin (CLK, GATE) or a select pin | extracted sg13g2_inv_1, the same ramp | vclock, yes for a storage cell, no for a mux |
 | the cell | | vdd, yes |
 | slower output | one extracted sg13g2_inv_1 with m=14 | vload, no |
 | the other mux instances at fanout 4 | | vothers, no |
@@ -269,7 +269,9 @@ seed. doc/comparison.md gives the figures of a whole run.
   crossings, and least D-Q time, setup, hold and Clk-Q are read there. The
   push-out is a flip-flop's Clk-Q at the setup point less its Clk-Q one FO4
   past the bracket's far end. A latch has none: its search's edge is the
-  enable closing, and its D-Q at the setup point is within the margin.
+  enable closing, and its D-Q at the setup point is within the margin. Nor
+  does a latch print where its least D-Q lies, which on its flat plateau is
+  wherever the golden section stopped.
 - Energy per cycle runs one cycle to start and then two whole cycles of a
   32-FO4 clock, data a quarter period before each rising edge. The window
   starts three eighths of a period before an edge. The output's level at
@@ -290,16 +292,21 @@ seed. doc/comparison.md gives the figures of a whole run.
 tests/paper.test covers the choices and ratios (the slower output, the worst
 input and side state, each worse-of, the greatest of three energy ratios on
 the specification's review case, a kit figure that is missing, zero or nan,
-a missing kit netlist, a run short of its cycles). tests/paper_second.test
+a missing kit netlist, a run short of its cycles) and runs the search probe
+and the clock run against the stub ngspice session. tests/comparison.test
+covers the comparison writer's readers and its words. tests/paper_second.test
 compares each kind of figure once at typ_1p20V_25C:
 
 | figure | against | bound |
 |---|---|---|
 | cfg_dffms_1's least D-Q, each data edge | a deck written in the test that sweeps data-to-clock time in 1 ps steps | 2 ps |
-| energy per cycle at activity 1 | the same deck over eight cycles | 2% |
+| cfg_dffms_1's setup at the pins, each data edge | the same sweep, the point nearest the clock within 1 ps of its least | 2 ps |
+| cfg_dffms_1's Clk-Q push-out, each data edge | the same sweep's Clk-Q at the bench's setup less its Clk-Q 8 FO4 out | 1 ps |
+| energy per cycle at activity 1 | the bench's clock deck over eight cycles | 2% |
 | the clock driver's energy holding 0 | C V^2 of the typical Liberty's CLK capacitance plus one cycle of the driver with its output open | 25% |
-| rmux4_1's shared energy | the four instances' supplies and the driver's together, over four | 2% |
-| rmux4_1's worst data-to-X at fanout 4 | sg13g2_inv_1's tables at four data pin capacitances, then rmux4_1's table at that slew and the bench load | 5%, a listed miss |
+| rmux4_1's and sg13g2_mux4_1's shared energy | a deck written in the test, the driver and four instances each on its own supply, all over four | 2% |
+| rmux4_1's worst data-to-X from the pin | rmux4_1's table at the bench's pin slew and the bench load | 5% |
+| rmux4_1's worst data-to-X at fanout 4 | sg13g2_inv_1's tables at four lumped data pin capacitances, then rmux4_1's table at that slew and the bench load | 5%, a listed miss |
 
 ## Checks of the method
 
