@@ -5,23 +5,23 @@ set here [file join $cases comparison]
 
 # LOGS
 test comparison-figures {the figures of a bench log, comments left out} -body {
-    comparison::figures [file join $here bench.log]
+    comparison::figures [file join $here bench.txt]
 } -result {cfg_dffms_1_least_dq_ps 437.16 sg13g2_dfrbp_1_least_dq_ps 435.07 dq_ratio 1.0048}
 
 test comparison-figures-garbled {a line that is no figure stops the writer} -body {
-    comparison::figures [file join $here garbled.log]
+    comparison::figures [file join $here garbled.txt]
 } -returnCodes error -match glob -result {*unparsed line: sg13g2_dfrbp_1_least_dq_ps 435.07}
 
 test comparison-figures-nan {a figure that is not a number stops the writer} -body {
-    comparison::figures [file join $here nan.log]
+    comparison::figures [file join $here nan.txt]
 } -returnCodes error -match glob -result {*unparsed line: cfg_dffms_1_least_dq_ps = nan}
 
 test comparison-figures-missing-log {a missing log stops the writer} -body {
-    comparison::figures [file join $here nobench.log]
-} -returnCodes error -match glob -result {no bench log *nobench.log}
+    comparison::figures [file join $here nobench.txt]
+} -returnCodes error -match glob -result {no bench log *nobench.txt}
 
 test comparison-missing-figure {a figure that the run did not print} -body {
-    comparison::get [comparison::figures [file join $here bench.log]] energy_ratio "dffms at typ_1p20V_25C"
+    comparison::get [comparison::figures [file join $here bench.txt]] energy_ratio "dffms at typ_1p20V_25C"
 } -returnCodes error -result {dffms at typ_1p20V_25C: no figure energy_ratio}
 
 # WIDTHS
@@ -39,7 +39,7 @@ test comparison-sites-no-macro {a macro that the LEF lacks} -body {
 
 # TABLE
 test comparison-table {ours and the kit's in each corner's column, and a ratio} -body {
-    set figures [comparison::figures [file join $here bench.log]]
+    set figures [comparison::figures [file join $here bench.txt]]
     set logs [dict create typ_1p20V_25C $figures slow_1p08V_125C $figures fast_1p32V_m40C $figures]
     lrange [comparison::table $logs cfg_dffms_1 sg13g2_dfrbp_1 {{"D-Q (ps)" least_dq_ps} {"D-Q ratio" =dq_ratio}}] 2 end
 } -result {{| D-Q (ps) | 437.16 / 435.07 | 437.16 / 435.07 | 437.16 / 435.07 |} {| D-Q ratio | 1.0048 | 1.0048 | 1.0048 |}}
