@@ -22,6 +22,26 @@ signoff's report.json were last written. Inside `signoff run` the spec check
 (holdcheck and the four paper benches at three corners) took 1046 s, the
 arcs check 764 s and the faults check 703 s, sharing the two cores.
 
+## Run of commit 609f3db
+
+The same measurement on a clean clone of commit 609f3db, with the tests in
+two lanes, took 62.1 min on 2 cores (104.4 core-minutes), past the limit of
+60. Its Liberty ran the same 5159 search probes and 10845016 transient
+iterations as that of commit 70f8af6 in 21.0 min and 41.2 core-minutes
+against 14.2 and 27.9: the machine took 48% more CPU time for each
+transient iteration in this run.
+
+| run | wall time | core-minutes |
+|---|---|---|
+| whole CI | 62.1 min | 104.4 |
+| characterisation (`make lib`) | 21.0 min | 41.2 |
+| proof block (`make block`) | 3.3 min | |
+| tests, two lanes | 6.8 min | |
+| `signoff run`, whole | 31.1 min | |
+
+Inside `signoff run` the spec check took 1076 s, the arcs check 811 s and
+the faults check 787 s.
+
 ## Paper benches
 
 The paper benches were timed apart from CI, each `signoff sim
