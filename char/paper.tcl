@@ -3,8 +3,8 @@
 # run, with inverter drivers of the FO4 slope on their own supplies and 14
 # sg13g2_inv_1 on the slower output. Run by signoff's [[bench]] entries
 # dffms, lat, rmux4 and rbuf, once for each corner, from the project's root
-# with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_VDD and SIGNOFF_SEED set:
+# with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
+# SIGNOFF_VDD set:
 #
 #     tclsh char/paper.tcl dffms
 #
@@ -50,6 +50,7 @@ source [file join $paper::root char ngspice.tcl]
 source [file join $paper::root char benches.tcl]
 source [file join $paper::root char search.tcl]
 source [file join $paper::root char jobs.tcl]
+source [file join $paper::root char summary.tcl]
 
 # FIGURES
 # Every figure goes through these, so that a missing or garbled one stops
@@ -145,30 +146,10 @@ proc paper::netlist {path} {
     return [file normalize $path]
 }
 
-# The corner's FO4 delay and slope and the bench load, from the table that
+# The corner's FO4 delay and slope and the bench load, from the summary that
 # char/ wrote (reports/char/summary.md), in seconds and farads.
 proc paper::fo4 {summary corner} {
-    if {![file exists $summary]} {
-        error "no characterisation summary $summary"
-    }
-    set handle [open $summary]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        set fields [lmap field [split [string trim $line |] |] {string trim $field}]
-        if {[lindex $fields 0] ne $corner} continue
-        if {[llength $fields] != 4} {
-            error "$summary: unparsed FO4 row: $line"
-        }
-        lassign $fields name delay slew load
-        foreach value [list $delay $slew $load] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$summary: unparsed FO4 row: $line"
-            }
-        }
-        return [dict create delay [expr {$delay * 1e-12}] slew [expr {$slew * 1e-12}] load [expr {$load * 1e-15}]]
-    }
-    error "$summary: no FO4 row for $corner"
+    return [char::summary::corner [char::summary::read $summary] $corner]
 }
 
 # DECK
@@ -294,7 +275,6 @@ proc paper::set_pins {sessionName job waves} {
 # the opposite of the captured value and reads every node's level, and the
 # probe deck starts from those levels.
 proc paper::probe_session {job} {
-    variable record
     set vdd [dict get $job corner vdd]
     set fo4 [dict get $job fo4 delay]
     set load [dict get $job fo4 load]

@@ -142,21 +142,15 @@ test paper-unknown-bench {a bench that is not one of the four} -body {
     paper::bench nokit $typical $typical $fo4 $fo4 {} "" [file join $scratch paper unknown]
 } -returnCodes error -result {unknown paper bench 'nokit'}
 
+# The reader is char's summary reader, whose garbled and missing cases are
+# in tests/char.test.
 test paper-fo4 {the corner's FO4 row, in s and F} -body {
-    dict map {key value} [paper::fo4 [file join $here summary.md] typ_1p20V_25C] {format %.4g $value}
+    dict map {key value} [paper::fo4 [file join $cases char summary.md] typ_1p20V_25C] {format %.4g $value}
 } -result {delay 6.4e-11 slew 6.62e-11 load 4.014e-14}
 
-test paper-fo4-garbled {a row whose slope is not a number} -body {
-    paper::fo4 [file join $here summary.md] slow_1p08V_125C
-} -returnCodes error -match glob -result {*unparsed FO4 row*}
-
 test paper-fo4-missing-corner {a corner without a row} -body {
-    paper::fo4 [file join $here summary.md] fast_1p32V_m40C
-} -returnCodes error -match glob -result {*no FO4 row for fast_1p32V_m40C}
-
-test paper-fo4-missing-file {no summary} -body {
-    paper::fo4 [file join $here nosummary.md] typ_1p20V_25C
-} -returnCodes error -match glob -result {no characterisation summary *}
+    paper::fo4 [file join $cases char summary.md] fast_1p32V_m40C
+} -returnCodes error -result {no FO4 of corner fast_1p32V_m40C in the characterisation summary}
 
 # DECK LINES
 test paper-instance {the ports in the netlist's order, a multiplier} -body {
