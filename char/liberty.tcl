@@ -227,6 +227,7 @@ proc char::check_timing {cell pins timing} {
     variable delay_types
     variable constraint_types
     variable senses
+    set pairs [dict create]
     set position 0
     foreach arc $timing {
         incr position
@@ -269,6 +270,17 @@ proc char::check_timing {cell pins timing} {
         } else {
             char::fail $cell $group "type '$type' is not one of [join [concat $delay_types $constraint_types] {, }]"
         }
+        if {$type in $delay_types} {
+            dict lappend pairs [list $pin $related $type] $sense
+        }
+    }
+
+    # A pin pair has one delay group, or one of each unate sense.
+    dict for {pair pairSenses} $pairs {
+        if {[llength $pairSenses] == 1 || [lsort $pairSenses] eq {negative_unate positive_unate}} continue
+        lassign $pair pin related type
+        char::fail $cell "timing of $pin from $related ($type)" \
+            "groups of the senses [join $pairSenses {, }], where one group or one of each unate sense is allowed"
     }
 }
 
@@ -471,6 +483,74 @@ proc char::timing_lines {cell arc} {
     return $lines
 }
 
+# UNCONDITIONAL DELAY GROUPS
+# OpenSTA disables an arc whose when the constants on the other pins rule
+# out, so every pin pair keeps a delay group without one. A pair with one
+# group, whose tables are those of its slowest side state, is written
+# without its when. A binate input's two groups keep theirs, and a non_unate
+# group without a when follows them.
+proc char::delay_groups {timing} {
+    variable delay_types
+    set pairs [dict create]
+    foreach arc $timing {
+        if {[dict get $arc type] in $delay_types} {
+            dict lappend pairs [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]] $arc
+        }
+    }
+    set groups {}
+    foreach arc $timing {
+        if {[dict get $arc type] ni $delay_types} {
+            lappend groups $arc
+            continue
+        }
+        set pair [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+        if {![dict exists $pairs $pair]} continue
+        set members [dict get $pairs $pair]
+        dict unset pairs $pair
+        if {[llength $members] == 1} {
+            lappend groups [dict remove $arc when]
+            continue
+        }
+        lassign $members positive negative
+        if {[dict get $positive sense] ne "positive_unate"} {
+            lassign $members negative positive
+        }
+        lappend groups {*}$members [char::slower_group $positive $negative]
+    }
+    return $groups
+}
+
+# At each point and output edge the delay and transition of the slower of
+# the two groups.
+proc char::slower_group {positive negative} {
+    set group [dict create pin [dict get $positive pin] related [dict get $positive related] \
+        type [dict get $positive type] sense non_unate]
+    foreach {delay transition} {cell_rise rise_transition cell_fall fall_transition} {
+        set delays {}
+        set transitions {}
+        foreach positiveRow [dict get $positive $delay] negativeRow [dict get $negative $delay] \
+                positiveSlews [dict get $positive $transition] negativeSlews [dict get $negative $transition] {
+            set delayRow {}
+            set slewRow {}
+            foreach positiveDelay $positiveRow negativeDelay $negativeRow \
+                    positiveSlew $positiveSlews negativeSlew $negativeSlews {
+                if {$negativeDelay > $positiveDelay} {
+                    lappend delayRow $negativeDelay
+                    lappend slewRow $negativeSlew
+                } else {
+                    lappend delayRow $positiveDelay
+                    lappend slewRow $positiveSlew
+                }
+            }
+            lappend delays $delayRow
+            lappend transitions $slewRow
+        }
+        dict set group $delay $delays
+        dict set group $transition $transitions
+    }
+    return $group
+}
+
 proc char::power_lines {cell arc} {
     set index [dict get $cell index]
     set lines [list "      internal_power () \{"]
@@ -523,7 +603,7 @@ proc char::pin_lines {cell pin} {
         lappend lines "      function : \"[dict get $values function]\";"
         lappend lines "      max_capacitance : [char::number $limit];"
     }
-    foreach arc [dict get $cell timing] {
+    foreach arc [char::delay_groups [dict get $cell timing]] {
         if {[dict get $arc pin] eq $pin} {
             lappend lines {*}[char::timing_lines $cell $arc]
         }

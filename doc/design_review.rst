@@ -1576,3 +1576,21 @@ The hold on the paper bench is read from the same pin crossings as the
 setup, but no second simulation of it runs on this bench. char's hold
 search is compared with a 1 ps sweep on char's own bench in
 tests/second.test.
+
+A finding in use
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every rmux4_1 delay group had a ``when``, so OpenSTA disabled it under
+       tied pins and timed no path.
+     - high
+     - Each pin pair keeps a group without a ``when``, a select pin a
+       non_unate one of the slower tables.
+     - tests/constants.test

@@ -724,7 +724,7 @@ proc timing_groups {path cell} {
         set end [string length $text]
     }
     set body [string range $text $start $end]
-    return [lsort [regexp -all -inline {related_pin : "[^"]+";\s+timing_sense : \w+;\s+timing_type : \w+;\s+when : "[^"]+"} $body]]
+    return [lsort [regexp -all -inline {related_pin : "[^"]+";\s+timing_sense : \w+;\s+timing_type : \w+;(?:\s+when : "[^"]+")?} $body]]
 }
 
 test char-mux-groups-corners {rmux4_1's timing groups agree at the three corners} -body {
@@ -732,7 +732,7 @@ test char-mux-groups-corners {rmux4_1's timing groups agree at the three corners
     list [llength $groups] \
         [expr {[timing_groups [file join $root lib dasizer_slow_1p08V_125C.lib] rmux4_1] eq $groups}] \
         [expr {[timing_groups [file join $root lib dasizer_fast_1p32V_m40C.lib] rmux4_1] eq $groups}]
-} -result {8 1 1}
+} -result {10 1 1}
 
 test char-evaluate-token {an unknown token in a function fails} -body {
     char::evaluate {A0 ^ S0} {A0 1 S0 0}

@@ -180,7 +180,7 @@ test liberty-negative-zero {a value of -0.0 is written as 0} -body {
 } -result {0 -1e-12 0.0000}
 
 # Every table repeats the index of its template on the lines just below its
-# own. The three cases hold 86 tables.
+# own. The three cases hold 94 tables.
 test liberty-table-index {every table repeats its index} -body {
     set lines [trimmed [char::liberty $typical [list $flop $latch $mux]]]
     set tables 0
@@ -205,7 +205,7 @@ test liberty-table-index {every table repeats its index} -body {
         }
     }
     list $tables $faults
-} -result {86 {}}
+} -result {94 {}}
 
 # FAULTS
 # Each fault names the cell, the group and the table, and leaves no file.
@@ -278,6 +278,118 @@ test liberty-keeps-file {a failed write leaves an earlier file as it was} -body 
     list $status $message [contents $path]
 } -result {1 {cell cfg_dffms_1: timing of Q from CLK (rising_edge): cell_fall: 0 rows, not 5} {earlier
 }}
+
+# UNCONDITIONAL DELAY GROUPS
+# The related pin, sense and when of each delay group that the written
+# library gives the pin.
+proc delay_groups {text cell pin} {
+    set groups {}
+    set place none
+    foreach line [trimmed $text] {
+        if {$line eq "cell ($cell) \{"} {
+            set place cell
+        } elseif {$place eq "cell" && $line eq "pin ($pin) \{"} {
+            set place pin
+        } elseif {$place ne "none" && [string match "cell (*" $line]} {
+            set place none
+        } elseif {$place eq "pin" && [regexp {^related_pin : "(\w+)";$} $line -> related]} {
+            set group [list $related]
+        } elseif {$place eq "pin" && [regexp {^timing_sense : (\w+);$} $line -> sense]} {
+            lappend group $sense
+        } elseif {$place eq "pin" && [regexp {^when : "([^"]*)";$} $line -> when] && [info exists group]} {
+            lappend group $when
+        } elseif {$place eq "pin" && [string match "cell_rise (*" $line] && [info exists group]} {
+            lappend groups [lrange [concat $group {{}}] 0 2]
+            unset group
+        } elseif {$place eq "pin" && $line eq "internal_power () \{"} {
+            unset -nocomplain group
+        }
+    }
+    return $groups
+}
+
+proc same_table {first second} {
+    expr {[lmap row $first {join $row}] eq [lmap row $second {join $row}]}
+}
+
+proc non_unate_group {timing} {
+    foreach arc [char::delay_groups $timing] {
+        if {[dict get $arc sense] eq "non_unate"} {
+            return $arc
+        }
+    }
+    error "no non_unate group"
+}
+
+test liberty-mux-groups {every pin pair of the mux keeps a delay group without a when} -body {
+    join [delay_groups [char::liberty $typical [list $mux]] rmux4_1 X] \n
+} -result {A0 positive_unate {}
+A1 positive_unate {}
+A2 positive_unate {}
+A3 positive_unate {}
+S0 positive_unate !A0&A1&!S1
+S0 negative_unate A0&!A1&!S1
+S0 non_unate {}
+S1 positive_unate !A0&A2&!S0
+S1 negative_unate A0&!A2&!S0
+S1 non_unate {}}
+
+test liberty-lone-group-when {a pair's only group is written without its when} -body {
+    set cell [with_arc $mux timing 0 when {A1 1 A2 0 A3 0 S0 0 S1 0}]
+    lindex [delay_groups [char::liberty $typical [list $cell]] rmux4_1 X] 0
+} -result {A0 positive_unate {}}
+
+# In the case the positive group of S0 is slower in every rise and the
+# negative group in every fall, and both share their transitions.
+test liberty-slower-positive-first {the non_unate group takes the slower group's delays} -body {
+    set timing [dict get $mux timing]
+    set group [non_unate_group $timing]
+    list [dict get $group related] \
+        [same_table [dict get $group cell_rise] [dict get [lindex $timing 4] cell_rise]] \
+        [same_table [dict get $group cell_fall] [dict get [lindex $timing 5] cell_fall]]
+} -result {S0 1 1}
+
+test liberty-slower-negative-first {the order of the select groups does not matter} -body {
+    set timing [dict get $mux timing]
+    set group [non_unate_group [lreplace $timing 4 5 [lindex $timing 5] [lindex $timing 4]]]
+    list [dict get $group related] \
+        [same_table [dict get $group cell_rise] [dict get [lindex $timing 4] cell_rise]] \
+        [same_table [dict get $group cell_fall] [dict get [lindex $timing 5] cell_fall]]
+} -result {S0 1 1}
+
+# The negative group's first rise is made 0.00001 ns slower than the
+# positive group's 0.1944 and given a transition of its own, so the first
+# entry comes from the negative group and the second from the positive.
+test liberty-slower-per-point {each entry takes the delay and transition of the slower group at that point} -body {
+    set timing [dict get $mux timing]
+    set negative [lindex $timing 5]
+    dict set negative cell_rise [lreplace [dict get $negative cell_rise] 0 0 \
+        [lreplace [lindex [dict get $negative cell_rise] 0] 0 0 0.19441]]
+    dict set negative rise_transition [lreplace [dict get $negative rise_transition] 0 0 \
+        [lreplace [lindex [dict get $negative rise_transition] 0] 0 0 0.0555]]
+    set group [char::slower_group [lindex $timing 4] $negative]
+    list [lrange [lindex [dict get $group cell_rise] 0] 0 1] [lrange [lindex [dict get $group rise_transition] 0] 0 1]
+} -result {{0.19441 0.2020} {0.0555 0.0482}}
+
+test liberty-slower-written {the written non_unate group holds the slower delays} -body {
+    set text [char::liberty $typical [list $mux]]
+    set start [string first "timing_sense : non_unate;" $text]
+    set rise [string range $text [string first "cell_rise (" $text $start] end]
+    regexp {values \( \\\n\s*"([^"]*)"} $rise -> first
+    set first
+} -result {0.1944, 0.202, 0.218, 0.266, 0.314}
+
+test liberty-pair-same-sense {two groups of one sense for a pin pair fail} -body {
+    set timing [dict get $mux timing]
+    set cell [dict replace $mux timing [lreplace $timing 5 5 [dict replace [lindex $timing 5] sense positive_unate]]]
+    refused [list $cell]
+} -result {1 {cell rmux4_1: timing of X from S0 (combinational): groups of the senses positive_unate, positive_unate, where one group or one of each unate sense is allowed} 0 {}}
+
+test liberty-pair-three {a third group beside a binate pair fails} -body {
+    set timing [dict get $mux timing]
+    set extra [dict replace [lindex $timing 4] sense non_unate when {}]
+    refused [list [dict replace $mux timing [linsert $timing 6 $extra]]]
+} -result {1 {cell rmux4_1: timing of X from S0 (combinational): groups of the senses positive_unate, negative_unate, non_unate, where one group or one of each unate sense is allowed} 0 {}}
 
 # LEAKAGE AND CAPACITANCE
 test liberty-leakage-mean {cell_leakage_power is the mean of the states} -body {

@@ -42,6 +42,13 @@ point.
   every corner. Choosing at each corner gave different states at the slow
   and fast corners, and OpenSTA could then pair none of those groups across
   the corners of the block's flow (STA-1111).
+- OpenSTA disables an arc whose `when` the constants on the other pins rule
+  out, and a fabric ties unused mux inputs and times a configured fabric
+  with constants on its configuration nets. A data pin's group is therefore
+  written without its `when`. A select pin's two groups keep theirs, and a
+  non_unate group without a `when` follows them, which takes at each table
+  point the delay and transition of the slower group, as in sg13g2_mux4_1.
+  Internal power keeps the side state as its `when`.
 - Internal energy is the energy from the cell's VDD over the edge's window,
   less leakage and, where an output rises, its load's C V^2. A flip-flop's
   clock edge moves Q and QN together, and the edge's energy stands in the
