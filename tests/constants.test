@@ -54,7 +54,7 @@ proc timed_paths {case corner muxCell} {
     foreach library [libraries $corner] {
         lappend lines "read_liberty $library"
     }
-    lappend lines "read_verilog $netlist" "link_design $case" \
+    lappend lines "read_verilog [file join $cases constants output_stage.v]" "read_verilog $netlist" "link_design $case" \
         "read_sdc [file join $cases constants constraint.sdc]"
     foreach edge {rise fall} {
         lappend lines "puts \"== $edge\"" "report_checks -${edge}_from in -to out"
