@@ -282,7 +282,7 @@ test liberty-keeps-file {a failed write leaves an earlier file as it was} -body 
 # UNCONDITIONAL DELAY GROUPS
 # The related pin, sense and when of each delay group that the written
 # library gives the pin.
-proc delay_groups {text cell pin} {
+proc written_groups {text cell pin} {
     set groups {}
     set place none
     foreach line [trimmed $text] {
@@ -322,7 +322,7 @@ proc non_unate_group {timing} {
 }
 
 test liberty-mux-groups {every pin pair of the mux keeps a delay group without a when} -body {
-    join [delay_groups [char::liberty $typical [list $mux]] rmux4_1 X] \n
+    join [written_groups [char::liberty $typical [list $mux]] rmux4_1 X] \n
 } -result {A0 positive_unate {}
 A1 positive_unate {}
 A2 positive_unate {}
@@ -336,7 +336,7 @@ S1 non_unate {}}
 
 test liberty-lone-group-when {a pair's only group is written without its when} -body {
     set cell [with_arc $mux timing 0 when {A1 1 A2 0 A3 0 S0 0 S1 0}]
-    lindex [delay_groups [char::liberty $typical [list $cell]] rmux4_1 X] 0
+    lindex [written_groups [char::liberty $typical [list $cell]] rmux4_1 X] 0
 } -result {A0 positive_unate {}}
 
 # In the case the positive group of S0 is slower in every rise and the
