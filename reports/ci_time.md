@@ -42,6 +42,25 @@ transient iteration in this run.
 Inside `signoff run` the spec check took 1076 s, the arcs check 811 s and
 the faults check 787 s.
 
+## Run of commit c4a9ba6
+
+The same measurement on a clean clone of commit c4a9ba6, which adds
+tests/constants.test and the delay groups without a when of rmux4_1, took
+55.3 min on 2 cores (93.0 core-minutes) and ended SIGNOFF OPEN. Its Liberty
+ran the same 10845016 transient iterations as that of commit 70f8af6 in
+18.0 min and 35.6 core-minutes.
+
+| run | wall time | core-minutes |
+|---|---|---|
+| whole CI | 55.3 min | 93.0 |
+| characterisation (`make lib`) | 18.0 min | 35.6 |
+| proof block (`make block`) | 2.6 min | |
+| tests, two lanes | 6.8 min | |
+| `signoff run`, whole | 27.9 min | |
+
+Inside `signoff run` the spec check took 948 s, the arcs check 712 s and
+the faults check 724 s.
+
 ## Paper benches
 
 The paper benches were timed apart from CI, each `signoff sim
