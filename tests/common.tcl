@@ -34,3 +34,8 @@ proc put {path text} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# Lines of a tool's output that warn or report an error
+proc complaints {output} {
+    regexp -all -inline -line -nocase {^.*(?:warning|error).*$} $output
+}

@@ -66,9 +66,9 @@ proc timed_paths {case corner muxCell} {
     if {$status != 0} {
         error "sta exits with $status: $output"
     }
-    set complaints [regexp -all -inline -line -nocase {^.*(?:warning|error).*$} $output]
-    if {[llength $complaints]} {
-        error "sta: [join $complaints {; }]"
+    set warnings [complaints $output]
+    if {[llength $warnings]} {
+        error "sta: [join $warnings {; }]"
     }
 
     set sections [lrange [split [string map [list "\n== " \x00] "\n$output"] \x00] 1 end]

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root char liberty.tcl]
+source [file join $root tests liberty_tables.tcl]
 
 set work [file join $scratch liberty]
 file mkdir $work
@@ -280,29 +281,18 @@ test liberty-keeps-file {a failed write leaves an earlier file as it was} -body 
 }}
 
 # UNCONDITIONAL DELAY GROUPS
-# The related pin, sense and when of each delay group that the written
-# library gives the pin.
-proc written_groups {text cell pin} {
+# The related pin, sense, when and body of each delay group of the pin, read
+# back from the written library by the tests' Liberty reader.
+proc written_groups {cells cell pin} {
+    global work typical
+    set path [file join $work groups.lib]
+    char::write_liberty $typical $cells $path
+    set pinBody [liberty_group [liberty_group [liberty_library $path] cell $cell $path] pin $pin "cell $cell"]
     set groups {}
-    set place none
-    foreach line [trimmed $text] {
-        if {$line eq "cell ($cell) \{"} {
-            set place cell
-        } elseif {$place eq "cell" && $line eq "pin ($pin) \{"} {
-            set place pin
-        } elseif {$place ne "none" && [string match "cell (*" $line]} {
-            set place none
-        } elseif {$place eq "pin" && [regexp {^related_pin : "(\w+)";$} $line -> related]} {
-            set group [list $related]
-        } elseif {$place eq "pin" && [regexp {^timing_sense : (\w+);$} $line -> sense]} {
-            lappend group $sense
-        } elseif {$place eq "pin" && [regexp {^when : "([^"]*)";$} $line -> when] && [info exists group]} {
-            lappend group $when
-        } elseif {$place eq "pin" && [string match "cell_rise (*" $line] && [info exists group]} {
-            lappend groups [lrange [concat $group {{}}] 0 2]
-            unset group
-        } elseif {$place eq "pin" && $line eq "internal_power () \{"} {
-            unset -nocomplain group
+    foreach {name arguments body} [liberty_groups $pinBody] {
+        if {$name eq "timing"} {
+            lappend groups [list [liberty_attribute $body related_pin] [liberty_attribute $body timing_sense] \
+                [liberty_attribute $body when] $body]
         }
     }
     return $groups
@@ -322,7 +312,7 @@ proc non_unate_group {timing} {
 }
 
 test liberty-mux-groups {every pin pair of the mux keeps a delay group without a when} -body {
-    join [written_groups [char::liberty $typical [list $mux]] rmux4_1 X] \n
+    join [lmap group [written_groups [list $mux] rmux4_1 X] {lrange $group 0 2}] \n
 } -result {A0 positive_unate {}
 A1 positive_unate {}
 A2 positive_unate {}
@@ -336,7 +326,7 @@ S1 non_unate {}}
 
 test liberty-lone-group-when {a pair's only group is written without its when} -body {
     set cell [with_arc $mux timing 0 when {A1 1 A2 0 A3 0 S0 0 S1 0}]
-    lindex [written_groups [char::liberty $typical [list $cell]] rmux4_1 X] 0
+    lrange [lindex [written_groups [list $cell] rmux4_1 X] 0] 0 2
 } -result {A0 positive_unate {}}
 
 # In the case the positive group of S0 is slower in every rise and the
@@ -372,12 +362,10 @@ test liberty-slower-per-point {each entry takes the delay and transition of the 
 } -result {{0.19441 0.2020} {0.0555 0.0482}}
 
 test liberty-slower-written {the written non_unate group holds the slower delays} -body {
-    set text [char::liberty $typical [list $mux]]
-    set start [string first "timing_sense : non_unate;" $text]
-    set rise [string range $text [string first "cell_rise (" $text $start] end]
-    regexp {values \( \\\n\s*"([^"]*)"} $rise -> first
-    set first
-} -result {0.1944, 0.202, 0.218, 0.266, 0.314}
+    set body [lindex [lsearch -inline -index 1 [written_groups [list $mux] rmux4_1 X] non_unate] 3]
+    set rise [liberty_group $body cell_rise delay_template_5x5 "the non_unate group"]
+    liberty_numbers [lindex [regexp -all -inline {"[^"]*"} [liberty_attribute $rise values]] 0] "the first row"
+} -result {0.1944 0.202 0.218 0.266 0.314}
 
 test liberty-pair-same-sense {two groups of one sense for a pin pair fail} -body {
     set timing [dict get $mux timing]
@@ -575,10 +563,6 @@ proc tool {name} {
     if {[auto_execok $name] eq ""} {
         error "$name is not on the PATH"
     }
-}
-
-proc complaints {output} {
-    regexp -all -inline -line -nocase {^.*(?:warning|error).*$} $output
 }
 
 set library [file join $work readers.lib]
